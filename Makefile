@@ -1,0 +1,37 @@
+# odeline-cells: build and sign off. `make` builds every netlist and layout and runs every
+# signoff; `make test` runs the project's own tests. Everything generated goes to build/.
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard schematics/*.sch)
+NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all setup netlists layouts test signoff clean
+all: netlists layouts signoff
+
+setup:
+	$(PYTHON) -m pip install -q -e '.[test]'
+	mkdir -p $(HOME)/.xschem
+
+netlists: $(NETLISTS)
+
+# D7: top_is_subckt keeps the .subckt line (design review O2); undo_type memory for parallel runs
+build/netlist/%.spice: schematics/%.sch
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x -o build/netlist --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	test -s $@
+
+layouts:
+	$(PYTHON) -m odeline.library build/gds
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build
