@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists layouts test signoff clean
+.PHONY: all setup netlists layouts test check-ring signoff clean
 all: netlists layouts signoff
 
 setup:
@@ -27,7 +27,7 @@ build/netlist/%.spice: schematics/%.sch
 layouts:
 	$(PYTHON) -m odeline.library build/gds
 
-test:
+test: check-ring
 	$(PYTHON) -m pytest -q
 
 signoff:
@@ -35,3 +35,7 @@ signoff:
 
 clean:
 	rm -rf build
+
+# own connectivity check of the standalone guard ring (stands in for its LVS, D13a)
+check-ring: layouts
+	$(PYTHON) -m odeline.checks.ring build/gds/guard_ring_17p88x3p89_r0p36.gds VSS
