@@ -1,7 +1,9 @@
 # odeline-cells: build and sign off. `make` builds every netlist and layout and runs every
 # signoff; `make test` runs the project's own tests. Everything generated goes to build/.
 PYTHON ?= python3
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit)
+endif
 PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
