@@ -1,0 +1,114 @@
+"""Post script of the benches: `python3 benches/figures.py BENCH` reads the vectors that BENCH's deck
+wrote with wrdata into $SIGNOFF_DIR (the current folder where that is not set) and prints its
+figures as `name = number` (architecture D23). A missing or garbled file exits non-zero with a
+message; no figure is ever printed as zero in its place. Each bench adds one function to BENCHES.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the repo's odeline, installed or not
+
+from odeline.rf.ft import FtError, ft_hz, ft_ratio_min  # noqa: E402
+
+
+class Garbled(ValueError):
+    """A file written by a deck that cannot be read as the deck writes it."""
+
+
+def read_wrdata(path, names):
+    """{name: complex array} and the scale, from an ngspice wrdata file of complex vectors.
+
+    The deck sets wr_singlescale and wr_vecnames: one header line 'frequency n1 n1 n2 n2 ...' (real and
+    imaginary part of each vector), then one row a point. Every name in names must be there.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise Garbled(f"{path}: no such file (did the deck run and write it?)")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise Garbled(f"{path}: empty")
+    header = [word.lower() for word in lines[0]]
+    if header[0] != "frequency" or len(header) % 2 != 1:
+        raise Garbled(f"{path}: header '{' '.join(lines[0])[:80]}' is not 'frequency' and pairs of columns")
+    columns = {}
+    for index in range(1, len(header), 2):
+        if header[index] != header[index + 1]:
+            raise Garbled(f"{path}: columns {index} and {index + 1} are {header[index]} and {header[index + 1]}, "
+                          "not the real and imaginary part of one vector")
+        columns[header[index]] = index
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise Garbled(f"{path}: no column for {', '.join(missing)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise Garbled(f"{path}, line {number}: {len(words)} values for {len(header)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise Garbled(f"{path}, line {number}: not all numbers: {' '.join(words)[:80]}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise Garbled(f"{path}, line {number}: NaN or infinity")
+        rows.append(values)
+    if len(rows) < 2:
+        raise Garbled(f"{path}: {len(rows)} data row(s), a sweep needs at least 2")
+    freq_hz = [row[0] for row in rows]
+    vectors = {name: [complex(row[columns[name.lower()]], row[columns[name.lower()] + 1]) for row in rows]
+               for name in names}
+    return freq_hz, vectors
+
+
+def _h21(vectors, drain, gate):
+    return [i_d / i_g if i_g != 0 else math.nan for i_d, i_g in zip(vectors[f"i({drain})"], vectors[f"i({gate})"])]
+
+
+# mos: cell -> (tag for the printed names, drain and gate sources of the drawn cell, then of the bare device)
+MOS_CELLS = {
+    "nmos_f10_w1p25_l0p13_m3": ("f10", "vdf10", "vgf10", "vdb10", "vgb10"),
+    "nmos_f14_w1p25_l0p13_m3": ("f14", "vdf14", "vgf14", "vdb14", "vgb14"),
+}
+MOS_FILE = "mos_ac.txt"
+
+
+def mos(folder):
+    """fT of each drawn cell and its bare device from h21 = i(drain)/i(gate); the least ratio (mos_ft_ratio_min)."""
+    names = [f"i({source})" for _, *sources in MOS_CELLS.values() for source in sources]
+    freq_hz, vectors = read_wrdata(Path(folder) / MOS_FILE, names)
+    figures, pairs = [], {}
+    for cell, (tag, drain_drawn, gate_drawn, drain_bare, gate_bare) in MOS_CELLS.items():
+        try:
+            ft_drawn_hz = ft_hz(freq_hz, _h21(vectors, drain_drawn, gate_drawn))
+            ft_bare_hz = ft_hz(freq_hz, _h21(vectors, drain_bare, gate_bare))
+        except FtError as error:
+            raise FtError(f"{cell}: {error}") from None
+        pairs[cell] = (ft_drawn_hz, ft_bare_hz)
+        figures += [(f"ft_{tag}_drawn_ghz", ft_drawn_hz / 1e9), (f"ft_{tag}_bare_ghz", ft_bare_hz / 1e9),
+                    (f"ft_{tag}_ratio", ft_drawn_hz / ft_bare_hz)]
+    ratio, cell = ft_ratio_min(pairs)
+    figures.append(("ft_ratio_min", ratio))
+    return figures, f"least fT ratio from {cell}"
+
+
+BENCHES = {"mos": mos}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 benches/figures.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench, folder = argv[1], os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures, note = BENCHES[bench](folder)
+    except (OSError, ValueError) as error:  # Garbled and FtError are ValueErrors
+        print(f"Error: figures.py {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

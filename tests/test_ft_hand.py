@@ -1,0 +1,127 @@
+"""Hand calculation of fT against the mos bench (the project's rule: each reported figure kind is
+compared once with a hand calculation tightly enough to catch a factor of 2).
+
+Hand: fT = gm / (2 pi Cgg) from an ngspice op of the bare active-split device (sg13_lv_nmos
+w=12.5u l=0.13u ng=10 m=3 rfmode=1) at VGS 0.8 V, VDS 1.2 V, typical models, 27 C. PSP reports the
+intrinsic gate capacitance cgg apart from the gate-source and gate-drain overlap capacitances cgsol
+and cgdol, so Cgg = cgg + cgsol + cgdol; the model's own unity-gain output fug is gm over 2 pi times
+that same sum, which holds the names to the right quantities.
+Bench: benches/mos.sp as it stands, with the cells written as their bare devices
+(tests/cases/mos_cells_bare.spice), read by benches/figures.py: the bare device's h21 crossing.
+
+Tolerance 25%: the h21 crossing lies under gm/(2 pi Cgg) because with rfmode=1 the model is
+non-quasi-static (swnqs = 5), so the AC gate charge is larger than the op's quasi-static
+capacitances show (the AC Cgg at 1 GHz is about 61 fF against 47.5 fF from the op), and because
+of Cgd feedback and the gate resistance (rshg, rgo) in the h21 roll-off. At typical it is about 13%
+under. A factor of 2 either way (a ratio of 0.5 or 2) stays far outside 0.75 to 1.25.
+"""
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "mos.sp"
+FIGURES = ROOT / "benches" / "figures.py"
+CELLS_AS_BARE = ROOT / "tests" / "cases" / "mos_cells_bare.spice"
+HAND_TOLERANCE = 0.25
+MODELS = ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
+
+OP_DECK = f"""* hand calculation: op of the bare active-split device
+{MODELS}
+.temp 27
+XB10 db10 gb10 0 0 sg13_lv_nmos w=12.5u l=0.13u ng=10 m=3 rfmode=1
+VDb10 db10 0 DC 1.2
+VGb10 gb10 0 DC 0.8
+.control
+set num_threads=1
+op
+let gm_s = @n.xb10.nsg13_lv_nmos[gm]
+let cgg_f = @n.xb10.nsg13_lv_nmos[cgg]
+let cgsol_f = @n.xb10.nsg13_lv_nmos[cgsol]
+let cgdol_f = @n.xb10.nsg13_lv_nmos[cgdol]
+let fug_hz = @n.xb10.nsg13_lv_nmos[fug]
+print gm_s cgg_f cgsol_f cgdol_f fug_hz
+.endc
+.end
+"""
+
+
+def kit_folder(folder):
+    """A run folder with the kit's .spiceinit beside the deck (architecture D6). What is missing fails."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the hand calculation cannot run")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set: the kit's models cannot be found")
+    spiceinit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not spiceinit.is_file():
+        pytest.fail(f"the kit's {spiceinit} is missing")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    return folder
+
+
+def run_ngspice(folder, name, text):
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=os.environ | {"PDK": "ihp-sg13g2"},
+                          capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
+    if done.returncode != 0 or errors:
+        pytest.fail(f"ngspice {name} failed (exit {done.returncode}): {errors[:3] or log[-400:]}")
+    return log
+
+
+def printed(log, name):
+    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if len(values) != 1:
+        pytest.fail(f"ngspice printed {name} {len(values)} times, not once")
+    return float(values[0])
+
+
+def bench_deck():
+    """benches/mos.sp with the models, temperature and cells that signoff would give it."""
+    lines = BENCH.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([f"* {BENCH.name} with its cells as bare devices", MODELS, ".temp 27",
+                      f'.include "{CELLS_AS_BARE}"', *body, ".end", ""])
+
+
+def load_figures():
+    spec = importlib.util.spec_from_file_location("bench_figures", FIGURES)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def bench_figures(tmp_path_factory):
+    folder = kit_folder(tmp_path_factory.mktemp("mos_bench"))
+    run_ngspice(folder, "mos_bench.sp", bench_deck())
+    figures, _ = load_figures().mos(folder)
+    return dict(figures)
+
+
+def test_bench_ft_against_gm_over_2pi_cgg(tmp_path, bench_figures):
+    log = run_ngspice(kit_folder(tmp_path), "op.sp", OP_DECK)
+    gm_s = printed(log, "gm_s")
+    cgg_total_f = printed(log, "cgg_f") + printed(log, "cgsol_f") + printed(log, "cgdol_f")
+    ft_hand_hz = gm_s / (2 * math.pi * cgg_total_f)
+    ft_bench_hz = bench_figures["ft_f10_bare_ghz"] * 1e9
+    print(f"gm_s = {gm_s:.6g}\ncgg_total_f = {cgg_total_f:.6g}\nft_hand_ghz = {ft_hand_hz / 1e9:.6g}\n"
+          f"ft_bench_ghz = {ft_bench_hz / 1e9:.6g}\nft_bench_over_hand = {ft_bench_hz / ft_hand_hz:.4f}")
+    # the sum is the capacitance that the model itself divides gm by
+    assert ft_hand_hz == pytest.approx(printed(log, "fug_hz"), rel=0.01)
+    assert abs(ft_bench_hz / ft_hand_hz - 1) <= HAND_TOLERANCE
+
+
+def test_bench_gives_ratio_one_when_the_cells_are_their_bare_devices(bench_figures):
+    # the drawn and bare columns of the deck are paired the right way round, and nothing else loads them
+    assert bench_figures["ft_f10_ratio"] == pytest.approx(1, abs=1e-6)
+    assert bench_figures["ft_f14_ratio"] == pytest.approx(1, abs=1e-6)
+    assert bench_figures["ft_ratio_min"] == pytest.approx(1, abs=1e-6)
+    assert bench_figures["ft_f14_bare_ghz"] != pytest.approx(bench_figures["ft_f10_bare_ghz"], rel=1e-6)
