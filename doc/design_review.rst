@@ -66,7 +66,8 @@ partial self-inductance), with mutual coupling between parallel segments of a li
 return within a set distance, so that a loop is not counted as two free wires. D18's check
 at one point adds the L of a straight TopMetal2 line against the Greenhouse closed form.
 Whether signoff's match of an own ``extracted`` netlist accepts L and K elements is not
-shown by its help; until a run shows it, a ``tool:`` row stays open.
+shown by its help; the pending row ``extract:rc:line_inductance`` says so, and if a run shows
+that signoff refuses them, a row whose reason starts with 'tool:' takes its place.
 
 
 R2-2. The inductor model leaves out most of the loss and capacitance
