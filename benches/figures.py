@@ -64,31 +64,41 @@ def _h21(vectors, drain, gate):
     return [i_d / i_g if i_g != 0 else math.nan for i_d, i_g in zip(vectors[f"i({drain})"], vectors[f"i({gate})"])]
 
 
-# mos: cell -> (tag for the printed names, drain and gate sources of the drawn cell, then of the bare device)
+# mos: cell -> (tag for the printed names, drain and gate sources of the drawn cell, of the bare device,
+# then of the same transistor finger by finger without wiring)
 MOS_CELLS = {
-    "nmos_f10_w1p25_l0p13_m3": ("f10", "vdf10", "vgf10", "vdb10", "vgb10"),
-    "nmos_f14_w1p25_l0p13_m3": ("f14", "vdf14", "vgf14", "vdb14", "vgb14"),
+    "nmos_f10_w1p25_l0p13_m3": ("f10", "vdf10", "vgf10", "vdb10", "vgb10", "vdw10", "vgw10"),
+    "nmos_f14_w1p25_l0p13_m3": ("f14", "vdf14", "vgf14", "vdb14", "vgb14", "vdw14", "vgw14"),
 }
 MOS_FILE = "mos_ac.txt"
 
 
 def mos(folder):
-    """fT of each drawn cell and its bare device from h21 = i(drain)/i(gate); the least ratio (mos_ft_ratio_min)."""
+    """fT of each drawn cell, its bare device and its fingers without wiring, from h21 = i(drain)/i(gate).
+
+    ft_ratio_min is drawn over bare (the row mos_ft_ratio_min); ft_wiring_ratio_min, drawn over
+    finger by finger, is the wiring's cost alone and is informational.
+    """
     names = [f"i({source})" for _, *sources in MOS_CELLS.values() for source in sources]
     freq_hz, vectors = read_wrdata(Path(folder) / MOS_FILE, names)
-    figures, pairs = [], {}
-    for cell, (tag, drain_drawn, gate_drawn, drain_bare, gate_bare) in MOS_CELLS.items():
+    figures, pairs, wiring_pairs = [], {}, {}
+    for cell, (tag, drain_drawn, gate_drawn, drain_bare, gate_bare, drain_fingers, gate_fingers) in MOS_CELLS.items():
         try:
             ft_drawn_hz = ft_hz(freq_hz, _h21(vectors, drain_drawn, gate_drawn))
             ft_bare_hz = ft_hz(freq_hz, _h21(vectors, drain_bare, gate_bare))
+            ft_fingers_hz = ft_hz(freq_hz, _h21(vectors, drain_fingers, gate_fingers))
         except FtError as error:
             raise FtError(f"{cell}: {error}") from None
         pairs[cell] = (ft_drawn_hz, ft_bare_hz)
+        wiring_pairs[cell] = (ft_drawn_hz, ft_fingers_hz)
         figures += [(f"ft_{tag}_drawn_ghz", ft_drawn_hz / 1e9), (f"ft_{tag}_bare_ghz", ft_bare_hz / 1e9),
-                    (f"ft_{tag}_ratio", ft_drawn_hz / ft_bare_hz)]
+                    (f"ft_{tag}_ratio", ft_drawn_hz / ft_bare_hz),
+                    (f"ft_{tag}_fingers_ghz", ft_fingers_hz / 1e9),
+                    (f"ft_{tag}_wiring_ratio", ft_drawn_hz / ft_fingers_hz)]
     ratio, cell = ft_ratio_min(pairs)
-    figures.append(("ft_ratio_min", ratio))
-    return figures, f"least fT ratio from {cell}"
+    wiring_ratio, wiring_cell = ft_ratio_min(wiring_pairs)
+    figures += [("ft_ratio_min", ratio), ("ft_wiring_ratio_min", wiring_ratio)]
+    return figures, f"least fT ratio from {cell}; least wiring ratio from {wiring_cell}"
 
 
 BENCHES = {"mos": mos}

@@ -1,6 +1,12 @@
 * mos bench: fT of the drawn MOS cells after extraction against the bare kit device of the same size
 * Specification row mos_ft_ratio_min (signoff/primitives.limits.toml); architecture section 9, D23, D27a.
 * Each drawn cell (ports D G S B) stands beside the bare sg13_lv_nmos of the same w, l, ng, m and rfmode.
+* Beside both stands the same transistor finger by finger, as the extraction writes it (ng=1,
+* pre_layout=0), with no wiring: drawn over it is the wiring's cost alone (informational, no row);
+* its fT over the bare device's is the kit's per-finger against its multi-finger model form.
+* m on one ng=1 device gives the same currents as that many parallel devices (scratch run, typical).
+* Junction areas are left to the kit (as=0): the extraction's shared-diffusion as/ad/ps/pd move fT
+* by under 0.5% (scratch run, typical), through the rfmode model's junction resistors rjunso, rjundo.
 * fT is where the short-circuit current gain h21 = i(drain)/i(gate) falls to 1: the gate is driven by
 * VGS 0.8 V DC plus an AC source, the drain is held at VDS = vdd by a DC source, so it is at AC ground.
 * signoff supplies models, corner, temperature and the cells; this deck holds none of them.
@@ -18,6 +24,9 @@ VGf10 g10 0 DC {vgs_v} AC 1
 XB10 db10 gb10 0 0 sg13_lv_nmos w=12.5u l=0.13u ng=10 m=3 rfmode=1
 VDb10 db10 0 DC {vdd}
 VGb10 gb10 0 DC {vgs_v} AC 1
+XW10 dw10 gw10 0 0 sg13_lv_nmos w=1.25u l=0.13u ng=1 m=30 rfmode=1 pre_layout=0
+VDw10 dw10 0 DC {vdd}
+VGw10 gw10 0 DC {vgs_v} AC 1
 
 * dual-feed device: 14 fingers x 1.25 um, m = 3
 Xf14 d14 g14 0 0 nmos_f14_w1p25_l0p13_m3
@@ -26,6 +35,9 @@ VGf14 g14 0 DC {vgs_v} AC 1
 XB14 db14 gb14 0 0 sg13_lv_nmos w=17.5u l=0.13u ng=14 m=3 rfmode=1
 VDb14 db14 0 DC {vdd}
 VGb14 gb14 0 DC {vgs_v} AC 1
+XW14 dw14 gw14 0 0 sg13_lv_nmos w=1.25u l=0.13u ng=1 m=42 rfmode=1 pre_layout=0
+VDw14 dw14 0 DC {vdd}
+VGw14 gw14 0 DC {vgs_v} AC 1
 
 .control
 set num_threads=1
@@ -40,6 +52,6 @@ ac dec 40 100meg 1t
 * reads when SIGNOFF_DIR is not set.
 set wr_singlescale
 set wr_vecnames
-wrdata mos_ac.txt i(vdf10) i(vgf10) i(vdb10) i(vgb10) i(vdf14) i(vgf14) i(vdb14) i(vgb14)
+wrdata mos_ac.txt i(vdf10) i(vgf10) i(vdb10) i(vgb10) i(vdw10) i(vgw10) i(vdf14) i(vgf14) i(vdb14) i(vgb14) i(vdw14) i(vgw14)
 .endc
 .end

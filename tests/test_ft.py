@@ -1,8 +1,10 @@
 """fT from h21, the least drawn-to-bare ratio, and the mos post script (architecture D24, D27a).
 
 Case files in tests/cases/mos_ac_*.txt are written as benches/mos.sp writes mos_ac.txt (wrdata with
-wr_singlescale and wr_vecnames), from h21 = fT/(j f): mos_ac_synthetic.txt holds fT 50 and 60 GHz
-(nmos_f10 drawn and bare) and 45 and 60 GHz (nmos_f14), at 0.1, 1, 10, 100 and 1000 GHz.
+wr_singlescale and wr_vecnames), from h21 = fT/(j f): mos_ac_synthetic.txt holds fT 50, 60 and 62.5 GHz
+(nmos_f10 drawn, bare, and finger by finger without wiring) and 45, 60 and 50 GHz (nmos_f14), at 0.1,
+1, 10, 100 and 1000 GHz; the others are it with one fault each. write_case writes such a file from
+given fT.
 """
 import importlib.util
 import math
@@ -35,6 +37,24 @@ def case_folder(tmp_path, case):
     """A run folder holding the case file under the name that the deck writes."""
     shutil.copy(CASES / case, tmp_path / "mos_ac.txt")
     return tmp_path
+
+
+def write_case(folder, ft_ghz):
+    """mos_ac.txt as the deck writes it, from h21 = fT/(j f): i(drain) = 1 mA, i(gate) = j f 1 mA / fT.
+
+    ft_ghz: {tag: (drawn, bare, fingers)}, the tags and sources of MOS_CELLS in its order.
+    """
+    freq_hz = [1e8, 1e9, 1e10, 1e11, 1e12]
+    names, columns = [], []
+    for tag, *sources in load_figures().MOS_CELLS.values():
+        for (drain, gate), ft_device_ghz in zip(zip(sources[::2], sources[1::2]), ft_ghz[tag]):
+            names += [f"i({drain})", f"i({gate})"]
+            columns += [[1e-3, 0.0] for _ in freq_hz], [[0.0, f * 1e-3 / (ft_device_ghz * 1e9)] for f in freq_hz]
+    lines = [" frequency" + "".join(f"  {name}  {name}" for name in names)]
+    for row, f in enumerate(freq_hz):
+        lines.append(f"  {f:.8e}" + "".join(f"  {column[row][0]:.8e}  {column[row][1]:.8e}" for column in columns))
+    (Path(folder) / load_figures().MOS_FILE).write_text("\n".join(lines) + "\n")
+    return folder
 
 
 # ft_hz
@@ -131,14 +151,52 @@ def test_post_reads_the_synthetic_case(tmp_path):
     assert values["ft_f14_drawn_ghz"] == pytest.approx(45.0)
     assert values["ft_f14_ratio"] == pytest.approx(0.75)
     assert values["ft_ratio_min"] == pytest.approx(0.75)
-    assert "nmos_f14_w1p25_l0p13_m3" in note
+    assert values["ft_f10_fingers_ghz"] == pytest.approx(62.5)
+    assert values["ft_f10_wiring_ratio"] == pytest.approx(0.8)
+    assert values["ft_f14_fingers_ghz"] == pytest.approx(50.0)
+    assert values["ft_f14_wiring_ratio"] == pytest.approx(0.9)
+    assert values["ft_wiring_ratio_min"] == pytest.approx(0.8)
+    assert "least fT ratio from nmos_f14_w1p25_l0p13_m3" in note
+    assert "least wiring ratio from nmos_f10_w1p25_l0p13_m3" in note
+
+
+def test_write_case_gives_the_synthetic_case(tmp_path):
+    # the helper and the committed case agree, so the cases below stand on the same ground
+    written = dict(load_figures().mos(write_case(tmp_path, {"f10": (50, 60, 62.5), "f14": (45, 60, 50)}))[0])
+    committed = dict(load_figures().mos(case_folder(tmp_path, "mos_ac_synthetic.txt"))[0])
+    assert list(written) == list(committed)
+    assert written == pytest.approx(committed, rel=1e-7)  # 9 digits written, as wrdata writes them
+
+
+# each order crosses the pick of ft_ratio_min, so a swapped pair shows
+@pytest.mark.parametrize("ft_ghz, ratio_min, ratio_cell, wiring_min, wiring_cell", [
+    ({"f10": (50, 60, 62.5), "f14": (45, 60, 50)}, 0.75, "nmos_f14_w1p25_l0p13_m3", 0.8, "nmos_f10_w1p25_l0p13_m3"),
+    ({"f10": (40, 60, 50), "f14": (45, 60, 60)}, 40 / 60, "nmos_f10_w1p25_l0p13_m3", 0.75, "nmos_f14_w1p25_l0p13_m3"),
+], ids=["f10_wiring_worse", "f14_wiring_worse"])
+def test_post_takes_the_least_wiring_ratio_in_both_orders(tmp_path, ft_ghz, ratio_min, ratio_cell, wiring_min,
+                                                          wiring_cell):
+    figures, note = load_figures().mos(write_case(tmp_path, ft_ghz))
+    values = dict(figures)
+    assert values["ft_wiring_ratio_min"] == pytest.approx(wiring_min)
+    assert values["ft_ratio_min"] == pytest.approx(ratio_min)
+    assert f"least wiring ratio from {wiring_cell}" in note
+    assert f"least fT ratio from {ratio_cell}" in note
+
+
+@pytest.mark.parametrize("column", ["i(vdw10)", "i(vgw10)", "i(vdw14)", "i(vgw14)"])
+def test_post_refuses_a_missing_column_of_the_fingers(tmp_path, column):
+    text = (CASES / "mos_ac_synthetic.txt").read_text()
+    assert text.count(column) == 2
+    (tmp_path / "mos_ac.txt").write_text(text.replace(column, column.replace("w", "x")))
+    with pytest.raises(ValueError, match=rf"no column for {re.escape(column)}$"):
+        load_figures().mos(tmp_path)
 
 
 @pytest.mark.parametrize("case, words", [
     ("mos_ac_empty.txt", "empty"),
     ("mos_ac_garbled.txt", "not all numbers"),
     ("mos_ac_nan.txt", "NaN"),
-    ("mos_ac_short_row.txt", "values for 17 columns"),
+    ("mos_ac_short_row.txt", "values for 25 columns"),
     ("mos_ac_missing_column.txt", r"no column for i\(vgb14\)"),
     ("mos_ac_no_crossing.txt", "never falls to 1"),
 ])
@@ -170,6 +228,8 @@ def test_post_script_prints_name_equals_number(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "ft_ratio_min = 0.75\n" in done.stdout
     assert "ft_f10_drawn_ghz = 50\n" in done.stdout
+    assert "ft_f10_fingers_ghz = 62.5\n" in done.stdout
+    assert "ft_wiring_ratio_min = 0.8\n" in done.stdout
 
 
 def test_post_script_refuses_an_unknown_bench(tmp_path):
@@ -189,3 +249,33 @@ def test_mos_deck_leaves_models_temperature_and_cells_to_signoff():
     assert f"wrdata {load_figures().MOS_FILE}" in text
     for cell in load_figures().MOS_CELLS:
         assert re.search(rf"(?m)^x\S+ \S+ \S+ 0 0 {cell}$", text), f"{cell} is not instantiated with S and B at 0"
+
+
+def kit_device(text, drain_source):
+    """{parameter: value} of the sg13_lv_nmos whose drain the DC source drain_source holds."""
+    drain = re.search(rf"(?m)^{drain_source} (\S+) 0 dc ", text).group(1)
+    found = re.findall(rf"(?m)^x\S+ {drain} \S+ 0 0 sg13_lv_nmos((?: \w+=\S+)+)$", text)
+    assert len(found) == 1, f"{len(found)} kit devices on {drain}"
+    return dict(word.split("=") for word in found[0].split())
+
+
+def um(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+def test_mos_deck_fingers_are_the_bare_device_split_as_the_extraction_writes_it():
+    text = (ROOT / "benches" / "mos.sp").read_text().lower()
+    assert f"wrdata {load_figures().MOS_FILE} " in text
+    written = re.search(rf"(?m)^wrdata {load_figures().MOS_FILE} (.*)$", text).group(1).split()
+    for tag, _, _, drain_bare, gate_bare, drain_fingers, gate_fingers in load_figures().MOS_CELLS.values():
+        assert f"i({drain_fingers})" in written and f"i({gate_fingers})" in written, tag
+        bare, fingers = kit_device(text, drain_bare), kit_device(text, drain_fingers)
+        assert fingers["ng"] == "1" and fingers["pre_layout"] == "0" and fingers["rfmode"] == bare["rfmode"] == "1"
+        assert "pre_layout" not in bare, "the row's reference is the kit's default pre_layout=1"
+        assert fingers["l"] == bare["l"]
+        assert um(fingers["w"]) == pytest.approx(um(bare["w"]) / int(bare["ng"]))
+        assert int(fingers["m"]) == int(bare["ng"]) * int(bare["m"])
+        # the gate source is the one on that device's gate
+        gate = re.search(rf"(?m)^x\S+ \S+ (\S+) 0 0 sg13_lv_nmos.* m={fingers['m']} ", text).group(1)
+        assert re.search(rf"(?m)^{gate_fingers} {gate} 0 dc ", text), tag

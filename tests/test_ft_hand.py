@@ -8,6 +8,8 @@ and cgdol, so Cgg = cgg + cgsol + cgdol; the model's own unity-gain output fug i
 that same sum, which holds the names to the right quantities.
 Bench: benches/mos.sp as it stands, with the cells written as their bare devices
 (tests/cases/mos_cells_bare.spice), read by benches/figures.py: the bare device's h21 crossing.
+Run once more with the cells written finger by finger (tests/cases/mos_cells_fingers.spice), the
+bench's wiring ratios must be 1: its finger-by-finger columns are paired the right way round.
 
 Tolerance 25%: the h21 crossing lies under gm/(2 pi Cgg) because with rfmode=1 the model is
 non-quasi-static (swnqs = 5), so the AC gate charge is larger than the op's quasi-static
@@ -29,6 +31,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "mos.sp"
 FIGURES = ROOT / "benches" / "figures.py"
 CELLS_AS_BARE = ROOT / "tests" / "cases" / "mos_cells_bare.spice"
+CELLS_AS_FINGERS = ROOT / "tests" / "cases" / "mos_cells_fingers.spice"
 HAND_TOLERANCE = 0.25
 MODELS = ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
 
@@ -83,12 +86,12 @@ def printed(log, name):
     return float(values[0])
 
 
-def bench_deck():
-    """benches/mos.sp with the models, temperature and cells that signoff would give it."""
+def bench_deck(cells):
+    """benches/mos.sp with the models, temperature and cells (a file) that signoff would give it."""
     lines = BENCH.read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([f"* {BENCH.name} with its cells as bare devices", MODELS, ".temp 27",
-                      f'.include "{CELLS_AS_BARE}"', *body, ".end", ""])
+    return "\n".join([f"* {BENCH.name} with its cells from {cells.name}", MODELS, ".temp 27",
+                      f'.include "{cells}"', *body, ".end", ""])
 
 
 def load_figures():
@@ -98,12 +101,15 @@ def load_figures():
     return module
 
 
-@pytest.fixture(scope="module")
-def bench_figures(tmp_path_factory):
-    folder = kit_folder(tmp_path_factory.mktemp("mos_bench"))
-    run_ngspice(folder, "mos_bench.sp", bench_deck())
+def run_bench(folder, cells):
+    run_ngspice(kit_folder(folder), "mos_bench.sp", bench_deck(cells))
     figures, _ = load_figures().mos(folder)
     return dict(figures)
+
+
+@pytest.fixture(scope="module")
+def bench_figures(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("mos_bench"), CELLS_AS_BARE)
 
 
 def test_bench_ft_against_gm_over_2pi_cgg(tmp_path, bench_figures):
@@ -125,3 +131,15 @@ def test_bench_gives_ratio_one_when_the_cells_are_their_bare_devices(bench_figur
     assert bench_figures["ft_f14_ratio"] == pytest.approx(1, abs=1e-6)
     assert bench_figures["ft_ratio_min"] == pytest.approx(1, abs=1e-6)
     assert bench_figures["ft_f14_bare_ghz"] != pytest.approx(bench_figures["ft_f10_bare_ghz"], rel=1e-6)
+    # the finger-by-finger device is another model form, not the bare device once more
+    assert bench_figures["ft_f10_fingers_ghz"] != pytest.approx(bench_figures["ft_f10_bare_ghz"], rel=1e-3)
+
+
+def test_bench_gives_wiring_ratio_one_when_the_cells_are_their_fingers(tmp_path):
+    figures = run_bench(tmp_path, CELLS_AS_FINGERS)
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    assert figures["ft_f10_wiring_ratio"] == pytest.approx(1, abs=1e-6)
+    assert figures["ft_f14_wiring_ratio"] == pytest.approx(1, abs=1e-6)
+    assert figures["ft_wiring_ratio_min"] == pytest.approx(1, abs=1e-6)
+    # and the row's ratio is then the kit's per-finger over its multi-finger form, not 1
+    assert figures["ft_ratio_min"] != pytest.approx(1, abs=1e-3)
