@@ -58,3 +58,11 @@ See the plan's section 3: `odeline/` (Python package), `schematics/` (xschem), `
 (ngspice decks and their post script), `signoff/` (configurations, locked limits, pending),
 `tests/` (pytest; `tests/cases` own inputs, `tests/fixtures` files from elsewhere,
 `tests/faults` planted patches), `docs/` and `doc/` (reports), `build/` (generated, ignored).
+
+## Reports
+
+- `docs/primitives.md`: the primitive cells' figures (fT after extraction over corners), with the
+  run that made them.
+- `docs/review.md`: one row per design-review finding with the test or run that covers it, and
+  the CI time per stage.
+- `doc/design_review.rst`: the second review's cases, each checked by a short calculation.

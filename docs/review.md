@@ -8,11 +8,11 @@ yet names the issue part that will write it.
 | id | failing case | test or run that covers it | last result |
 |---|---|---|---|
 | O1 | a single-ended spiral is read by the kit's LVS deck as nr_r = 2 with a wrong d | each spiral size's LVS item in `signoff run signoff/primitives.toml`; issue "TopMetal2 spiral inductor" | not yet covered: no spiral cell |
-| O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` (issue "First central cells"); the block's ports (D19) in a later block issue | passed on both MOS cells at 0aa165c (`make netlists`, `python3 -m pytest -q tests/test_netlists.py`) |
+| O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` (issue "First central cells"); the block's ports (D19) in a later block issue | passed on both MOS cells and the ring at 6e0736e (`.ci/run`, stage test) |
 | O3 | shorting C_C moves the DF bias to VDD; the S21 fault entry likely misses | D11b prediction (issue "Analysis as code"); fault entries `cc_shorted_s21`, `cc_shorted_power` (later block issue) | not yet covered |
 | O4 | a full-precision Verilog-A fit differs in its last digits on another machine; `[[rebuilt]]` fails | own test of the Verilog-A view against a fresh `.sp` run, 0.5 dB, 3-22 GHz (later block issue, views) | not yet covered |
 | O5 | one via of an array opened leaves the net connected; LVS passes | fault entry `drain_via_opened` fails lvs (later block issue) | not yet covered |
-| L1 | `sg13_lv_nmos` defaults to rfmode=0: no gate resistance, less gate C | `tests/test_netlists.py::test_gain_devices_carry_rfmode` (issue "First central cells"); M1-M6 of the block netlist in a later block issue | passed on both MOS cells at 0aa165c |
+| L1 | `sg13_lv_nmos` defaults to rfmode=0: no gate resistance, less gate C | `tests/test_netlists.py::test_gain_devices_carry_rfmode` (issue "First central cells"); M1-M6 of the block netlist in a later block issue | passed on both MOS cells at 6e0736e (`.ci/run`, stage test) |
 | L2 | as O3, from the limits side: the short moves the bias, not the cut-off | D11b prediction (issue "Analysis as code") | not yet covered |
 | L3 | as O5, from D17's RPV / count via model | fault entry `drain_via_opened` (later block issue) | not yet covered |
 | L4 | fault entries simulate the clean build: every patched check passes | `build = "make netlists layouts extract"` on each entry and each fault's own rebuilt-differs test (later block issues) | not yet covered |
@@ -20,28 +20,28 @@ yet names the issue part that will write it.
 | B1 | P1dB as a plain sweep: about 240 transients and 30 GB of vectors | D23a bisection bench and its time in the table below (later block issue) | not yet covered |
 | B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | D11a power split and slow-corner gain at those gm (issue "Analysis as code"); reference ratio of the current mirror (issue "Primitives: mirrored pair …") | not yet covered |
 | B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | D22 floorplan with every marker counted, area row printed from the first floorplan (later block issue) | not yet covered |
-| B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s pinned to 2 (table below); the block's stages are not built yet |
+| B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s on 2 (table below); the block's stages are not built yet |
 | R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from D15's segment code, checked on a straight TopMetal2 line (later block issue, section 7); pending row `extract:rc:line_inductance` until then | case held for the plan at 0aa165c (`python3 doc/review2/case1_line_inductance.py`); not yet covered |
 | R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | inductor model with an R-L ladder, fringe and turn-to-turn C; Q and self-resonance compared at one point with an independent calculation (issue "TopMetal2 spiral inductor") | case held for the plan at 0aa165c (`python3 doc/review2/case2_inductor_model.py`); not yet covered |
 | R2-3 | C between nets on different layers extracted as C to ground: 4.4 fF of a 60 um2 Metal1/Metal2 crossing, 15 % of a DF device's 28 fF Cgd | own extractor's overlap and fringe C between layers, lower metal shielding the substrate; one MOS cell's D-G C against Magic's 1.633 fF (later block issue, section 7) | case held for the plan at 0aa165c (`python3 doc/review2/case3_crossing_capacitance.py`); not yet covered |
 
 ## CI time per stage
 
-Measured on this machine from a clean clone with an empty HOME, at commit 870c916:
+Measured on this machine from a clean clone with an empty HOME, at commit 6e0736e:
 `CI=true HOME=$(mktemp -d) bash .ci/run` (8 cores), and the same under `taskset -c 0,1` (2 cores).
 The signoff rows are the group times that `signoff run signoff/primitives.toml` prints.
 
 | stage | seconds, 8 cores | seconds, 2 cores | run |
 |---|---|---|---|
-| install (pip install -e .[test], tools present) | 10 | 8 | .ci/run at 870c916 |
-| build (xschem netlists, GDS of 3 cells) | 0 | 1 | .ci/run at 870c916 |
-| test (ring check, 79 pytest cases) | 4 | 3 | .ci/run at 870c916 |
-| primitives: drc (3 cells, kit KLayout deck) | 9 | 15 | .ci/run at 870c916 |
-| primitives: lvs (Magic + netgen) | 0 | 1 | .ci/run at 870c916 |
-| primitives: pex (Magic capacitance) | 0 | 2 | .ci/run at 870c916 |
-| primitives: spec (bench mos, 3 corners) | 2 | 9 | .ci/run at 870c916 |
-| signoff primitives, whole | 9 | 16 | .ci/run at 870c916 |
-| CI whole | 23 | 28 | .ci/run at 870c916 |
+| install (pip install -e .[test], tools present) | 9 | 7 | .ci/run at 6e0736e |
+| build (xschem netlists, GDS of 3 cells) | 0 | 1 | .ci/run at 6e0736e |
+| test (ring check, 88 pytest cases) | 4 | 3 | .ci/run at 6e0736e |
+| primitives: drc (3 cells, kit KLayout deck) | 9 | 16 | .ci/run at 6e0736e |
+| primitives: lvs (Magic + netgen) | 1 | 1 | .ci/run at 6e0736e |
+| primitives: pex (Magic capacitance) | 1 | 2 | .ci/run at 6e0736e |
+| primitives: spec (bench mos, 3 corners) | 2 | 9 | .ci/run at 6e0736e |
+| signoff primitives, whole | 10 | 17 | .ci/run at 6e0736e |
+| CI whole | 23 | 28 | .ci/run at 6e0736e |
 
 Not built yet and so not measured: the other primitives' benches, the block's DRC, LVS and Magic
 capacitance, its benches over 5 corners and 40 samples, and the faults.
