@@ -6,7 +6,6 @@ wr_singlescale and wr_vecnames), from h21 = fT/(j f): mos_ac_synthetic.txt holds
 1, 10, 100 and 1000 GHz; the others are it with one fault each. write_case writes such a file from
 given fT.
 """
-import importlib.util
 import math
 import os
 import re
@@ -14,6 +13,8 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from bench_post import load_figures
 
 import numpy as np
 import pytest
@@ -24,13 +25,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FIGURES = ROOT / "benches" / "figures.py"
 FT_RATIO_MIN_LIMIT = 0.8  # row mos_ft_ratio_min, signoff/primitives.limits.toml
-
-
-def load_figures():
-    spec = importlib.util.spec_from_file_location("bench_figures", FIGURES)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def case_folder(tmp_path, case):

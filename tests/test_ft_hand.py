@@ -17,7 +17,6 @@ capacitances show (the AC Cgg at 1 GHz is about 61 fF against 47.5 fF from the o
 of Cgd feedback and the gate resistance (rshg, rgo) in the h21 roll-off. At typical it is about 13%
 under. A factor of 2 either way (a ratio of 0.5 or 2) stays far outside 0.75 to 1.25.
 """
-import importlib.util
 import math
 import os
 import re
@@ -25,11 +24,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from bench_post import load_figures
+
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "mos.sp"
-FIGURES = ROOT / "benches" / "figures.py"
 CELLS_AS_BARE = ROOT / "tests" / "cases" / "mos_cells_bare.spice"
 CELLS_AS_FINGERS = ROOT / "tests" / "cases" / "mos_cells_fingers.spice"
 HAND_TOLERANCE = 0.25
@@ -92,13 +92,6 @@ def bench_deck(cells):
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     return "\n".join([f"* {BENCH.name} with its cells from {cells.name}", MODELS, ".temp 27",
                       f'.include "{cells}"', *body, ".end", ""])
-
-
-def load_figures():
-    spec = importlib.util.spec_from_file_location("bench_figures", FIGURES)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def run_bench(folder, cells):
