@@ -11,11 +11,14 @@ SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all setup netlists layouts test check-ring signoff clean
-all: netlists layouts signoff
+all: setup netlists layouts signoff
 
-setup:
+# D7: a fresh machine gets the Python deps; the stamp keeps later runs from reinstalling
+setup: build/setup.stamp
+build/setup.stamp: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
-	mkdir -p $(HOME)/.xschem
+	mkdir -p $(HOME)/.xschem build
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -26,10 +29,10 @@ build/netlist/%.spice: schematics/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	test -s $@
 
-layouts:
+layouts: setup
 	$(PYTHON) -m odeline.library build/gds
 
-test: check-ring
+test: setup check-ring
 	$(PYTHON) -m pytest -q
 
 signoff:
@@ -39,5 +42,5 @@ clean:
 	rm -rf build
 
 # own connectivity check of the standalone guard ring (stands in for its LVS, D13a)
-check-ring: layouts
+check-ring: setup layouts
 	$(PYTHON) -m odeline.checks.ring build/gds/guard_ring_17p88x3p89_r0p36.gds VSS

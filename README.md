@@ -10,10 +10,11 @@ Amplifier Employing Dual-Feed Output Stage With Active Input Split-Stage in 0.13
 On a fresh machine of the project's kind (the kit in `$PDK_ROOT/ihp-sg13g2`; xschem, ngspice,
 KLayout, Magic, netgen and `signoff` on PATH):
 
-    make setup && make      # install the Python deps, build every netlist and layout, run every sign-off
-    make test               # the project's own tests (pytest) and own checks
+    make        # install the Python deps, build every netlist and layout, run every sign-off
+    make test   # the project's own tests (pytest) and own checks
 
-`make` is `make netlists layouts signoff`: xschem netlists every schematic in `schematics/`
+`make` is `make setup netlists layouts signoff`: `setup` installs the package and its deps
+(`pip install -e .[test]`) and makes `$HOME/.xschem`; xschem netlists every schematic in `schematics/`
 into `build/netlist/`, `python3 -m odeline.library build/gds` draws every cell into
 `build/gds/`, and `signoff run signoff/primitives.toml` judges them. `.ci/run` does the same
 from a clean clone and prints `signoff/pending`.
