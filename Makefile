@@ -42,5 +42,6 @@ clean:
 	rm -rf build
 
 # own connectivity check of the standalone guard ring (stands in for its LVS, D13a)
+# the ring's cell name comes from odeline.library, where it is drawn
 check-ring: setup layouts
-	$(PYTHON) -m odeline.checks.ring build/gds/guard_ring_17p88x3p89_r0p36.gds VSS
+	$(PYTHON) -m odeline.checks.ring build/gds/$$($(PYTHON) -c 'from odeline.library import RING_CELL; print(RING_CELL)').gds VSS
