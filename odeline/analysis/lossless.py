@@ -82,3 +82,20 @@ def gm_z_for(over_cda_db_target):
     The lossless ratio is 2 (gm z0)^2, the only place where gm x z0 enters the comparison.
     """
     return math.sqrt(10 ** (over_cda_db_target / 10) / 2)
+
+
+def cascade_over_cda_db(gm_z, case, x=0.02):
+    """One case of the ideal-element cascade over the conventional amplifier at x of the cut-off, dB."""
+    from odeline.analysis import ideal_decks as decks
+
+    if case not in CASES:
+        raise dfda.AnalysisInputError(f"unknown case {case!r}: one of {sorted(CASES)}")
+    amplifier = uniform_amplifier(gm_z)
+    line = amplifier.as_gate
+    spec = decks.LineSpec(line.l_h, line.c_f, SECTIONS_AS)
+    f_hz = x * LINE_FC_HZ
+    # Read the first point of a short sweep: ngspice needs a span
+    sweep = decks.Sweep(3, f_hz, 2 * f_hz)
+    result = decks.run_cascade(spec, spec, spec, spec, amplifier.gm_as_s, amplifier.gm_df_s, case, sweep)
+    omega = np.array([2 * math.pi * result.freq_hz[0]])
+    return float(dfda.to_db(result.gain[:1] / cda_reference(omega, amplifier))[0])
