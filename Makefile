@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists layouts test check-ring signoff clean
+.PHONY: all setup netlists layouts analysis test check-ring signoff clean
 all: setup netlists layouts signoff
 
 # D7: a fresh machine gets the Python deps; the stamp keeps later runs from reinstalling
@@ -31,6 +31,11 @@ build/netlist/%.spice: schematics/%.sch
 
 layouts: setup
 	$(PYTHON) -m odeline.library build/gds
+
+# analysis report and its plots; CI writes its copy under build/
+ANALYSIS_OUT ?= docs/analysis.md
+analysis: setup
+	$(PYTHON) -m odeline.analysis.report $(ANALYSIS_OUT)
 
 test: setup check-ring
 	$(PYTHON) -m pytest -q

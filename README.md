@@ -62,6 +62,9 @@ See the plan's section 3: `odeline/` (Python package), `schematics/` (xschem), `
 
 ## Reports
 
+- `docs/analysis.md`: the amplifier's gain equations against the reference paper and an ideal-element
+  simulation, the devices at their bias, the power split, line values and fault predictions, with
+  the run that made them. `make analysis` writes it again.
 - `docs/primitives.md`: the primitive cells' figures (fT after extraction over corners), with the
   run that made them.
 - `docs/review.md`: one row per design-review finding with the test or run that covers it, and
