@@ -27,21 +27,22 @@ yet names the issue part that will write it.
 
 ## CI time per stage
 
-Measured on this machine from a clean clone with an empty HOME, at commit 6e0736e:
+Measured on this machine from a clean clone with an empty HOME, at commit b0663d4:
 `CI=true HOME=$(mktemp -d) bash .ci/run` (8 cores), and the same under `taskset -c 0,1` (2 cores).
 The signoff rows are the group times that `signoff run signoff/primitives.toml` prints.
 
 | stage | seconds, 8 cores | seconds, 2 cores | run |
 |---|---|---|---|
-| install (pip install -e .[test], tools present) | 9 | 7 | .ci/run at 6e0736e |
-| build (xschem netlists, GDS of 3 cells) | 0 | 1 | .ci/run at 6e0736e |
-| test (ring check, 88 pytest cases) | 4 | 3 | .ci/run at 6e0736e |
-| primitives: drc (3 cells, kit KLayout deck) | 9 | 16 | .ci/run at 6e0736e |
-| primitives: lvs (Magic + netgen) | 1 | 1 | .ci/run at 6e0736e |
-| primitives: pex (Magic capacitance) | 1 | 2 | .ci/run at 6e0736e |
-| primitives: spec (bench mos, 3 corners) | 2 | 9 | .ci/run at 6e0736e |
-| signoff primitives, whole | 10 | 17 | .ci/run at 6e0736e |
-| CI whole | 23 | 28 | .ci/run at 6e0736e |
+| install (pip install -e .[test], tools present) | 7 | 8 | .ci/run at b0663d4 |
+| build (xschem netlists, GDS of 3 cells) | 1 | 0 | .ci/run at b0663d4 |
+| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 14 | 15 | .ci/run at b0663d4 |
+| test (ring check, 284 pytest cases) | 32 | 33 | .ci/run at b0663d4 |
+| primitives: drc (3 cells, kit KLayout deck) | 9 | 16 | .ci/run at b0663d4 |
+| primitives: lvs (Magic + netgen) | 1 | 1 | .ci/run at b0663d4 |
+| primitives: pex (Magic capacitance) | 1 | 1 | .ci/run at b0663d4 |
+| primitives: spec (bench mos, 3 corners) | 2 | 9 | .ci/run at b0663d4 |
+| signoff primitives, whole | 10 | 17 | .ci/run at b0663d4 |
+| CI whole | 64 | 73 | .ci/run at b0663d4 |
 
 Not built yet and so not measured: the other primitives' benches, the block's DRC, LVS and Magic
 capacitance, its benches over 5 corners and 40 samples, and the faults.
