@@ -13,27 +13,20 @@ PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 Q_AT_10_GHZ = 11.0
 
 
-def uniform(z0_ohm, fc_hz, **losses):
-    omega_c = 2 * math.pi * fc_hz
-    return decks.LineSpec(2 * z0_ohm / omega_c, 2 / (omega_c * z0_ohm), 2, **losses)
-
-
 def series_r(l_h):
     return 2 * math.pi * 10e9 * l_h / Q_AT_10_GHZ
 
 
+REFERENCE = tracking.reference_sets()
 # Four lines each: active-split gate and drain, dual-feed gate and drain, with gm of both devices
 SETS = {
-    "lossless, alike": ([uniform(50, 40e9)] * 4, 0.02, 0.02),
-    "lossy, alike": ([uniform(50, 40e9, r_series_ohm=1.5, r_gate_ohm=5.0),
-                      uniform(50, 40e9, r_series_ohm=1.5, r_shunt_ohm=1000.0),
-                      uniform(50, 40e9, r_series_ohm=1.5, r_gate_ohm=5.0),
-                      uniform(50, 40e9, r_series_ohm=1.5, r_shunt_ohm=1000.0)], 0.02, 0.02),
-    "lossy, unlike, series capacitor": ([
+    "lossless, alike": REFERENCE["lossless"],
+    "lossy, alike": REFERENCE["lossy"],
+    "lossy, unlike, series capacitor": ((
         decks.LineSpec(0.4e-9, 122e-15, 2, r_series_ohm=series_r(0.4e-9), r_gate_ohm=8.0),
         decks.LineSpec(0.23e-9, 30e-15, 2, r_series_ohm=series_r(0.23e-9), r_shunt_ohm=900.0),
         decks.LineSpec(0.23e-9, 85e-15, 2, r_series_ohm=series_r(0.23e-9), r_gate_ohm=6.0, c_series_f=0.5e-12),
-        decks.LineSpec(0.12e-9, 40e-15, 2, r_series_ohm=series_r(0.12e-9), r_shunt_ohm=650.0)], 0.035, 0.05),
+        decks.LineSpec(0.12e-9, 40e-15, 2, r_series_ohm=series_r(0.12e-9), r_shunt_ohm=650.0)), 0.035, 0.05),
 }
 
 
@@ -44,14 +37,10 @@ def report(name, deviation):
     return deviation_db
 
 
-def four_sections(spec):
-    return decks.LineSpec(spec.l_h, spec.c_f, 4, spec.r_series_ohm, spec.r_gate_ohm, spec.r_shunt_ohm)
-
-
 @pytest.mark.parametrize("name", SETS)
 def test_conventional_amplifier_tracks(name):
     (gate, drain, _, _), gm_s, _ = SETS[name]
-    assert tracking.tracks(report(f"cda, {name}", tracking.track_cda(four_sections(gate), four_sections(drain), gm_s)))
+    assert tracking.tracks(report(f"cda, {name}", tracking.track_cda(tracking.with_taps(gate, 4), tracking.with_taps(drain, 4), gm_s)))
 
 
 @pytest.mark.parametrize("idle", ["terminated", "open"])

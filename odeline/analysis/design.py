@@ -6,6 +6,7 @@ import numpy as np
 
 from odeline.analysis import dfda
 from odeline.analysis import ideal_decks as decks
+from odeline.analysis import tracking
 
 SECTIONS = 2
 Z_SYSTEM_OHM = 50.0
@@ -83,8 +84,6 @@ def line_specs(devices, values):
 
 
 def amplifier(devices, values):
-    from odeline.analysis import tracking
-
     return tracking.equation_amplifier(*line_specs(devices, values), devices.gm_as_s, devices.gm_df_s)
 
 

@@ -4,6 +4,7 @@ import math
 import numpy as np
 
 from odeline.analysis import dfda
+from odeline.analysis import ideal_decks as decks
 
 # Gains over a 4-section conventional amplifier, "Fully Integrated Efficient and Wideband
 # Distributed Amplifier Employing Dual-Feed Output Stage With Active Input Split-Stage in
@@ -86,8 +87,6 @@ def gm_z_for(over_cda_db_target):
 
 def cascade_over_cda_db(gm_z, case, x=0.02):
     """One case of the ideal-element cascade over the conventional amplifier at x of the cut-off, dB."""
-    from odeline.analysis import ideal_decks as decks
-
     if case not in CASES:
         raise dfda.AnalysisInputError(f"unknown case {case!r}: one of {sorted(CASES)}")
     amplifier = uniform_amplifier(gm_z)

@@ -4,16 +4,23 @@ import subprocess
 import sys
 from pathlib import Path
 
+import matplotlib
 import numpy as np
+
+# Draw without a display
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 from odeline.analysis import design
 from odeline.analysis import device
 from odeline.analysis import dfda
+from odeline.analysis import ideal_decks as decks
 from odeline.analysis import lossless
 from odeline.analysis import tracking
 
 COMMAND = "make analysis"
 CORNERS = ("tt", "ss", "ff")
+SWEEP_VGS_V = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 PLOT_DPI = 80
 
 
@@ -45,11 +52,6 @@ def ghz(f_hz):
 
 def plot_cases(path):
     """Gain of the three cases over the 4-section conventional amplifier against frequency."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from odeline.analysis import ideal_decks as decks
-
     gm_z = lossless.gm_z_for(lossless.PAPER_OVER_CDA_DB["wt"])
     amplifier = lossless.uniform_amplifier(gm_z)
     x = np.linspace(0.01, 0.9, 90)
@@ -76,10 +78,6 @@ def plot_cases(path):
 
 
 def plot_s21(path, curves):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for label, (freq_hz, s21, style) in curves.items():
         axes.plot(freq_hz / 1e9, s21, style, label=label)
@@ -160,23 +158,11 @@ def section_lossless(plot_name):
 
 
 def tracking_rows():
-    from odeline.analysis import ideal_decks as decks
-
-    def uniform(z0_ohm, fc_hz, **losses):
-        omega_c = 2 * math.pi * fc_hz
-        return decks.LineSpec(2 * z0_ohm / omega_c, 2 / (omega_c * z0_ohm), 2, **losses)
-
-    sets = {
-        "lossless": ([uniform(50, 40e9)] * 4, 0.02, 0.02),
-        "lossy": ([uniform(50, 40e9, r_series_ohm=1.5, r_gate_ohm=5.0),
-                   uniform(50, 40e9, r_series_ohm=1.5, r_shunt_ohm=1000.0),
-                   uniform(50, 40e9, r_series_ohm=1.5, r_gate_ohm=5.0),
-                   uniform(50, 40e9, r_series_ohm=1.5, r_shunt_ohm=1000.0)], 0.02, 0.02),
-    }
+    sets = tracking.reference_sets()
     rows = []
     for name, (lines, gm_as_s, gm_df_s) in sets.items():
         gate, drain, df_gate, df_drain = lines
-        four = [decks.LineSpec(s.l_h, s.c_f, 4, s.r_series_ohm, s.r_gate_ohm, s.r_shunt_ohm) for s in (gate, drain)]
+        four = [tracking.with_taps(spec, 4) for spec in (gate, drain)]
         checks = [("4-section conventional", tracking.track_cda(*four, gm_as_s)),
                   ("split stage, terminated", tracking.track_as_stage(gate, drain, gm_as_s, "terminated")),
                   ("split stage, open", tracking.track_as_stage(gate, drain, gm_as_s, "open")),
@@ -230,6 +216,12 @@ def section_devices(choice):
                   f"{at_08[size].cgg_ac_f * 1e15:.1f}", f"{at_08[size].cgg_ac_f / hand[size].saturated_f:.2f}"]
                  for size in ("as", "df")]
     cox = device.gate_oxide_capacitance_f_per_m2()
+    sweep_rows = []
+    for size in ("as", "df"):
+        for f in device.device_sweep(size, SWEEP_VGS_V, "tt"):
+            sweep_rows.append([size, f"{f.vgs_v:.2f}", f"{f.id_a * 1e3:.3f}", f"{f.gm_s * 1e3:.2f}",
+                               f"{f.cgg_ac_f * 1e15:.1f}", f"{f.cdd_ac_f * 1e15:.1f}", f"{f.rds_ac_ohm:.0f}",
+                               f"{f.rg_ohm:.1f}"])
     lines = ["## Gain devices at the operating point", "",
              "Active-split (as) device: `sg13_lv_nmos` w 12.5 um (10 fingers of 1.25 um), m 3. Dual-feed (df) "
              "device: w 17.5 um (14 fingers), m 3. Both at L 0.13 um, the kit's least 1.2 V gate (rules Gat.a, "
@@ -239,6 +231,11 @@ def section_devices(choice):
              "non-quasi-static gate charge.", "",
              table(["device", "corner", "VGS, V", "Id, mA", "gm, mS", "Cgg at 1 GHz, fF", "Cgg from op, fF",
                     "Cdd at 1 GHz, fF", "Rds, ohm", "Rg, ohm"], rows), "",
+             "Over the bias range at the typical corner:", "",
+             table(["device", "VGS, V", "Id, mA", "gm, mS", "Cgg at 1 GHz, fF", "Cdd at 1 GHz, fF", "Rds, ohm",
+                    "Rg, ohm"], sweep_rows), "",
+             "The gate capacitance that the paper's equations call Cgs is what a gate line sees at each tap: the "
+             "device's Cgg with its drain at AC ground, read here at 1 GHz.", "",
              f"Hand calculation of the gate capacitance: Cox = eps_ox / tox = {cox * 1e3:.2f} fF/um^2 from the "
              "kit's typical oxide thickness, times W L, and 2/3 of it for a saturated channel, against the model's "
              "Cgg at VGS 0.8 V, typical. The ratio is held within 1.10 to 1.35 (`tests/test_analysis_device.py`): "

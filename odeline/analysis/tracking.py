@@ -17,6 +17,27 @@ STAGE_CASES = {"wt": ("terminated", "terminated"), "wot": ("open", "open"),
                "one_side": ("terminated", "open")}
 
 
+def uniform_spec(z0_ohm, fc_hz, taps=2, **losses):
+    """Deck line of a given z0 and cut-off."""
+    omega_c = 2 * math.pi * fc_hz
+    return decks.LineSpec(2 * z0_ohm / omega_c, 2 / (omega_c * z0_ohm), taps, **losses)
+
+
+def with_taps(spec, taps):
+    """The same line with another tap count."""
+    return decks.LineSpec(spec.l_h, spec.c_f, taps, spec.r_series_ohm, spec.r_gate_ohm, spec.r_shunt_ohm,
+                          spec.c_series_f)
+
+
+def reference_sets():
+    """Lines alike at 50 ohm and 40 GHz, gm 20 mS: {name: ((as gate, as drain, df gate, df drain), gm as, gm df)}."""
+    gate = dict(r_series_ohm=1.5, r_gate_ohm=5.0)
+    drain = dict(r_series_ohm=1.5, r_shunt_ohm=1000.0)
+    lossy = (uniform_spec(50, 40e9, **gate), uniform_spec(50, 40e9, **drain),
+             uniform_spec(50, 40e9, **gate), uniform_spec(50, 40e9, **drain))
+    return {"lossless": ((uniform_spec(50, 40e9),) * 4, 0.02, 0.02), "lossy": (lossy, 0.02, 0.02)}
+
+
 def equation_line(spec):
     """The equations' view of a deck line: a gate behind a series capacitor shows their series value."""
     r_shunt_ohm = math.inf if spec.r_shunt_ohm is None else spec.r_shunt_ohm
