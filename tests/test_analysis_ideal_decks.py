@@ -221,8 +221,8 @@ def test_good_case_file_reads():
 
 @pytest.mark.parametrize("case, vectors, sweep, words", [
     ("ideal_garbled.txt", ["v(drain_b)"], LOW, "not all numbers"),
-    ("ideal_missing_column.txt", ["v(drain_b)"], LOW, "header"),
-    ("ideal_good.txt", ["v(drain_b)", "v(drain_a)"], LOW, "header"),
+    ("ideal_missing_column.txt", ["v(drain_b)"], LOW, "header|no column"),
+    ("ideal_good.txt", ["v(drain_b)", "v(drain_a)"], LOW, "no column for v\\(drain_a\\)"),
     ("ideal_nan.txt", ["v(drain_b)"], LOW, "NaN"),
     ("ideal_short_row.txt", ["v(drain_b)"], LOW, "2 values for 3 columns"),
     ("ideal_good.txt", ["v(drain_b)"], Sweep(4, 0.5e9, 1.5e9), "3 rows for a sweep of 4"),

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from odeline import wrdata
+
 DATA_FILE = "ideal_ac.txt"
 RUN_TIMEOUT_S = 120
 IDLE_ENDS = ("terminated", "open")
@@ -418,39 +420,20 @@ def _tail(text, lines=6):
 def read_wrdata(path, vectors, sweep):
     """(freq_hz, {vector: complex array}) from a wrdata file of complex vectors, read strictly.
 
-    The header must be 'frequency' then each vector twice (real, imaginary) in the order given; every
-    row must hold that many finite numbers, there must be sweep.points rows, and the frequencies must
-    run from f_start_hz to f_stop_hz, increasing.
+    Beyond the shared reader's checks there must be sweep.points rows, and the frequencies must run
+    from f_start_hz to f_stop_hz, increasing.
     """
     path = Path(path)
-    if not path.is_file():
-        raise IdealDeckError(f"{path.name}: no such file (ngspice wrote no data)")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise IdealDeckError(f"{path.name}: empty")
-    expected = ["frequency"] + [name.lower() for name in vectors for _ in range(2)]
-    header = [word.lower() for word in lines[0]]
-    if header != expected:
-        raise IdealDeckError(f"{path.name}: header '{' '.join(lines[0])[:120]}' is not '{' '.join(expected)}'")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(expected):
-            raise IdealDeckError(f"{path.name}, line {number}: {len(words)} values for {len(expected)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise IdealDeckError(f"{path.name}, line {number}: not all numbers: {' '.join(words)[:80]}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise IdealDeckError(f"{path.name}, line {number}: NaN or infinity")
-        rows.append(values)
-    if len(rows) != sweep.points:
-        raise IdealDeckError(f"{path.name}: {len(rows)} rows for a sweep of {sweep.points} points")
-    table = np.array(rows)
-    freq_hz = table[:, 0]
+    try:
+        freq_list_hz, columns = wrdata.read_wrdata(path, vectors)
+    except wrdata.Garbled as error:
+        raise IdealDeckError(str(error)) from None
+    if len(freq_list_hz) != sweep.points:
+        raise IdealDeckError(f"{path.name}: {len(freq_list_hz)} rows for a sweep of {sweep.points} points")
+    freq_hz = np.array(freq_list_hz)
     if np.any(np.diff(freq_hz) <= 0):
         raise IdealDeckError(f"{path.name}: frequency does not increase strictly")
     for value, wanted in ((freq_hz[0], sweep.f_start_hz), (freq_hz[-1], sweep.f_stop_hz)):
         if not math.isclose(value, wanted, rel_tol=1e-6):
             raise IdealDeckError(f"{path.name}: sweep ends at {value:g} Hz, the deck asked {wanted:g} Hz")
-    columns = {name: table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index] for index, name in enumerate(vectors)}
-    return freq_hz, columns
+    return freq_hz, {name: np.array(columns[name]) for name in vectors}
