@@ -18,15 +18,14 @@ of Cgd feedback and the gate resistance (rshg, rgo) in the h21 roll-off. At typi
 under. A factor of 2 either way (a ratio of 0.5 or 2) stays far outside 0.75 to 1.25.
 """
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 from bench_post import load_figures
 
 import pytest
+
+from odeline import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "mos.sp"
@@ -55,28 +54,12 @@ print gm_s cgg_f cgsol_f cgdol_f fug_hz
 """
 
 
-def kit_folder(folder):
-    """A run folder with the kit's .spiceinit beside the deck (architecture D6). What is missing fails."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH: the hand calculation cannot run")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set: the kit's models cannot be found")
-    spiceinit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not spiceinit.is_file():
-        pytest.fail(f"the kit's {spiceinit} is missing")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    return folder
-
-
-def run_ngspice(folder, name, text):
-    (folder / name).write_text(text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=os.environ | {"PDK": "ihp-sg13g2"},
-                          capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if done.returncode != 0 or errors:
-        pytest.fail(f"ngspice {name} failed (exit {done.returncode}): {errors[:3] or log[-400:]}")
-    return log
+def run_ngspice(deck, read=None):
+    """(log, what read took from the run folder); a run that fails fails the test."""
+    try:
+        return spice.run(deck, kit="ihp-sg13g2", read=read, timeout_s=300)
+    except spice.SpiceError as error:
+        pytest.fail(str(error))
 
 
 def printed(log, name):
@@ -94,19 +77,18 @@ def bench_deck(cells):
                       f'.include "{cells}"', *body, ".end", ""])
 
 
-def run_bench(folder, cells):
-    run_ngspice(kit_folder(folder), "mos_bench.sp", bench_deck(cells))
-    figures, _ = load_figures().mos(folder)
+def run_bench(cells):
+    _, (figures, _) = run_ngspice(bench_deck(cells), read=load_figures().mos)
     return dict(figures)
 
 
 @pytest.fixture(scope="module")
-def bench_figures(tmp_path_factory):
-    return run_bench(tmp_path_factory.mktemp("mos_bench"), CELLS_AS_BARE)
+def bench_figures():
+    return run_bench(CELLS_AS_BARE)
 
 
-def test_bench_ft_against_gm_over_2pi_cgg(tmp_path, bench_figures):
-    log = run_ngspice(kit_folder(tmp_path), "op.sp", OP_DECK)
+def test_bench_ft_against_gm_over_2pi_cgg(bench_figures):
+    log, _ = run_ngspice(OP_DECK)
     gm_s = printed(log, "gm_s")
     cgg_total_f = printed(log, "cgg_f") + printed(log, "cgsol_f") + printed(log, "cgdol_f")
     ft_hand_hz = gm_s / (2 * math.pi * cgg_total_f)
@@ -128,8 +110,8 @@ def test_bench_gives_ratio_one_when_the_cells_are_their_bare_devices(bench_figur
     assert bench_figures["ft_f10_fingers_ghz"] != pytest.approx(bench_figures["ft_f10_bare_ghz"], rel=1e-3)
 
 
-def test_bench_gives_wiring_ratio_one_when_the_cells_are_their_fingers(tmp_path):
-    figures = run_bench(tmp_path, CELLS_AS_FINGERS)
+def test_bench_gives_wiring_ratio_one_when_the_cells_are_their_fingers():
+    figures = run_bench(CELLS_AS_FINGERS)
     print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     assert figures["ft_f10_wiring_ratio"] == pytest.approx(1, abs=1e-6)
     assert figures["ft_f14_wiring_ratio"] == pytest.approx(1, abs=1e-6)

@@ -1,13 +1,10 @@
 """Gain devices: operating point, mirror bias and power split."""
 import math
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from odeline import spice
 from odeline.tech import KIT_NAME, kit_root
 
 VDD_V = 1.2
@@ -161,29 +158,11 @@ def model_line(corner, kit=KIT_NAME):
 
 
 def run_ngspice(deck, kit=KIT_NAME):
-    """ngspice log of a deck run in a fresh temporary folder with the kit's .spiceinit beside it."""
-    spiceinit = kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise DeviceError("ngspice is not on PATH")
-    if not spiceinit.is_file():
-        raise DeviceError(f"the kit's {spiceinit} is missing")
-    with tempfile.TemporaryDirectory(prefix="device_") as folder:
-        shutil.copy(spiceinit, Path(folder) / ".spiceinit")
-        (Path(folder) / "deck.sp").write_text(deck)
-        try:
-            done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                  env=os.environ | {"PDK": kit}, timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise DeviceError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    # catch ngspice's own error lines, as it can exit 0 after them
-    failures = [line for line in log.splitlines()
-                if re.match(r"\s*(error|fatal)\b", line, re.I)
-                or re.search(r"simulation\(s\) aborted|singular matrix|timestep too small", line, re.I)]
-    if done.returncode != 0 or failures:
-        raise DeviceError(f"ngspice failed (exit {done.returncode}): {failures[:3] or log[-400:]}")
-    return log
+    """ngspice log of a deck run beside the kit's .spiceinit."""
+    try:
+        return spice.run(deck, kit, timeout_s=NGSPICE_TIMEOUT_S)[0]
+    except spice.SpiceError as error:
+        raise DeviceError(str(error)) from None
 
 
 def printed_values(log, names):

@@ -2,15 +2,12 @@
 import cmath
 import math
 import numbers
-import re
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from odeline import spice
 from odeline import wrdata
 
 DATA_FILE = "ideal_ac.txt"
@@ -393,28 +390,12 @@ def _available_w(amplitude_v, r_ohm):
 
 def run_deck(netlist, vectors, sweep):
     """(freq_hz, {vector: complex array}) from running netlist with ngspice -b in a fresh folder."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise IdealDeckError("ngspice is not on PATH")
-    with tempfile.TemporaryDirectory(prefix="ideal_deck_") as folder:
-        deck = Path(folder) / "deck.cir"
-        deck.write_text(netlist)
-        try:
-            done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                  errors="replace", timeout=RUN_TIMEOUT_S, stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            raise IdealDeckError(f"ngspice ran past {RUN_TIMEOUT_S} s") from None
-        output = done.stdout + done.stderr
-        if done.returncode != 0:
-            raise IdealDeckError(f"ngspice exited with {done.returncode}: {_tail(output)}")
-        errors = [line.strip() for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-        if errors:
-            raise IdealDeckError(f"ngspice reported: {' | '.join(errors[:3])}")
-        return read_wrdata(Path(folder) / DATA_FILE, vectors, sweep)
-
-
-def _tail(text, lines=6):
-    return " | ".join(line.strip() for line in text.strip().splitlines()[-lines:])
+    try:
+        _, read = spice.run(netlist, read=lambda folder: read_wrdata(folder / DATA_FILE, vectors, sweep),
+                            timeout_s=RUN_TIMEOUT_S)
+    except spice.SpiceError as error:
+        raise IdealDeckError(str(error)) from None
+    return read
 
 
 def read_wrdata(path, vectors, sweep):
