@@ -1,7 +1,9 @@
-"""Post script of the benches: `python3 benches/figures.py BENCH` reads the vectors that BENCH's deck
-wrote with wrdata into $SIGNOFF_DIR (the current folder where that is not set) and prints its
-figures as `name = number` (architecture D23). A missing or garbled file exits non-zero with a
-message; no figure is ever printed as zero in its place. Each bench adds one function to BENCHES.
+"""Post script of the benches
+
+`python3 benches/figures.py BENCH` reads the vectors that BENCH's deck wrote with wrdata into
+$SIGNOFF_DIR (the current folder where that is not set) and prints its figures as
+`name = number`. A missing or garbled file exits non-zero with a message; no figure is ever
+printed as zero in its place. Each bench adds one function to BENCHES.
 """
 import math
 import os
@@ -10,8 +12,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the repo's odeline, installed or not
 
+from odeline.currents import imbalance_pct, layout_error_pct, single_point  # noqa: E402
+from odeline.rf import cmim as cmim_figures  # noqa: E402
+from odeline.rf import rterm  # noqa: E402
 from odeline.rf.ft import FtError, ft_hz, ft_ratio_min  # noqa: E402
-from odeline.wrdata import read_wrdata  # noqa: E402
+from odeline.worst import greatest  # noqa: E402
+from odeline.wrdata import read_wrdata, read_wrdata_real  # noqa: E402
 
 
 def _h21(vectors, drain, gate):
@@ -55,7 +61,45 @@ def mos(folder):
     return figures, f"least fT ratio from {cell}; least wiring ratio from {wiring_cell}"
 
 
-BENCHES = {"mos": mos}
+PAIR_FILE = "pair_dc.txt"
+
+
+def pair(folder):
+    """Both drain currents of the mirrored pair and their imbalance (the row pair_id_imbalance_pct)."""
+    path = Path(folder) / PAIR_FILE
+    point = single_point(*read_wrdata_real(path, "v-sweep", ["i(vdl)", "i(vdr)"]), path)
+    left_a, right_a = point["i(vdl)"], point["i(vdr)"]
+    figures = [("id_left_ma", abs(left_a) * 1e3), ("id_right_ma", abs(right_a) * 1e3),
+               ("id_imbalance_pct", imbalance_pct(left_a, right_a))]
+    return figures, "pair_nmos_f10_w1p25_l0p13_m3 at VGS 0.8 V, VDS 1.2 V"
+
+
+# mirror: tag -> (output source of the drawn mirror, of the same mirror of bare devices)
+MIRROR_OUTPUTS = {
+    "as": ("vout_as", "vout_as_bare"),
+    "df": ("vout_df", "vout_df_bare"),
+}
+MIRROR_FILE = "mirror_dc.txt"
+
+
+def mirror(folder):
+    """Output current of each drawn mirror and of its bare twin; the greatest error is the row's figure."""
+    path = Path(folder) / MIRROR_FILE
+    names = [f"i({source})" for pair_of_sources in MIRROR_OUTPUTS.values() for source in pair_of_sources]
+    point = single_point(*read_wrdata_real(path, "i-sweep", names), path)
+    figures, errors = [], {}
+    for tag, (drawn, bare) in MIRROR_OUTPUTS.items():
+        drawn_a, bare_a = point[f"i({drawn})"], point[f"i({bare})"]
+        errors[tag] = layout_error_pct(drawn_a, bare_a)
+        figures += [(f"i_out_{tag}_drawn_ma", abs(drawn_a) * 1e3), (f"i_out_{tag}_bare_ma", abs(bare_a) * 1e3),
+                    (f"layout_error_{tag}_pct", errors[tag])]
+    worst_pct, worst_tag = greatest(errors)
+    figures.append(("layout_error_pct", worst_pct))
+    return figures, f"greatest layout error from the {worst_tag} mirror"
+
+
+BENCHES = {"mos": mos, "pair": pair, "mirror": mirror, "cmim": cmim_figures.figures,
+           "rterm": rterm.figures}
 
 
 def main(argv):
@@ -65,7 +109,7 @@ def main(argv):
     bench, folder = argv[1], os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures, note = BENCHES[bench](folder)
-    except (OSError, ValueError) as error:  # Garbled and FtError are ValueErrors
+    except (OSError, ValueError) as error:  # every figure error is a ValueError
         print(f"Error: figures.py {bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

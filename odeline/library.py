@@ -1,14 +1,14 @@
-"""The cells of the library at the sizes the AS-DFDA uses, and a writer of one GDS per cell.
-
-Sizes: architecture decision D11 (Table 1 of the reference paper, L = 0.13 um by D1).
-Run: python3 -m odeline.library build/gds
-"""
+"""Library cells at the amplifier's sizes"""
 import sys
 from pathlib import Path
 
 from odeline.layout import geom
+from odeline.primitives.cmim import cmim_array
 from odeline.primitives.guard_ring import guard_ring
+from odeline.primitives.mirror import current_mirror, mirror_name
 from odeline.primitives.mos import mos
+from odeline.primitives.pair import mirrored_pair, pair_name
+from odeline.primitives.rppd import rppd_termination
 
 # drawing choices shared by the MOS cells (um)
 STRAP_W_UM = 0.6      # source strap and gate bus height
@@ -21,6 +21,38 @@ MOS_CELLS = {
     "nmos_f14_w1p25_l0p13_m3": (14, 1.25, 0.13, 3, 1),   # dual-feed device
 }
 
+PAIR_GAP_UM = 1.2     # between the two rows of a mirrored pair, on its axis
+PAIR_CELLS = {
+    # name: (fingers, finger_w_um, l_um, mult, dummies_per_side)
+    pair_name(10, 1.25, 0.13, 3): (10, 1.25, 0.13, 3, 1),   # active-split pair of one gate-line tap
+}
+
+MIRROR_STRAP_W_UM = 1.0   # two rows of vias on each source strap
+MIRROR_ROW_GAP_UM = 1.0
+MIRROR_SPINE_W_UM = 2.0
+MIRROR_CELLS = {
+    # name: (output_fingers, output_rows, finger_w_um, l_um, dummies_per_side); reference: two fingers
+    mirror_name(2, 120, 1.25, 0.13): (120, 5, 1.25, 0.13, 1),   # active-split gate-line bias, 4 devices
+    mirror_name(2, 84, 1.25, 0.13): (84, 3, 1.25, 0.13, 1),     # dual-feed gate bias, 2 devices
+}
+
+# square MIM units under the kit's largest (MIM.g); 10 pF needs more than one, so the two large
+# capacitors take 2 x 2 units and C_C one
+CMIM_CELLS = {
+    # name: (unit_w_um, unit_l_um, rows, columns)
+    "cmim_w18p2_l18p2_r1_c1": (18.2, 18.2, 1, 1),   # coupling capacitor C_C, 0.50 pF
+    "cmim_w28p8_l28p8_r2_c2": (28.8, 28.8, 2, 2),   # DC block, 5.0 pF
+    "cmim_w40p8_l40p8_r2_c2": (40.8, 40.8, 2, 2),   # supply decoupling, 10.0 pF
+}
+
+# straight rppd bodies: (w_um, l_um, target_ohm), l from the target at the typical corner
+RPPD_CELLS = {
+    "rppd_w12_l2p04": (12.0, 2.04, 50.0),    # input gate-line termination
+    "rppd_w6_l2p275": (6.0, 2.275, 110.0),   # idle drain-line termination
+    "rppd_w2_l38p42": (2.0, 38.42, 5000.0),  # dual-feed gate bias
+}
+RPPD_PLATE_UM = 1.0   # Metal1 plate over each head, along the current
+
 # the ring of the active-split device, standing alone for DRC (its LVS: signoff/pending)
 RING_CELL = "guard_ring_17p88x3p89_r0p36"
 
@@ -31,6 +63,35 @@ def build_mos(name):
     top = mos(layout, fingers, finger_w_um, l_um, mult, dummies, STRAP_W_UM, RING_GAP_UM, RING_W_UM)
     if top.name != name:
         raise RuntimeError(f"cell {name} was drawn as {top.name}")
+    return layout, top
+
+
+def build_pair(name):
+    layout = geom.new_layout()
+    fingers, finger_w_um, l_um, mult, dummies = PAIR_CELLS[name]
+    top = mirrored_pair(layout, fingers, finger_w_um, l_um, mult, dummies, STRAP_W_UM, PAIR_GAP_UM, RING_GAP_UM,
+                        RING_W_UM)
+    return layout, top
+
+
+def build_mirror(name):
+    layout = geom.new_layout()
+    output_fingers, rows, finger_w_um, l_um, dummies = MIRROR_CELLS[name]
+    top = current_mirror(layout, output_fingers, rows, finger_w_um, l_um, dummies, MIRROR_STRAP_W_UM,
+                         MIRROR_ROW_GAP_UM, MIRROR_SPINE_W_UM, RING_GAP_UM, RING_W_UM)
+    return layout, top
+
+
+def build_cmim(name):
+    layout = geom.new_layout()
+    top = cmim_array(layout, *CMIM_CELLS[name])
+    return layout, top
+
+
+def build_rppd(name):
+    layout = geom.new_layout()
+    w_um, l_um, _ = RPPD_CELLS[name]
+    top = rppd_termination(layout, w_um, l_um, RPPD_PLATE_UM)
     return layout, top
 
 
@@ -47,18 +108,29 @@ def build_ring():
     return alone, cell
 
 
+def builders():
+    """{cell name: function returning (layout, top cell)} for every cell of the library."""
+    table = {name: build_mos for name in MOS_CELLS}
+    table[RING_CELL] = lambda name: build_ring()
+    table.update({name: build_pair for name in PAIR_CELLS})
+    table.update({name: build_mirror for name in MIRROR_CELLS})
+    table.update({name: build_cmim for name in CMIM_CELLS})
+    table.update({name: build_rppd for name in RPPD_CELLS})
+    return table
+
+
 def all_cells():
-    return list(MOS_CELLS) + [RING_CELL]
+    return list(builders())
 
 
 def write_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in MOS_CELLS:
-        layout, top = build_mos(name)
+    for name, build in builders().items():
+        layout, top = build(name)
+        if top.name != name:
+            raise RuntimeError(f"cell {name} was drawn as {top.name}")
         top.write(str(folder / f"{name}.gds"))
-    layout, top = build_ring()
-    top.write(str(folder / f"{RING_CELL}.gds"))
     return all_cells()
 
 

@@ -7,12 +7,9 @@ class Garbled(ValueError):
     """A file written by a deck that cannot be read as the deck writes it."""
 
 
-def read_wrdata(path, names):
-    """(frequencies, {name: complex values}) from an ngspice wrdata file of complex vectors.
-
-    The deck sets wr_singlescale and wr_vecnames: one header line 'frequency n1 n1 n2 n2 ...' (real and
-    imaginary part of each vector), then one row a point. Every name in names must be there.
-    """
+def _rows(path, scale_name, values_per_vector, names, least_rows):
+    """(header, column of each vector, rows of floats) of a wrdata file written with wr_singlescale and
+    wr_vecnames: one header line 'scale n1 [n1] n2 [n2] ...', then one row a point."""
     path = Path(path)
     if not path.is_file():
         raise Garbled(f"{path}: no such file (did the deck run and write it?)")
@@ -20,13 +17,16 @@ def read_wrdata(path, names):
     if not lines:
         raise Garbled(f"{path}: empty")
     header = [word.lower() for word in lines[0]]
-    if header[0] != "frequency" or len(header) % 2 != 1:
-        raise Garbled(f"{path}: header '{' '.join(lines[0])[:80]}' is not 'frequency' and pairs of columns")
+    if header[0] != scale_name or (len(header) - 1) % values_per_vector:
+        layout = "pairs of columns" if values_per_vector == 2 else "one column a vector"
+        raise Garbled(f"{path}: header '{' '.join(lines[0])[:80]}' is not '{scale_name}' and {layout}")
     columns = {}
-    for index in range(1, len(header), 2):
-        if header[index] != header[index + 1]:
+    for index in range(1, len(header), values_per_vector):
+        if values_per_vector == 2 and header[index] != header[index + 1]:
             raise Garbled(f"{path}: columns {index} and {index + 1} are {header[index]} and {header[index + 1]}, "
                           "not the real and imaginary part of one vector")
+        if header[index] in columns:
+            raise Garbled(f"{path}: vector {header[index]} is written twice")
         columns[header[index]] = index
     missing = [name for name in names if name.lower() not in columns]
     if missing:
@@ -42,9 +42,28 @@ def read_wrdata(path, names):
         if not all(math.isfinite(value) for value in values):
             raise Garbled(f"{path}, line {number}: NaN or infinity")
         rows.append(values)
-    if len(rows) < 2:
-        raise Garbled(f"{path}: {len(rows)} data row(s), a sweep needs at least 2")
+    if len(rows) < least_rows:
+        raise Garbled(f"{path}: {len(rows)} data row(s), at least {least_rows} needed")
+    return columns, rows
+
+
+def read_wrdata(path, names):
+    """(frequencies, {name: complex values}) from an ngspice wrdata file of complex vectors.
+
+    The deck sets wr_singlescale and wr_vecnames: one header line 'frequency n1 n1 n2 n2 ...' (real and
+    imaginary part of each vector), then one row a point. Every name in names must be there.
+    """
+    columns, rows = _rows(path, "frequency", 2, names, 2)
     freq_hz = [row[0] for row in rows]
     vectors = {name: [complex(row[columns[name.lower()]], row[columns[name.lower()] + 1]) for row in rows]
                for name in names}
     return freq_hz, vectors
+
+
+def read_wrdata_real(path, scale_name, names):
+    """(scale values, {name: real values}) from an ngspice wrdata file of a real sweep, such as a dc run
+    (scale 'v-sweep' or 'i-sweep'): one header line 'scale n1 n2 ...', then one row a point."""
+    columns, rows = _rows(path, scale_name.lower(), 1, names, 1)
+    scale = [row[0] for row in rows]
+    vectors = {name: [row[columns[name.lower()]] for row in rows] for name in names}
+    return scale, vectors

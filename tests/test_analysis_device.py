@@ -20,7 +20,9 @@ def sweeps():
 
 @pytest.fixture(scope="module")
 def mirrors():
-    return {size: device.mirror_bias(MIRROR_I_REF_A, size, device.SIZES[size].devices_in_block, "tt")
+    # take one reference finger, so that 100 uA is the current per finger
+    return {size: device.mirror_bias(MIRROR_I_REF_A, size, device.SIZES[size].devices_in_block, "tt",
+                                     reference_fingers=1)
             for size in ("as", "df")}
 
 
@@ -126,7 +128,7 @@ def test_mirror_output_over_ratio_current(mirrors):
 def test_choose_bias_meets_the_limits(choice):
     limits = choice.limits
     assert choice.i_ref_as_a == choice.i_ref_df_a
-    assert (choice.mirror_ratio_as, choice.mirror_ratio_df) == (120, 84)
+    assert (choice.mirror_ratio_as, choice.mirror_ratio_df) == (60, 42)
     assert choice.splits["tt"].gain_power_w <= limits.gain_power_tt_max_w == 38e-3
     for corner, split in choice.splits.items():
         assert split.reference_power_w <= limits.reference_power_max_w == 1e-3
@@ -201,8 +203,9 @@ def test_worst_corner_in_both_orders():
 
 
 def test_mirror_ratio_of_40_or_more():
-    assert device.mirror_ratio("as", 4) == 120
-    assert device.mirror_ratio("df", 2) == 84
+    assert device.mirror_ratio("as", 4) == 60
+    assert device.mirror_ratio("df", 2) == 42
+    assert device.mirror_ratio("as", 4, reference_fingers=1) == 120
     assert device.check_mirror_ratio(40) == 40
     assert device.check_mirror_ratio(device.mirror_ratio("as", 4, reference_fingers=3)) == 40
     with pytest.raises(BiasError):

@@ -14,6 +14,9 @@ FINGER_WIDTH_UM = 1.25
 AC_FREQUENCY_HZ = 1e9
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MIRROR_RATIO_MIN = 40
+# take a two-finger reference: the current mirror cell draws it as one group of its output rows,
+# sharing source and drain strips as an output finger does, which a single finger cannot
+REFERENCE_FINGERS = 2
 EPSILON_0_F_PER_M = 8.8541878128e-12
 NGSPICE_TIMEOUT_S = 120
 
@@ -329,7 +332,7 @@ def check_mirror_ratio(ratio):
     return ratio
 
 
-def mirror_ratio(size, devices, reference_fingers=1):
+def mirror_ratio(size, devices, reference_fingers=REFERENCE_FINGERS):
     """Gain fingers of all devices on one reference over the reference's fingers."""
     return devices * size_of(size).fingers / reference_fingers
 
@@ -410,7 +413,7 @@ def mirror_sweeps(mirrors, corner, kit=KIT_NAME):
     return mirrors_from_log(run_ngspice(mirror_deck(checked, corner, kit), kit), checked, corner)
 
 
-def mirror_bias(i_ref_a, size, devices, corner="tt", reference_fingers=1, kit=KIT_NAME):
+def mirror_bias(i_ref_a, size, devices, corner="tt", reference_fingers=REFERENCE_FINGERS, kit=KIT_NAME):
     """MirrorBias: reference VGS (V), each gain device's current (A), ideal ratio current (A), Vds error (%)."""
     print(f"device: {corner} {size} mirror, {devices} devices on {i_ref_a * 1e6:g} uA", flush=True)
     return mirror_sweeps([(size, devices, reference_fingers, i_ref_a, i_ref_a, 1)], corner, kit)[0][0]
@@ -425,7 +428,7 @@ def split_of(corner, as_mirror, df_mirror, gm_as_s, gm_df_s):
                       gm_as_s=gm_as_s, gm_df_s=gm_df_s)
 
 
-def power_split(i_ref_as_a, i_ref_df_a, corner="tt", reference_fingers=1, kit=KIT_NAME):
+def power_split(i_ref_as_a, i_ref_df_a, corner="tt", reference_fingers=REFERENCE_FINGERS, kit=KIT_NAME):
     """PowerSplit: 4 AS devices on one reference, 2 DF on another; powers (W) and per-device gm (S)."""
     print(f"device: {corner} power split, references {i_ref_as_a * 1e6:g} uA (as), "
           f"{i_ref_df_a * 1e6:g} uA (df)", flush=True)
@@ -472,7 +475,7 @@ def largest_within_limits(i_ref_grid_a, gain_power_tt_w, reference_power_w, tota
     return best
 
 
-def choose_bias(step_a=1e-6, reference_fingers=1, limits=PowerLimits(), corners=CORNERS, kit=KIT_NAME):
+def choose_bias(step_a=1e-6, reference_fingers=REFERENCE_FINGERS, limits=PowerLimits(), corners=CORNERS, kit=KIT_NAME):
     """BiasChoice: the largest reference current on a grid of step_a (A), the same for AS and DF.
 
     The same current on each reference gives the AS and DF devices the same current per finger.

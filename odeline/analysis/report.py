@@ -254,9 +254,10 @@ def section_power(choice):
                      f"{split.total_power_w * 1e3:.2f}", f"{split.gm_as_s * 1e3:.2f}", f"{split.gm_df_s * 1e3:.2f}"])
     limits = choice.limits
     return ["## Power split", "",
-            f"Each gate line takes its DC bias from a current mirror: one reference finger (1.25 um, L 0.13 um) "
-            f"for the four active-split devices (1:{choice.mirror_ratio_as:.0f}) and one for the two dual-feed "
-            f"devices (1:{choice.mirror_ratio_df:.0f}), fed with a constant current on each IBIAS pin. The gain "
+            f"Each gate line takes its DC bias from a current mirror: a reference of "
+            f"{device.REFERENCE_FINGERS} fingers of 1.25 um, L 0.13 um, for the four active-split devices "
+            f"(1:{choice.mirror_ratio_as:.0f}) and one for the two dual-feed devices "
+            f"(1:{choice.mirror_ratio_df:.0f}), fed with a constant current on each IBIAS pin. The gain "
             f"devices sit at VDS 1.2 V and the references at VDS = VGS, so the devices draw more than the ratio "
             f"says (mirror error). The chosen reference current is the largest on a 1 uA grid that keeps the gain "
             f"devices at {limits.gain_power_tt_max_w * 1e3:.0f} mW or less at the typical corner, the references at "

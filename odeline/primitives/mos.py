@@ -26,10 +26,17 @@ def mos_name(fingers, finger_w_um, l_um, mult):
 
 @dataclass
 class MosPorts:
-    """Label points (um) of the drawn ports, in the core cell's coordinates."""
+    """Label points and metal boxes (um) of the drawn ports, in the core cell's coordinates.
+
+    Boxes are (x1, y1, x2, y2): the source strap on Metal1, the gate bus on Metal1, the drain bar
+    on Metal2. A cell that holds several cores joins them through these.
+    """
     d_xy_um: tuple
     g_xy_um: tuple
     s_xy_um: tuple
+    strap_box_um: tuple
+    gate_box_um: tuple
+    drain_box_um: tuple
 
 
 def _strip_kinds(gates_real, dummies_per_side):
@@ -45,12 +52,15 @@ def _strip_kinds(gates_real, dummies_per_side):
     return kinds
 
 
-def mos_core(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w_um):
+def mos_core(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w_um, reference_drains=()):
     """The transistor row without its ring; returns (cell, MosPorts).
 
     fingers: gate fingers of one device; finger_w_um: width of one finger; l_um: gate length;
     mult: copies of the device in the row; dummies_per_side: dummy gates at each end, tied to
     source; strap_w_um: height of the source strap (Metal1) and of the gate bus (Metal1).
+    reference_drains: indices, left to right from 0, of drain strips that belong to a
+    diode-connected reference: each runs down on Metal1 into the gate bus instead of up to the
+    drain bar, which passes over it unconnected.
     """
     if fingers < 1 or mult < 1 or dummies_per_side < 0:
         raise ValueError("fingers and mult must be at least 1, dummies_per_side at least 0")
@@ -81,7 +91,11 @@ def mos_core(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w
     strip_x.append((gate_x[-1] + l_um, gate_x[-1] + l_um + end_um))
     row_x2_um = strip_x[-1][1]
 
-    name = "core_" + mos_name(fingers, finger_w_um, l_um, mult)
+    drain_count = sum(1 for kind in kinds if kind == "D")
+    if any(index not in range(drain_count) for index in reference_drains):
+        raise ValueError(f"reference drains {sorted(reference_drains)} are not among the row's {drain_count} drains")
+    name = f"core_{mos_name(fingers, finger_w_um, l_um, mult)}_s{fmt_um(strap_w_um)}"
+    name += "".join(f"_r{index}" for index in sorted(reference_drains))
     cell = layout.create_cell(name)
     geom.box(cell, "Activ", 0.0, 0.0, row_x2_um, finger_w_um)
 
@@ -99,7 +113,7 @@ def mos_core(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w
     gm1_lo_um = min(gcnt_lo_um - m1_end_um, gcnt_hi_um + m1_end_um - strap_w_um)
     gm1_hi_um = gcnt_hi_um + m1_end_um
 
-    drains_x = []
+    drains_x, drains_seen = [], 0
     for k, (x1, x2) in enumerate(strip_x):
         if k == 0:
             cx1 = x1 + cnt_in_act_um
@@ -112,14 +126,18 @@ def mos_core(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w
         mx1 = geom.snap_um(cx1 + cnt_um / 2 - m1_w_um / 2)
         if kinds[k] == "S":
             geom.box(cell, "Metal1", mx1, sd_m1_lo_um, mx1 + m1_w_um, strap_hi_um)
+        elif drains_seen in reference_drains:
+            geom.box(cell, "Metal1", mx1, gm1_lo_um, mx1 + m1_w_um, sd_m1_hi_um)
         else:
             geom.box(cell, "Metal1", mx1, sd_m1_lo_um, mx1 + m1_w_um, sd_m1_hi_um)
             for y in geom.cut_positions(sd_m1_lo_um, sd_m1_hi_um, v1_um, v1_sp_um, m1_end_um):
                 geom.box(cell, "Via1", mx1 + v1_in_m1_um, y, mx1 + v1_in_m1_um + v1_um, y + v1_um)
             drains_x.append(mx1)
+        drains_seen += kinds[k] == "D"
     # source strap across the whole row
-    geom.box(cell, "Metal1", strip_x[0][0] + cnt_in_act_um - (m1_w_um - cnt_um) / 2, strap_lo_um,
-             row_x2_um - cnt_in_act_um + (m1_w_um - cnt_um) / 2, strap_hi_um)
+    strap_box_um = (strip_x[0][0] + cnt_in_act_um - (m1_w_um - cnt_um) / 2, strap_lo_um,
+                    row_x2_um - cnt_in_act_um + (m1_w_um - cnt_um) / 2, strap_hi_um)
+    geom.box(cell, "Metal1", *strap_box_um)
 
     # gates: real ones run down into the poly strap, dummies end in a contacted head under the source strap
     first_real, last_real = dummies_per_side, dummies_per_side + gates_real - 1
@@ -138,14 +156,18 @@ def mos_core(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w
             geom.box(cell, "Cont", hx1 + cnt_in_poly_um, head_cnt_lo_um, hx1 + cnt_in_poly_um + cnt_um,
                      head_cnt_lo_um + cnt_um)
     strap_x1_um, strap_x2_um = gate_x[first_real], gate_x[last_real] + l_um
-    if strap_x2_um - strap_x1_um < cnt_um + 2 * cnt_in_poly_um:
-        strap_x1_um -= cnt_in_poly_um
-        strap_x2_um += cnt_in_poly_um
+    # widen a strap too short for one contact, centred on its gates
+    strap_min_um = cnt_um + 2 * cnt_in_poly_um
+    if strap_x2_um - strap_x1_um < strap_min_um:
+        centre_um = (strap_x1_um + strap_x2_um) / 2
+        strap_x1_um = geom.snap_um(centre_um - strap_min_um / 2)
+        strap_x2_um = strap_x1_um + strap_min_um
     geom.box(cell, "GatPoly", strap_x1_um, gpoly_lo_um, strap_x2_um, gpoly_hi_um)
     gx = geom.cut_positions(strap_x1_um, strap_x2_um, cnt_um, cnt_sp_um, cnt_in_poly_um)
     for x in gx:
         geom.box(cell, "Cont", x, gcnt_lo_um, x + cnt_um, gcnt_hi_um)
-    geom.box(cell, "Metal1", gx[0] - m1_end_um, gm1_lo_um, gx[-1] + cnt_um + m1_end_um, gm1_hi_um)
+    gate_box_um = (gx[0] - m1_end_um, gm1_lo_um, gx[-1] + cnt_um + m1_end_um, gm1_hi_um)
+    geom.box(cell, "Metal1", *gate_box_um)
 
     # drain bar on Metal2 over the row, covering every drain via
     vias_y = geom.cut_positions(sd_m1_lo_um, sd_m1_hi_um, v1_um, v1_sp_um, m1_end_um)
@@ -156,7 +178,9 @@ def mos_core(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w
 
     ports = MosPorts(d_xy_um=((d_x1_um + d_x2_um) / 2, (d_lo_um + d_hi_um) / 2),
                      g_xy_um=((gx[0] + gx[-1] + cnt_um) / 2, (gm1_lo_um + gm1_hi_um) / 2),
-                     s_xy_um=(row_x2_um / 2, (strap_lo_um + strap_hi_um) / 2))
+                     s_xy_um=(row_x2_um / 2, (strap_lo_um + strap_hi_um) / 2),
+                     strap_box_um=strap_box_um, gate_box_um=gate_box_um,
+                     drain_box_um=(d_x1_um, d_lo_um, d_x2_um, d_hi_um))
     return cell, ports
 
 

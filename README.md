@@ -46,6 +46,15 @@ locked copies (`signoff/*.limits.toml`) that the configurations include and neve
 |---|---|---|
 | `nmos_f10_w1p25_l0p13_m3` | active-split device: 10 fingers x 1.25 um, L 0.13 um, m 3, one dummy each end, in a p+ ring | D G S B |
 | `nmos_f14_w1p25_l0p13_m3` | dual-feed device: 14 fingers x 1.25 um, L 0.13 um, m 3, one dummy each end, in a p+ ring | D G S B |
+| `pair_nmos_f10_w1p25_l0p13_m3` | the two active-split devices of one gate-line tap, mirror images of each other about the pair's axis, one gate node, in one ring | DL DR G S B |
+| `mirror_2to120_w1p25_l0p13` | gate-line bias mirror of the four active-split devices: a two-finger reference among 120 output fingers, in one ring | IREF OUT S B |
+| `mirror_2to84_w1p25_l0p13` | gate bias mirror of the two dual-feed devices: a two-finger reference among 84 output fingers, in one ring | IREF OUT S B |
+| `cmim_w18p2_l18p2_r1_c1` | coupling capacitor C_C, 0.50 pF, one MIM unit | PLUS MINUS |
+| `cmim_w28p8_l28p8_r2_c2` | DC block, 5.0 pF, 2 x 2 MIM units | PLUS MINUS |
+| `cmim_w40p8_l40p8_r2_c2` | supply decoupling, 10.0 pF, 2 x 2 MIM units | PLUS MINUS |
+| `rppd_w12_l2p04` | 50 ohm input gate-line termination | PLUS MINUS |
+| `rppd_w6_l2p275` | 110 ohm idle drain-line termination | PLUS MINUS |
+| `rppd_w2_l38p42` | 5 kohm gate-bias resistor of the dual-feed gates | PLUS MINUS |
 | `guard_ring_17p88x3p89_r0p36` | the active-split device's substrate ring standing alone (DRC; its LVS is a 'tool:' row, `make check-ring` stands in) | VSS |
 
 The multiplier is drawn as m copies of the finger group abutted in one diffusion row (an even
@@ -53,20 +62,35 @@ finger count begins and ends each copy on source). Gates are strapped in poly wi
 the bottom end; sources run up on Metal1 to a strap above the row; drains go up through Via1 to
 a Metal2 bar over the row.
 
+The pair's left row is its right row placed with `db.Trans.M90`, so every layer of the pair is
+its own mirror image. Each mirror is a column of rows of two-finger groups; the reference is
+the middle group of the middle row, so it shares its source and drain strips, contacts and vias
+with output fingers and carries the same current per finger, so the wiring's drops reach the
+reference as they reach every output finger (`docs/primitives.md` has the figures).
+
+A cmim cell's PLUS is its TopMetal1 top plate and MINUS its Metal5 bottom plate, which reaches
+2 um past the MIM on the left so that a Via4 can land on it. An rppd cell has no substrate tap:
+its body pin is the substrate that the block's rings tie.
+
 ## Layout of the repository
 
-See the plan's section 3: `odeline/` (Python package), `schematics/` (xschem), `benches/`
-(ngspice decks and their post script), `signoff/` (configurations, locked limits, pending),
-`tests/` (pytest; `tests/cases` own inputs, `tests/fixtures` files from elsewhere,
-`tests/faults` planted patches), `docs/` and `doc/` (reports), `build/` (generated, ignored).
+| folder | holds |
+|---|---|
+| `odeline/` | the Python package: kit facts (`tech.py`), geometry, primitives, the cell library (`library.py`), bench figures, the analysis |
+| `schematics/` | one xschem schematic per cell |
+| `benches/` | ngspice decks of the sign-off benches and their post script `figures.py` |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | pytest; `tests/cases` holds inputs the project wrote, `tests/fixtures` files from elsewhere |
+| `docs/`, `doc/` | reports |
+| `build/` | everything generated (ignored by git) |
 
 ## Reports
 
 - `docs/analysis.md`: the amplifier's gain equations against the reference paper and an ideal-element
   simulation, the devices at their bias, the power split, line values and fault predictions, with
   the run that made them. `make analysis` writes it again.
-- `docs/primitives.md`: the primitive cells' figures (fT after extraction over corners), with the
-  run that made them.
+- `docs/primitives.md`: the primitive cells' figures after extraction over corners, with the run
+  that made them.
 - `docs/review.md`: one row per design-review finding with the test or run that covers it, and
   the CI time per stage.
 - `doc/design_review.rst`: the second review's cases, each checked by a short calculation.
