@@ -1,12 +1,130 @@
 # Primitive cells: characterisation
 
-Figures below come from one run: commit 6e0736e, clean clone, empty HOME,
-`CI=true HOME=$(mktemp -d) bash .ci/run`, which runs `signoff run signoff/primitives.toml`
-(values from build/signoff/primitives/spec: values.csv and each corner's post output of the
-bench `mos`). Corners are the locked ones of the primitives' specification: typical (tt),
-slow (ss, res and cap wcs), fast (ff, res and cap bcs), all at 1.2 V and 27 C.
+Every primitive cell passes the kit's DRC and LVS on its own and meets its row of the
+primitives' specification at every corner. Each row holds the drawn cell after signoff's
+Magic extraction against the bare kit device or circuit of the same size in the same bench,
+so each figure is what the layout itself costs.
 
-## MOS cells: fT after extraction (row mos_ft_ratio_min, at least 0.8)
+| row | limit | typical | slow | fast | worst cell |
+|---|---|---|---|---|---|
+| mos_ft_ratio_min | at least 0.8 | 0.934 | 0.934 | 0.933 | nmos_f14_w1p25_l0p13_m3 |
+| pair_id_imbalance_pct | at most 1 % | 0.0098 | 0.0077 | 0.0122 | pair_nmos_f10_w1p25_l0p13_m3 |
+| mirror_layout_error_pct | at most 2 % | 0.396 | 0.351 | 0.430 | mirror_2to84_w1p25_l0p13 |
+| cmim_c_ratio | 0.95 to 1.05 | 1.00375 | 1.00341 | 1.00417 | cmim_w18p2_l18p2_r1_c1 |
+| rterm_r_ratio | 0.95 to 1.05 | 1.0065 | 1.0060 | 1.0071 | rppd_w12_l2p04 |
+
+Run: commit 835b0ae, clean clone, empty HOME, `CI=true HOME=$(mktemp -d) bash .ci/run`, which
+runs `signoff run signoff/primitives.toml` (values from build/signoff/primitives/spec:
+values.csv and each corner's post output). Corners are the specification's: typical (tt),
+slow (ss, res and cap wcs), fast (ff, res and cap bcs), all at 1.2 V and 27 C. The MOS figures
+below are from commit 6e0736e, the same command; at 835b0ae values.csv gives the same
+mos_ft_ratio_min to six digits.
+
+## Layout and sign-off
+
+drc passes on all twelve cells (the kit's KLayout deck, main and extra rules; density and
+antenna rules not run, as signoff notes), lvs on the eleven cells that hold a device, pex on
+all. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
+device); `make check-ring` stands in and passes.
+
+| cell | area, um2 | parasitics extracted |
+|---|---|---|
+| nmos_f10_w1p25_l0p13_m3 | 85.7 | C |
+| nmos_f14_w1p25_l0p13_m3 | 114.0 | C |
+| pair_nmos_f10_w1p25_l0p13_m3 | 167.9 | R and C |
+| mirror_2to120_w1p25_l0p13 | 484.1 | R and C |
+| mirror_2to84_w1p25_l0p13 | 327.8 | R and C |
+| cmim_w18p2_l18p2_r1_c1 | 415.2 | C |
+| cmim_w28p8_l28p8_r2_c2 | 3647.2 | C |
+| cmim_w40p8_l40p8_r2_c2 | 7122.4 | C |
+| rppd_w12_l2p04 | 53.8 | R and C |
+| rppd_w6_l2p275 | 29.3 | R and C |
+| rppd_w2_l38p42 | 97.7 | R and C |
+| guard_ring_17p88x3p89_r0p36 | 87.1 | C |
+
+You get wire, contact and via resistance only where a cell's entry in
+`signoff/primitives.toml` sets `parasitics = "rc"`: the pair's and the mirrors' figures are DC
+currents and the rppd cells' a DC resistance, which capacitance alone would leave at the bare
+device's value.
+
+## Mirrored pair (bench pair)
+
+Bench `benches/pair.sp`: both drains at VDS 1.2 V, the shared gate at VGS 0.8 V, no mismatch.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| Id left, mA | 3.7504 | 2.6604 | 5.1684 |
+| Id right, mA | 3.7500 | 2.6602 | 5.1678 |
+| imbalance, % | 0.0098 | 0.0077 | 0.0122 |
+
+Every drawn layer of the pair equals its own mirror image about the axis
+(`tests/test_pair_mirror_layout.py`), so what is left is how Magic splits the mirrored wiring
+into resistors, not the drawing.
+
+## Current mirrors (bench mirror)
+
+Bench `benches/mirror.sp`: 286 uA into each reference (the power split's choice in
+`docs/analysis.md`), each output at 1.2 V; beside each drawn mirror the same mirror of bare
+kit devices (the two-finger reference and the output devices, no dummies, no wiring).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| active-split mirror, drawn output, mA | 18.540 | 18.162 | 18.924 |
+| active-split mirror, bare output, mA | 18.609 | 18.222 | 19.000 |
+| active-split layout error, % | 0.370 | 0.327 | 0.403 |
+| dual-feed mirror, drawn output, mA | 12.975 | 12.711 | 13.243 |
+| dual-feed mirror, bare output, mA | 13.026 | 12.755 | 13.300 |
+| dual-feed layout error, % | 0.396 | 0.351 | 0.430 |
+
+The drawn outputs run low because each output row's current leaves through its contacts,
+strap and vias, which raise its sources by a few mV. The reference sits among the outputs in
+the middle row and shares that wiring finger for finger, so the raise reaches it too and
+mostly cancels. An earlier drawing, with a single reference finger in a row of its own and an
+off dummy on its drain side, gave 2.5 to 2.9 % in `signoff run signoff/primitives.toml` on the
+working tree (not committed), over the 2 % limit; that is why the reference has two fingers
+and the power split takes 286 uA on each.
+
+## cmim arrays (bench cmim)
+
+Bench `benches/cmim.sp`: the capacitance between the pins at 1 GHz, C = Im(I)/omega, with
+MINUS driven and PLUS held at AC ground, beside one bare kit cap_cmim of the same total MIM
+area (units side by side). The bottom plate's shunt to substrate is printed apart and no row
+judges it.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| C_C drawn / bare, pF | 0.5016 / 0.4998 | 0.5513 / 0.5495 | 0.4520 / 0.4501 |
+| DC block drawn / bare, pF | 5.0031 / 4.9858 | 5.5008 / 5.4835 | 4.5055 / 4.4882 |
+| decoupling drawn / bare, pF | 10.027 / 10.001 | 11.026 / 11.000 | 9.028 / 9.002 |
+| bottom plate shunt C_C, DC block, decoupling, pF | 0.0052, 0.0327, 0.0601 | the same | the same |
+
+Hand calculation (`tests/test_cmim.py`): the drawn MIM area times the kit's capacitance per
+area (1.5 fF/um2, read from the kit's model files at run time) against the bench run at the
+typical corner on the cells' schematics, which the test holds to the drawn area, within 2 %;
+with the kit's edge term added, the hand ratio equals the bench's within 0.001. The test runs
+before signoff in CI, so it does not read the extracted netlists.
+
+## rppd terminations (bench rterm)
+
+Bench `benches/rterm.sp`: DC resistance between the pins from a small voltage sweep, beside
+the bare kit rppd of the same w and l.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| 50 ohm cell drawn / bare, ohm | 50.314 / 49.989 | 54.730 / 54.405 | 45.898 / 45.574 |
+| 110 ohm cell drawn / bare, ohm | 110.429 / 110.053 | 120.268 / 119.892 | 100.590 / 100.215 |
+| 5 kohm cell drawn / bare, ohm | 5000.35 / 4999.81 | 5496.84 / 5496.29 | 4503.87 / 4503.33 |
+
+The drawn cells run 0.3 to 0.5 ohm high: the extraction adds the metal and contact resistance
+from each label to its head, and marks the device so that the kit model drops its own
+estimate of it.
+
+Hand calculation (`tests/test_rterm.py`): sheet resistance times squares plus the two heads,
+with the kit's values read from its model files at run time (260 ohm per square, 35 ohm um per
+head), against the bench run at the typical corner on the bare rppd and on the cells'
+schematics with the drawn body's w and l, within 2 %.
+
+## MOS cells: fT after extraction (bench mos)
 
 Bench `benches/mos.sp`: VGS 0.8 V, VDS 1.2 V; fT where the short-circuit current gain
 h21 = i(drain)/i(gate) falls to 1. Three devices per cell:
@@ -33,7 +151,6 @@ h21 = i(drain)/i(gate) falls to 1. Three devices per cell:
 | drawn / fingers | 0.892 | 0.889 | 0.896 |
 | **ft_ratio_min** (row, least of the two cells) | **0.934** | **0.934** | **0.933** |
 
-The row is met at every corner; the least is the dual-feed cell's at the fast corner, 0.933.
 The drawn wiring costs about 11% of fT against the finger-by-finger device; against the
 kit's pre-layout device the cost is about 6-7%, since that device already carries an estimate
 of the layout's gate capacitance.
@@ -45,14 +162,7 @@ with rfmode 1 the model is non-quasi-static and carries gate resistance; the tes
 gives the reason and the numbers. The same file runs the bench with the cells replaced by their
 bare devices (ratio 1 within 1e-6) and by their finger-by-finger devices (wiring ratio 1).
 
-## Layout and sign-off of the cells
+## Not run
 
-From the same run: drc passes on all three cells (kit KLayout deck, main and extra rules;
-density and antenna rules not run, as signoff notes), lvs passes on both MOS cells (3 devices,
-4 ports; the two dummies are tied to source and dropped as shorted by the match), pex passes.
-Areas (bounding box): nmos_f10_w1p25_l0p13_m3 85.7 um2, nmos_f14_w1p25_l0p13_m3 114.0 um2,
-guard_ring_17p88x3p89_r0p36 87.1 um2. The standalone ring's LVS is open as a 'tool:' row
-(signoff refuses a cell with no device); `make check-ring` stands in and passes (5 of 5 items).
-
-Not run for these cells: mismatch (no row asks for it), the other primitives' rows (cells not
-built yet: signoff/pending), density and antenna rules.
+Mismatch (no primitive row asks for it; the block's Monte Carlo does), density and antenna
+rules, and the spiral inductor, which is not built yet (signoff/pending).

@@ -9,7 +9,7 @@ yet names the issue part that will write it.
 |---|---|---|---|
 | O1 | a single-ended spiral is read by the kit's LVS deck as nr_r = 2 with a wrong d | each spiral size's LVS item in `signoff run signoff/primitives.toml`; issue "TopMetal2 spiral inductor" | not yet covered: no spiral cell |
 | O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` (issue "First central cells"); the block's ports (D19) in a later block issue | passed on both MOS cells and the ring at 6e0736e (`.ci/run`, stage test) |
-| O3 | shorting C_C moves the DF bias to VDD; the S21 fault entry likely misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`); fault entries `cc_shorted_s21`, `cc_shorted_power` (later block issue) | predicted at 69e487f (`make analysis`): S21 at 15 GHz rises from 18.95 to 21.65 dB in the equations and the dual-feed gate-line cut-off falls from 51.4 to 45.6 GHz, so the S21 entry should miss; each dual-feed device draws 21.4 mA at VGS 1.2 V and the block 74.1 mW at tt (63.0 at ss, 86.2 at ff), so the power entry should catch. Entries not planted yet |
+| O3 | shorting C_C moves the DF bias to VDD; the S21 fault entry likely misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`); fault entries `cc_shorted_s21`, `cc_shorted_power` (later block issue) | predicted at 69e487f (`make analysis`): S21 at 15 GHz rises from 18.95 to 21.65 dB in the equations and the dual-feed gate-line cut-off falls from 51.4 to 45.6 GHz, so the S21 entry should miss; each dual-feed device draws 21.4 mA at VGS 1.2 V and the block 74.4 mW at tt (63.3 at ss, 86.6 at ff, at 21a0cfb with the two-finger references), so the power entry should catch. Entries not planted yet |
 | O4 | a full-precision Verilog-A fit differs in its last digits on another machine; `[[rebuilt]]` fails | own test of the Verilog-A view against a fresh `.sp` run, 0.5 dB, 3-22 GHz (later block issue, views) | not yet covered |
 | O5 | one via of an array opened leaves the net connected; LVS passes | fault entry `drain_via_opened` fails lvs (later block issue) | not yet covered |
 | L1 | `sg13_lv_nmos` defaults to rfmode=0: no gate resistance, less gate C | `tests/test_netlists.py::test_gain_devices_carry_rfmode` (issue "First central cells"); M1-M6 of the block netlist in a later block issue | passed on both MOS cells at 6e0736e (`.ci/run`, stage test) |
@@ -18,7 +18,7 @@ yet names the issue part that will write it.
 | L4 | fault entries simulate the clean build: every patched check passes | `build = "make netlists layouts extract"` on each entry and each fault's own rebuilt-differs test (later block issues) | not yet covered |
 | L5 | amplitude and phase imbalance cannot share one entry; the amplitude entry probably misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`), from the ideal-element deck of the whole circuit; entries `lint_scaled_amp`, `lint_scaled_phase` (later block issue) | predicted at 69e487f: worst over 3-15 GHz -0.42 dB and -2.98 deg at tt with the proposed lines, both under the 0.5 dB and 5 deg limits before mismatch; the phase entry is the likelier miss, not the amplitude one. Entries not planted yet |
 | B1 | P1dB as a plain sweep: about 240 transients and 30 GB of vectors | D23a bisection bench and its time in the table below (later block issue) | not yet covered |
-| B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | power split in `docs/analysis.md` (`make analysis`), limits held by `tests/test_analysis_device.py`; reference ratio of the current mirror cell (issue "Primitives: mirrored pair ...") | split at 69e487f: 143 uA on each reference (1:120 and 1:84), gain devices 37.96 mW at tt with the 8.4 % mirror error, references 0.34 mW, worst total 39.10 mW at ff against 42.75 mW; slow-corner least S21 over 3-15 GHz from the equations 11.92 dB with Table 1 lines and 17.87 dB with the proposed ones (upper bounds: no chokes, DC blocks or combiner). Mismatch not run yet |
+| B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | power split in `docs/analysis.md` (`make analysis`), limits held by `tests/test_analysis_device.py`; the current mirror cells and their row mirror_layout_error_pct (`signoff run signoff/primitives.toml`, bench mirror) | split at 21a0cfb: 286 uA on each two-finger reference (1:60 and 1:42), gain devices 37.96 mW at tt with the 8.4 % mirror error, references 0.69 mW, worst total 39.45 mW at ff against 42.75 mW; slow-corner least S21 over 3-15 GHz from the equations 11.92 dB with Table 1 lines and 17.87 dB with the proposed ones (upper bounds: no chokes, DC blocks or combiner). Drawn mirrors at 835b0ae (`.ci/run`): output within 0.35 to 0.43 % of the bare mirror over the three corners. Mismatch not run yet |
 | B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | D22 floorplan with every marker counted, area row printed from the first floorplan (later block issue) | not yet covered |
 | B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s on 2 (table below); the block's stages are not built yet |
 | R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from D15's segment code, checked on a straight TopMetal2 line (later block issue, section 7); pending row `extract:rc:line_inductance` until then | case held for the plan at 0aa165c (`python3 doc/review2/case1_line_inductance.py`); not yet covered |
@@ -27,22 +27,23 @@ yet names the issue part that will write it.
 
 ## CI time per stage
 
-Measured on this machine from a clean clone with an empty HOME, at commit b0663d4:
+Measured on this machine from a clean clone with an empty HOME, at commit 835b0ae:
 `CI=true HOME=$(mktemp -d) bash .ci/run` (8 cores), and the same under `taskset -c 0,1` (2 cores).
-The signoff rows are the group times that `signoff run signoff/primitives.toml` prints.
+The signoff rows are the group times that `signoff run signoff/primitives.toml` prints; its
+groups run side by side, so they add up to more than the whole.
 
-| stage | seconds, 8 cores | seconds, 2 cores | run |
-|---|---|---|---|
-| install (pip install -e .[test], tools present) | 7 | 8 | .ci/run at b0663d4 |
-| build (xschem netlists, GDS of 3 cells) | 1 | 0 | .ci/run at b0663d4 |
-| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 14 | 15 | .ci/run at b0663d4 |
-| test (ring check, 284 pytest cases) | 32 | 33 | .ci/run at b0663d4 |
-| primitives: drc (3 cells, kit KLayout deck) | 9 | 16 | .ci/run at b0663d4 |
-| primitives: lvs (Magic + netgen) | 1 | 1 | .ci/run at b0663d4 |
-| primitives: pex (Magic capacitance) | 1 | 1 | .ci/run at b0663d4 |
-| primitives: spec (bench mos, 3 corners) | 2 | 9 | .ci/run at b0663d4 |
-| signoff primitives, whole | 10 | 17 | .ci/run at b0663d4 |
-| CI whole | 64 | 73 | .ci/run at b0663d4 |
+| stage | seconds, 8 cores | seconds, 2 cores |
+|---|---|---|
+| install (pip install -e .[test], tools present) | 7 | 7 |
+| build (xschem netlists, GDS of 12 cells) | 2 | 1 |
+| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 14 | 16 |
+| test (ring check, 475 pytest cases) | 38 | 33 |
+| primitives: drc (12 cells, kit KLayout deck) | 9 | 17 |
+| primitives: lvs (Magic + netgen) | 2 | 12 |
+| primitives: pex (Magic, resistance on 6 cells) | 2 | 12 |
+| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 6 | 21 |
+| signoff primitives, whole | 10 | 22 |
+| CI whole | 71 | 79 |
 
-Not built yet and so not measured: the other primitives' benches, the block's DRC, LVS and Magic
+Not built yet and so not measured: the spiral inductor, the block's DRC, LVS and Magic
 capacitance, its benches over 5 corners and 40 samples, and the faults.
