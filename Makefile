@@ -1,5 +1,4 @@
-# odeline-cells: build and sign off. `make` builds every netlist and layout and runs every
-# signoff; `make test` runs the project's own tests. Everything generated goes to build/.
+# odeline-cells build and sign-off
 PYTHON ?= python3
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit)
@@ -13,7 +12,7 @@ NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 .PHONY: all setup netlists layouts analysis test check-ring signoff clean
 all: setup netlists layouts signoff
 
-# D7: a fresh machine gets the Python deps; the stamp keeps later runs from reinstalling
+# install the Python deps once; the stamp keeps later runs from reinstalling
 setup: build/setup.stamp
 build/setup.stamp: pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
@@ -22,7 +21,7 @@ build/setup.stamp: pyproject.toml
 
 netlists: $(NETLISTS)
 
-# D7: top_is_subckt keeps the .subckt line (design review O2); undo_type memory for parallel runs
+# keep the .subckt line with top_is_subckt (xschem comments it out otherwise); undo_type memory for parallel runs
 build/netlist/%.spice: schematics/%.sch
 	mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x -o build/netlist --rcfile $(XSCHEMRC) \
@@ -46,7 +45,6 @@ signoff:
 clean:
 	rm -rf build
 
-# own connectivity check of the standalone guard ring (stands in for its LVS, D13a)
-# the ring's cell name comes from odeline.library, where it is drawn
+# check the standalone guard ring's connectivity: signoff's LVS refuses a cell with no device
 check-ring: setup layouts
 	$(PYTHON) -m odeline.checks.ring build/gds/$$($(PYTHON) -c 'from odeline.library import RING_CELL; print(RING_CELL)').gds VSS

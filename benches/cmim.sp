@@ -1,16 +1,13 @@
 * cmim bench: capacitance of the drawn cmim arrays at 1 GHz against the bare kit cap_cmim of the same area
-* Each drawn cell (ports PLUS MINUS) stands beside one bare cap_cmim whose w x l is the cell's total MIM
-* area: the units side by side, w = columns x unit w, l = rows x unit l.
-* Each capacitor is driven at its bottom plate (MINUS) by an AC source while a DC 0 source holds its top
-* plate (PLUS) at AC ground. The current in that source is the current through the capacitor alone,
-* C = Im(i(VP))/omega; the driving source's current also carries the bottom plate's shunt C to substrate,
-* which the post script reports apart (informational; the bare device has none).
-* signoff supplies models, corner, temperature and the cells; this deck holds none of them.
-* The post script (python3 benches/figures.py cmim) reads cmim_ac.txt and prints the figures.
 * By hand: signoff sim signoff/primitives.toml cmim --corner typical
 
 * a default for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
+
+* drive each bottom plate (MINUS), hold each top plate (PLUS) at AC ground through VP: i(VP) is
+* the current through the capacitor alone, and the driving source's also carries the bottom
+* plate's shunt to substrate, which the post script prints apart
+* beside each cell one bare cap_cmim of the cell's total MIM area, its units side by side
 
 * coupling capacitor C_C: 1 x 1 unit of 18.2 x 18.2 um
 Xcc pcc mcc cmim_w18p2_l18p2_r1_c1

@@ -1,10 +1,4 @@
-"""Post script of the benches
-
-`python3 benches/figures.py BENCH` reads the vectors that BENCH's deck wrote with wrdata into
-$SIGNOFF_DIR (the current folder where that is not set) and prints its figures as
-`name = number`. A missing or garbled file exits non-zero with a message; no figure is ever
-printed as zero in its place. Each bench adds one function to BENCHES.
-"""
+"""Post script of the benches"""
 import math
 import os
 import sys
@@ -102,6 +96,7 @@ BENCHES = {"mos": mos, "pair": pair, "mirror": mirror, "cmim": cmim_figures.figu
            "rterm": rterm.figures}
 
 
+# exit non-zero on a missing or garbled file, printing no figure in its place
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 benches/figures.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)

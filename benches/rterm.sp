@@ -1,4 +1,5 @@
 * rterm bench: drawn rppd cells against the bare kit rppd
+* By hand: signoff sim signoff/primitives.toml rterm --corner typical
 
 * default for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2

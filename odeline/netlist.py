@@ -1,9 +1,4 @@
-"""Read the SPICE netlists that xschem writes for the cells (architecture decision D7).
-
-Only what the tests hold the netlists to: the one .subckt line and its ports, and the
-device lines (X and M) with their nodes, model and parameters. A netlist that cannot be
-read that way is an error (NetlistError), never an empty answer.
-"""
+"""xschem netlist reader"""
 from collections import namedtuple
 
 Subckt = namedtuple("Subckt", "name ports")
@@ -56,7 +51,7 @@ def subckt(text):
         if commented:
             raise NetlistError(
                 f"the .subckt line is commented out (line {commented[0]}): netlist with "
-                "top_is_subckt set (architecture D7, design review finding O2)")
+                "top_is_subckt set (design review finding O2)")
         raise NetlistError("no .subckt line: the file is empty or not a subcircuit netlist")
     if len(found) > 1:
         numbers = ", ".join(str(n) for n, _ in found)
@@ -118,7 +113,8 @@ def _number(value):
 
 def rfmode_missing(text):
     """Names of the sg13_lv_nmos devices that have their gate apart from their source but
-    do not carry rfmode=1 (architecture D2, design review finding L1).
+    do not carry rfmode=1 (design review finding L1: without it the model has no gate
+    resistance and less gate capacitance).
 
     A device with gate tied to source (the dummies) is off and is not held to it.
     """

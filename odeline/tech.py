@@ -1,9 +1,4 @@
-"""Kit facts for IHP SG13G2, read from the kit at run time (architecture decision D5).
-
-Rule values come from the kit's DRC rule JSON, layer numbers from the kit's layer
-properties file (its stream map names only the back-end layers), the stack from the
-kit's ITF file. Nothing of the kit is retyped here: a missing or garbled kit file is an error.
-"""
+"""Kit facts read at run time"""
 import json
 import os
 import re
@@ -34,6 +29,7 @@ def rule_file(kit=KIT_NAME):
     return kit_root(kit) / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
+# read layer numbers from the layer properties file: the kit's stream map names only the back-end layers
 def layer_file(kit=KIT_NAME):
     return kit_root(kit) / "libs.tech/klayout/tech/sg13g2.lyp"
 

@@ -1,14 +1,4 @@
-"""cmim arrays: figure code, post script, layout, and a hand calculation against the bench.
-
-Case files tests/cases/cmim_ac_*.txt are written as benches/cmim.sp writes cmim_ac.txt, at 0.5, 1 and
-2 GHz, from I = j omega C with 1 V: cmim_ac_synthetic.txt holds drawn and bare 0.51 and 0.50 pF (cc),
-4.85 and 5.0 pF (block), 10.1 and 10.0 pF (decap), bottom plate shunts 0.005, 0.03 and 0.06 pF; the
-others are it with one fault each.
-
-Hand calculation: C = CJ x area + CJSW x edge length, with CJ and CJSW of the kit's cmim_core model
-read from its model files, area and edges from the drawn MIM. It stands against the bench run with
-typical models and the cells as their schematics (build/netlist, `make netlists`).
-"""
+"""cmim arrays and the cmim bench"""
 import math
 import re
 import shutil
@@ -27,6 +17,10 @@ from odeline.rf.cmim import CapacitanceError, capacitance_f
 from odeline.worst import FigureError, ratio_farthest_from_one
 
 ROOT = Path(__file__).resolve().parent.parent
+# cmim_ac_*.txt as benches/cmim.sp writes cmim_ac.txt, from I = j omega C at 0.5, 1 and 2 GHz:
+# cmim_ac_synthetic.txt holds drawn and bare 0.51 and 0.50 pF (cc), 4.85 and 5.0 pF (block),
+# 10.1 and 10.0 pF (decap), bottom plate shunts 0.005, 0.03 and 0.06 pF; the others are it
+# with one fault each
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "cmim.sp"
 CONFIG = ROOT / "signoff" / "primitives.toml"
@@ -270,7 +264,8 @@ def test_garbled_sizes_fail(sizes, words):
         cmim_array(geom.new_layout(), *sizes)
 
 
-# hand calculation
+# hand calculation: C = CJ x area + CJSW x edge, CJ and CJSW of the kit's cmim_core read from its
+# model files, against the bench at typical with the cells as their schematics (make netlists)
 
 def model_coefficients(model_path, corner_path, section):
     """(CJ in F/um2, CJSW in F/um) of cmim_core; a parameter name is looked up in the corner section.

@@ -1,11 +1,4 @@
-"""Pair and mirror figures and their post script
-
-Case files in tests/cases/pair_dc_*.txt and mirror_dc_*.txt are written as benches/pair.sp and
-benches/mirror.sp write pair_dc.txt and mirror_dc.txt (wrdata of a one-point dc sweep with
-wr_singlescale and wr_vecnames). pair_dc_good.txt holds 3.89380446 and 3.89342 mA (imbalance
-0.00987 %); mirror_dc_good.txt holds 18.5398 drawn and 18.6087 mA bare (as, 0.370 %) and
-12.9745 and 13.0261 mA (df, 0.396 %). The others are one of them with one fault each.
-"""
+"""Pair and mirror figures"""
 import math
 import shutil
 import subprocess
@@ -19,6 +12,10 @@ from odeline.currents import CurrentError, imbalance_pct, layout_error_pct, sing
 from odeline.worst import FigureError, greatest
 
 ROOT = Path(__file__).resolve().parent.parent
+# pair_dc_*.txt and mirror_dc_*.txt as the pair and mirror decks write them: pair_dc_good.txt
+# holds 3.89380446 and 3.89342 mA (imbalance 0.00987 %), mirror_dc_good.txt 18.5398 drawn and
+# 18.6087 mA bare (as, 0.370 %) and 12.9745 and 13.0261 mA (df, 0.396 %); the others are one
+# of them with one fault each
 CASES = ROOT / "tests" / "cases"
 FIGURES = ROOT / "benches" / "figures.py"
 IMBALANCE_MAX_PCT = 1   # row pair_id_imbalance_pct, signoff/primitives.limits.toml

@@ -1,11 +1,4 @@
-"""fT from h21, the least drawn-to-bare ratio, and the mos post script (architecture D24, D27a).
-
-Case files in tests/cases/mos_ac_*.txt are written as benches/mos.sp writes mos_ac.txt (wrdata with
-wr_singlescale and wr_vecnames), from h21 = fT/(j f): mos_ac_synthetic.txt holds fT 50, 60 and 62.5 GHz
-(nmos_f10 drawn, bare, and finger by finger without wiring) and 45, 60 and 50 GHz (nmos_f14), at 0.1,
-1, 10, 100 and 1000 GHz; the others are it with one fault each. write_case writes such a file from
-given fT.
-"""
+"""fT figures and the mos post script"""
 import math
 import os
 import re
@@ -22,6 +15,9 @@ import pytest
 from odeline.rf.ft import FtError, ft_hz, ft_ratio_min, meets_min
 
 ROOT = Path(__file__).resolve().parent.parent
+# mos_ac_*.txt as benches/mos.sp writes mos_ac.txt, from h21 = fT/(j f) at 0.1, 1, 10, 100 and
+# 1000 GHz: mos_ac_synthetic.txt holds fT 50, 60 and 62.5 GHz (nmos_f10 drawn, bare, finger by
+# finger) and 45, 60 and 50 GHz (nmos_f14); the others are it with one fault each
 CASES = ROOT / "tests" / "cases"
 FIGURES = ROOT / "benches" / "figures.py"
 FT_RATIO_MIN_LIMIT = 0.8  # row mos_ft_ratio_min, signoff/primitives.limits.toml

@@ -1,22 +1,4 @@
-"""Hand calculation of fT against the mos bench (the project's rule: each reported figure kind is
-compared once with a hand calculation tightly enough to catch a factor of 2).
-
-Hand: fT = gm / (2 pi Cgg) from an ngspice op of the bare active-split device (sg13_lv_nmos
-w=12.5u l=0.13u ng=10 m=3 rfmode=1) at VGS 0.8 V, VDS 1.2 V, typical models, 27 C. PSP reports the
-intrinsic gate capacitance cgg apart from the gate-source and gate-drain overlap capacitances cgsol
-and cgdol, so Cgg = cgg + cgsol + cgdol; the model's own unity-gain output fug is gm over 2 pi times
-that same sum, which holds the names to the right quantities.
-Bench: benches/mos.sp as it stands, with the cells written as their bare devices
-(tests/cases/mos_cells_bare.spice), read by benches/figures.py: the bare device's h21 crossing.
-Run once more with the cells written finger by finger (tests/cases/mos_cells_fingers.spice), the
-bench's wiring ratios must be 1: its finger-by-finger columns are paired the right way round.
-
-Tolerance 25%: the h21 crossing lies under gm/(2 pi Cgg) because with rfmode=1 the model is
-non-quasi-static (swnqs = 5), so the AC gate charge is larger than the op's quasi-static
-capacitances show (the AC Cgg at 1 GHz is about 61 fF against 47.5 fF from the op), and because
-of Cgd feedback and the gate resistance (rshg, rgo) in the h21 roll-off. At typical it is about 13%
-under. A factor of 2 either way (a ratio of 0.5 or 2) stays far outside 0.75 to 1.25.
-"""
+"""fT hand calculation against the mos bench"""
 import math
 import re
 from pathlib import Path
@@ -29,8 +11,15 @@ from odeline import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "mos.sp"
+# run the bench with the cells as their bare devices (the hand value's twin), then finger by
+# finger, where the wiring ratios must be 1: the columns are paired the right way round
 CELLS_AS_BARE = ROOT / "tests" / "cases" / "mos_cells_bare.spice"
 CELLS_AS_FINGERS = ROOT / "tests" / "cases" / "mos_cells_fingers.spice"
+# hold gm / (2 pi Cgg) of the bare active-split device, Cgg = cgg + cgsol + cgdol (PSP reports the
+# overlaps apart; its own fug is gm over 2 pi times that sum), to the bench's h21 crossing
+# within 25 %: with rfmode 1 the model is non-quasi-static (swnqs = 5), so the AC gate charge
+# exceeds the op's (about 61 fF at 1 GHz against 47.5 fF), and Cgd feedback and the gate
+# resistance lower the crossing further, about 13 % under at typical; a factor of 2 stays far out
 HAND_TOLERANCE = 0.25
 MODELS = ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
 

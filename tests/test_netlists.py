@@ -1,11 +1,4 @@
-"""The xschem netlists of the cells (architecture D7): each cell of signoff/primitives.toml
-that has a schematic gets exactly one uncommented .subckt line, named as the cell, with the
-cell's stated ports in order, and every sg13_lv_nmos whose gate is not tied to its source
-carries rfmode=1 (architecture D2, design review finding L1).
-
-The netlists are built, not committed: `make netlists` writes them. A missing or stale
-netlist is a failure, so this test cannot pass on a netlist that was never made.
-"""
+"""xschem netlists of the cells"""
 import tomllib
 from pathlib import Path
 
@@ -31,6 +24,7 @@ CELLS = _cells_with_schematic()
 PARAMS = [pytest.param(c, id=c["name"]) for c in CELLS] or [pytest.param(None, id="no_cell")]
 
 
+# fail on a missing or stale netlist: `make netlists` builds them, none is committed
 def _netlist_text(name):
     template = _config()["library"]["schematic"]
     path = REPO / template.format(cell=name)

@@ -1,4 +1,4 @@
-"""The guard ring's own connectivity check (stands in for its LVS, architecture D13a)."""
+"""Guard ring connectivity check"""
 import klayout.db as db
 import pytest
 

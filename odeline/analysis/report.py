@@ -341,7 +341,7 @@ def section_faults(devices, proposed, choice):
     gain_db, phase_deg, _, _, _ = design.lint_scaled_imbalance(devices, proposed)
     estimate_deg = design.lint_scaled_phase_estimate_deg(devices, proposed)
     return ["## Fault predictions", "",
-            "What the planted faults should do, worked out before they are planted, at the typical corner with the "
+            "What each planted fault should do, worked out before it is planted, at the typical corner with the "
             "proposed line values.", "",
             "C_C shorted (both dual-feed series capacitors replaced by wires): each dual-feed gate takes the DC level "
             "of the line that drives it, VDD through the active-split chokes, so each dual-feed device runs at "
@@ -398,7 +398,7 @@ def write(out_path):
             "drain line with idle terminations) drive the two ends of a dual-feed gate line with two devices, whose "
             "drain line is combined at both ends into the output. It recomputes the reference paper's gain "
             "equations and lossless comparisons, checks them against a second simulation, reads the kit's devices "
-            "at their bias, sets the power split, proposes line values and predicts the planted faults.", "",
+            "at their bias, sets the power split, proposes line values and predicts each planted fault.", "",
             "Reference: \"Fully Integrated Efficient and Wideband Distributed Amplifier Employing Dual-Feed Output "
             "Stage With Active Input Split-Stage in 0.13 um CMOS\", section II (analysis) and section III (Table 1).",
             ""]

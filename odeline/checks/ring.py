@@ -1,12 +1,4 @@
-"""Own connectivity check of a guard ring standing alone (architecture D13a).
-
-signoff's LVS refuses a cell that holds no device, so a ring cell's own-standing LVS is a
-'tool:' row of signoff/pending, and this check stands in: the ring's Activ and Metal1 are
-each one closed loop, every contact lies on both, pSD covers the Activ, and the Metal1
-carries exactly one label, the expected net name.
-
-Run: python3 -m odeline.checks.ring GDS NET   (prints each item, exits 1 on any failure)
-"""
+"""Guard ring connectivity check"""
 import sys
 from pathlib import Path
 
@@ -34,7 +26,12 @@ def _loops(region):
 
 
 def check_ring(gds_path, net):
-    """Items [(name, passed, words)] for the single top cell of the GDS."""
+    """Items [(name, passed, words)] for the single top cell of the GDS.
+
+    Stands in for signoff's LVS, which refuses a cell that holds no device: the ring's Activ
+    and Metal1 are each one closed loop, every contact lies on both, pSD covers the Activ, and
+    the Metal1 carries exactly one label, the expected net name.
+    """
     path = Path(gds_path)
     if not path.is_file():
         raise RingError(f"{path} does not exist")

@@ -1,8 +1,4 @@
-"""Geometry helpers: boxes, cut arrays and labels in um on kit layers (klayout.db).
-
-Every function takes the cell and explicit coordinates in um; layer names are the kit's
-('Activ', 'Metal1', 'Metal1.text'), looked up through odeline.tech.
-"""
+"""Geometry helpers on kit layers"""
 import math
 
 import klayout.db as db

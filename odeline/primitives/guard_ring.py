@@ -1,8 +1,4 @@
-"""Closed p+ substrate ring (Activ, pSD, Cont, Metal1) around a given inner box.
-
-The ring ties the p substrate to the net labelled on it (VSS at the block level, B in a
-MOS cell) and keeps every n+ region inside it within the kit's latch-up distance (LU.b).
-"""
+"""Substrate guard ring"""
 from odeline import tech
 from odeline.layout import geom
 
@@ -28,7 +24,8 @@ def ring_boxes_um(x1_um, y1_um, x2_um, y2_um, ring_w_um):
 
 
 def guard_ring(layout, x1_um, y1_um, x2_um, y2_um, ring_w_um, label_text):
-    """A cell holding a closed p+ ring whose inner edge is the box (x1, y1)-(x2, y2), in um.
+    """A cell holding a closed p+ ring (Activ, pSD, Cont, Metal1) whose inner edge is the box
+    (x1, y1)-(x2, y2), in um. It ties the substrate to the net labelled on it.
 
     ring_w_um is the Activ and Metal1 width of each side. label_text (e.g. 'VSS') is put on
     its Metal1 when the ring stands as its own cell; a cell that holds the ring passes None

@@ -1,13 +1,4 @@
-"""Current mirror for the gate-line bias
-
-A column of mos_core rows of two-finger groups centred on x = 0. The reference is the middle
-group of the middle row, so it sits at the outputs' centroid, and every finger of it shares
-its source and drain strips with a neighbour just as an output finger does: the same contacts,
-strap and vias carry the same current per finger on both sides of the mirror. The reference
-drain runs down into the gate bus (diode connection); every gate bus runs left to a Metal1
-spine (IREF). Output drains run right to a Metal2 spine (OUT). Source straps are doubled on
-Metal2 and tied to one Metal3 plate over the column (S).
-"""
+"""Current mirror for the gate-line bias"""
 import klayout.db as db
 
 from odeline import tech
@@ -28,8 +19,14 @@ def current_mirror(layout, output_fingers, output_rows, finger_w_um, l_um, dummi
                    row_gap_um, spine_w_um, ring_gap_um, ring_w_um):
     """A two-finger reference and output_fingers output fingers on one gate node, in one p+ ring.
 
-    output_rows (odd) rows share the output fingers evenly, in two-finger groups; the middle row
-    holds one group more, the reference, in its middle.
+    output_rows (odd) rows share the output fingers evenly, in two-finger groups, in a column
+    centred on x = 0; the middle row holds one group more, the reference, in its middle. So the
+    reference sits at the outputs' centroid, and each of its fingers shares its source and
+    drain strips with a neighbour as an output finger does: the same contacts, strap and vias
+    carry the same current per finger on both sides of the mirror. The reference drain runs
+    down into the gate bus (diode connection); every gate bus runs left to a Metal1 spine
+    (IREF), every output drain bar right to a Metal2 spine (OUT). Source straps are doubled on
+    Metal2 and tied to one Metal3 plate over the column (S).
     """
     if output_rows < 1 or output_rows % 2 == 0:
         raise ValueError(f"output_rows must be odd, not {output_rows}")

@@ -1,14 +1,4 @@
-"""Multi-finger sg13_lv_nmos drawn from the kit's rule values, inside a p+ guard ring.
-
-One row of shared source/drain diffusion: the multiplier is drawn as m copies of the
-finger group abutted in that row (an even finger count starts and ends each copy on
-source, so neighbouring copies share a source strip). Dummy gates at both ends are tied to
-source through a poly head under the source strap. Gates are strapped by poly with contacts
-at the bottom end; sources run up on Metal1 to a strap above the row; drains go up through
-Via1 to a Metal2 bar over the row, so drain and source are on separate metal stacks.
-
-Coordinates: x along the row, y across it; the active row spans y = 0 .. finger_w_um.
-"""
+"""Multi-finger NMOS cell"""
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -54,6 +44,13 @@ def _strip_kinds(gates_real, dummies_per_side):
 
 def mos_core(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w_um, reference_drains=()):
     """The transistor row without its ring; returns (cell, MosPorts).
+
+    One row of shared source/drain diffusion, x along the row and y across it, the active
+    row from y = 0 to finger_w_um. The multiplier is drawn as m copies of the finger group
+    abutted in the row. Dummy gates at both ends are tied to source through a poly head
+    under the source strap. Gates are strapped in poly with contacts below the row; sources
+    run up on Metal1 to a strap above the row; drains go up through Via1 to a Metal2 bar
+    over the row, so drain and source are on separate metal stacks.
 
     fingers: gate fingers of one device; finger_w_um: width of one finger; l_um: gate length;
     mult: copies of the device in the row; dummies_per_side: dummy gates at each end, tied to

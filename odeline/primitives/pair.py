@@ -1,9 +1,4 @@
-"""Mirrored device pair
-
-Two rows of mos_core share one gate node; the left row is the right one placed with
-db.Trans.M90 about the pair's axis (x = 0), so the pair is exactly mirror-symmetric. Gates and
-sources join across the axis, each drain bar runs out on Metal2 to its own side of the ring.
-"""
+"""Mirrored device pair"""
 import klayout.db as db
 
 from odeline import tech
@@ -36,6 +31,10 @@ def strap_metal2(cell, strap_box_um):
 def mirrored_pair(layout, fingers, finger_w_um, l_um, mult, dummies_per_side, strap_w_um, gap_um,
                   ring_gap_um, ring_w_um):
     """Two mos_core rows mirrored about x = 0 with gap_um between them, in one p+ ring.
+
+    The left row is the right one placed with db.Trans.M90, so the pair is exactly
+    mirror-symmetric. Gates and sources join across the axis; each drain bar runs out on
+    Metal2 to its own side of the ring.
 
     Ports: DL, DR the left and right drains (Metal2, at the ring's outer edge), G the shared
     gate and S the shared source (Metal1, on the axis), B the ring.

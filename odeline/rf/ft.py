@@ -1,9 +1,4 @@
-"""Transit frequency fT from the short-circuit current gain h21, and the least drawn-to-bare fT ratio.
-
-Own code, as scikit-rf has no such figure (architecture D24); the ratio is the specification row
-mos_ft_ratio_min (architecture D27a). Every function refuses input that it cannot judge: a
-figure of a missing or garbled sweep fails instead of reading as zero.
-"""
+"""Transit frequency from h21"""
 import math
 
 import numpy as np
@@ -13,6 +8,7 @@ class FtError(ValueError):
     """An input from which no fT or ratio can be told."""
 
 
+# compute fT here: scikit-rf has no such figure
 def ft_hz(freq_hz, h21):
     """Frequency where |h21| first falls through 1, by log-log interpolation between the bracketing points.
 

@@ -1,14 +1,4 @@
-"""Second design review, case 1: a routed line's inductance against its sheet resistance.
-
-Closed forms, no field solve:
-- partial self-inductance of a straight rectangular bar (Greenhouse, "Design of Planar
-  Rectangular Microelectronic Inductors", eq. for a straight segment after Grover), the
-  segment term that D15's Greenhouse sum uses; return path at infinity;
-- inductance per length of a microstrip with the substrate as its ground (Hammerstad,
-  "Equations for Microstrip Circuit Design", zero-thickness Z0 times sqrt(eps_eff)/c,
-  which does not depend on eps_eff): the nearest return the stack offers, so the lower value.
-Stack heights, thicknesses and RPSQ come from the kit's ITF file.
-"""
+"""Second design review, case 1: line inductance"""
 import math
 
 from stack import MU0_H_PER_M, gap, read_stack
@@ -20,13 +10,17 @@ CASES = [("TopMetal2", 5.0), ("TopMetal2", 10.0), ("Metal3", 5.0)]
 
 
 def bar_l_h(len_um, w_um, t_um):
-    """Greenhouse straight segment: L = 2e-7 l [ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)] (SI)."""
+    # Use the straight-segment partial self-inductance of Greenhouse, "Design of Planar
+    # Rectangular Microelectronic Inductors" (after Grover), return at infinity:
+    # L = 2e-7 l [ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)] in SI units
     l_m, wt_m = len_um * 1e-6, (w_um + t_um) * 1e-6
     return 2e-7 * l_m * (math.log(2 * l_m / wt_m) + 0.50049 + wt_m / (3 * l_m))
 
 
 def microstrip_l_h_per_m(w_um, h_um):
-    """Hammerstad Z0*sqrt(eps_eff)/c: the line's inductance per metre over a ground plane."""
+    # Use Hammerstad, "Equations for Microstrip Circuit Design": zero-thickness Z0 times
+    # sqrt(eps_eff)/c, which does not depend on eps_eff. Take the substrate as a perfect
+    # ground, the nearest return the stack offers, so this is the lower bound
     u = w_um / h_um
     if u <= 1:
         return MU0_H_PER_M / (2 * math.pi) * math.log(8 / u + u / 4)
@@ -36,6 +30,7 @@ def microstrip_l_h_per_m(w_um, h_um):
 def main():
     conductors, dielectrics = read_stack()
     w_rad = 2 * math.pi * F_HZ
+    # Print the routed lines
     for layer, w_um in CASES:
         c = conductors[layer]
         h_um, _ = gap(conductors, dielectrics, None, layer)
@@ -51,6 +46,7 @@ def main():
         print(f"{tag}_x_microstrip_{F_HZ / 1e9:g}ghz_ohm = {w_rad * l_ms_nh * 1e-9:.2f}")
         print(f"{tag}_r_sheet_{LINE_UM:g}um_ohm = {r_ohm:.3f}")
         print(f"{tag}_x_over_r_bar = {w_rad * l_bar_nh * 1e-9 / r_ohm:.1f}")
+    # Print the source returns
     for layer, w_um in [("Metal1", 10.0), ("Metal3", 5.0)]:
         c = conductors[layer]
         l_ph = bar_l_h(RETURN_UM, w_um, c["t_um"]) * 1e12

@@ -1,14 +1,10 @@
-"""The kit's metal stack from its ITF file, read at run time (architecture D5).
-
-Layers are listed top down. A conductor's bottom sits on the top of the dielectrics listed
-below it and it is embedded in the dielectric listed above it, so heights are sums of the
-dielectric thicknesses below.
-"""
+"""Kit metal stack from the ITF file"""
 import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))  # the repository's odeline
+# Find the repository's odeline two levels up
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from odeline import tech  # noqa: E402
 
 EPS0_F_PER_M = 8.8541878128e-12
@@ -23,6 +19,7 @@ def read_stack():
     rows = re.findall(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\S+)\s*\{([^}]*)\}", path.read_text(), re.M)
     if not rows:
         raise tech.KitError(f"stack file {path} holds no layers")
+    # Walk the top-down ITF rows bottom up; a conductor sits on the dielectrics below it
     conductors, dielectrics, z_um = {}, [], 0.0
     for kind, name, body in reversed(rows):
         fields = dict(re.findall(r"(\w+)\s*=\s*([-\d.eE+]+)", body))

@@ -1,28 +1,34 @@
 # odeline-cells
 
-A Python layout library (klayout.db) for the IHP SG13G2 open kit, with xschem schematics,
-ngspice benches and analysis, built to carry one central block: the active-split dual-feed
-distributed amplifier (AS-DFDA) of "Fully Integrated Efficient and Wideband Distributed
-Amplifier Employing Dual-Feed Output Stage With Active Input Split-Stage in 0.13 um CMOS".
+odeline-cells is a Python layout library (klayout.db) for the IHP SG13G2 open kit, with xschem
+schematics, ngspice benches and analysis. It carries one central block: the active-split
+dual-feed distributed amplifier (AS-DFDA) of "Fully Integrated Efficient and Wideband
+Distributed Amplifier Employing Dual-Feed Output Stage With Active Input Split-Stage in
+0.13 um CMOS". Every cell is drawn from the kit's rule values, has an xschem schematic, and
+is signed off on its own (DRC, LVS, its figures after extraction over corners).
 
 ## Set-up and use
 
-On a fresh machine of the project's kind (the kit in `$PDK_ROOT/ihp-sg13g2`; xschem, ngspice,
-KLayout, Magic, netgen and `signoff` on PATH):
+You need a machine of the project's kind: the kit in `$PDK_ROOT/ihp-sg13g2`, and xschem,
+ngspice, KLayout, Magic, netgen and `signoff` on PATH. Then:
 
     make        # install the Python deps, build every netlist and layout, run every sign-off
     make test   # the project's own tests (pytest) and own checks
 
-`make` is `make setup netlists layouts signoff`: `setup` installs the package and its deps
-(`pip install -e .[test]`) and makes `$HOME/.xschem`; xschem netlists every schematic in `schematics/`
-into `build/netlist/`, `python3 -m odeline.library build/gds` draws every cell into
-`build/gds/`, and `signoff run signoff/primitives.toml` judges them. `.ci/run` does the same
-from a clean clone and prints `signoff/pending`.
+| target | what it does |
+|---|---|
+| `make setup` | installs the package and its deps (`pip install -e .[test]`), makes `$HOME/.xschem` |
+| `make netlists` | xschem netlists every schematic in `schematics/` into `build/netlist/` |
+| `make layouts` | `python3 -m odeline.library build/gds` draws every cell into `build/gds/` |
+| `make signoff` | `signoff run signoff/primitives.toml` judges them |
+| `make analysis` | writes `docs/analysis.md` again |
+
+`.ci/run` does the same from a clean clone and prints `signoff/pending`.
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`); it is the project's sign-off and the
-project does not re-implement its checks. Only a run whose last line is `SIGNOFF PASS` is
+The project needs the `signoff` command (`signoff help`); it is the project's sign-off, and
+the project does not re-implement its checks. Only a run whose last line is `SIGNOFF PASS` is
 signed off. A run that ends `SIGNOFF OPEN` has failures that are all listed in
 `signoff/pending`, each with its reason; CI prints that list. The specification's limits are
 locked copies (`signoff/*.limits.toml`) that the configurations include and never edit.
@@ -81,7 +87,7 @@ its body pin is the substrate that the block's rings tie.
 | `benches/` | ngspice decks of the sign-off benches and their post script `figures.py` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases` holds inputs the project wrote, `tests/fixtures` files from elsewhere |
-| `docs/`, `doc/` | reports |
+| `docs/` | reports, and the scripts of the second design review in `docs/review2/` |
 | `build/` | everything generated (ignored by git) |
 
 ## Reports
@@ -93,4 +99,4 @@ its body pin is the substrate that the block's rings tie.
   that made them.
 - `docs/review.md`: one row per design-review finding with the test or run that covers it, and
   the CI time per stage.
-- `doc/design_review.rst`: the second review's cases, each checked by a short calculation.
+- `docs/design_review.md`: the second design review's three cases, each checked by a short calculation.

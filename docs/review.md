@@ -1,29 +1,29 @@
 # Review table
 
-One row per finding of "Design review of the plan, round 1" (O1-O5, L1-L5, B1-B4) and per case
-of the second review (R2-1 to R2-3, written up in `doc/design_review.rst`): the failing case,
+One row per finding of the first design review (O1-O5, L1-L5, B1-B4) and per case
+of the second review (R2-1 to R2-3, written up in `docs/design_review.md`): the failing case,
 the test or run that covers it, and that test's last result. A row whose test is not written
 yet names the issue part that will write it.
 
 | id | failing case | test or run that covers it | last result |
 |---|---|---|---|
 | O1 | a single-ended spiral is read by the kit's LVS deck as nr_r = 2 with a wrong d | each spiral size's LVS item in `signoff run signoff/primitives.toml`; issue "TopMetal2 spiral inductor" | not yet covered: no spiral cell |
-| O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` (issue "First central cells"); the block's ports (D19) in a later block issue | passed on both MOS cells and the ring at 6e0736e (`.ci/run`, stage test) |
+| O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` (issue "First central cells"); the block's ports IN OUT VDD VSS IBIAS_AS IBIAS_DF in a later block issue | passed on both MOS cells and the ring at 6e0736e (`.ci/run`, stage test) |
 | O3 | shorting C_C moves the DF bias to VDD; the S21 fault entry likely misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`); fault entries `cc_shorted_s21`, `cc_shorted_power` (later block issue) | predicted at 69e487f (`make analysis`): S21 at 15 GHz rises from 18.95 to 21.65 dB in the equations and the dual-feed gate-line cut-off falls from 51.4 to 45.6 GHz, so the S21 entry should miss; each dual-feed device draws 21.4 mA at VGS 1.2 V and the block 74.4 mW at tt (63.3 at ss, 86.6 at ff, at 21a0cfb with the two-finger references), so the power entry should catch. Entries not planted yet |
 | O4 | a full-precision Verilog-A fit differs in its last digits on another machine; `[[rebuilt]]` fails | own test of the Verilog-A view against a fresh `.sp` run, 0.5 dB, 3-22 GHz (later block issue, views) | not yet covered |
 | O5 | one via of an array opened leaves the net connected; LVS passes | fault entry `drain_via_opened` fails lvs (later block issue) | not yet covered |
 | L1 | `sg13_lv_nmos` defaults to rfmode=0: no gate resistance, less gate C | `tests/test_netlists.py::test_gain_devices_carry_rfmode` (issue "First central cells"); M1-M6 of the block netlist in a later block issue | passed on both MOS cells at 6e0736e (`.ci/run`, stage test) |
 | L2 | as O3, from the limits side: the short moves the bias, not the cut-off | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`) | predicted at 69e487f, as O3: the cut-off moves by 11 % and the bias from 0.835 to 1.2 V |
-| L3 | as O5, from D17's RPV / count via model | fault entry `drain_via_opened` (later block issue) | not yet covered |
+| L3 | as O5, from the own extractor's via model (resistance per via over the count) | fault entry `drain_via_opened` (later block issue) | not yet covered |
 | L4 | fault entries simulate the clean build: every patched check passes | `build = "make netlists layouts extract"` on each entry and each fault's own rebuilt-differs test (later block issues) | not yet covered |
 | L5 | amplitude and phase imbalance cannot share one entry; the amplitude entry probably misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`), from the ideal-element deck of the whole circuit; entries `lint_scaled_amp`, `lint_scaled_phase` (later block issue) | predicted at 69e487f: worst over 3-15 GHz -0.42 dB and -2.98 deg at tt with the proposed lines, both under the 0.5 dB and 5 deg limits before mismatch; the phase entry is the likelier miss, not the amplitude one. Entries not planted yet |
-| B1 | P1dB as a plain sweep: about 240 transients and 30 GB of vectors | D23a bisection bench and its time in the table below (later block issue) | not yet covered |
+| B1 | P1dB as a plain sweep: about 240 transients and 30 GB of vectors | a P1dB bench that bisects the input power, and its time in the table below (later block issue) | not yet covered |
 | B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | power split in `docs/analysis.md` (`make analysis`), limits held by `tests/test_analysis_device.py`; the current mirror cells and their row mirror_layout_error_pct (`signoff run signoff/primitives.toml`, bench mirror) | split at 21a0cfb: 286 uA on each two-finger reference (1:60 and 1:42), gain devices 37.96 mW at tt with the 8.4 % mirror error, references 0.69 mW, worst total 39.45 mW at ff against 42.75 mW; slow-corner least S21 over 3-15 GHz from the equations 11.92 dB with Table 1 lines and 17.87 dB with the proposed ones (upper bounds: no chokes, DC blocks or combiner). Drawn mirrors at 835b0ae (`.ci/run`): output within 0.35 to 0.43 % of the bare mirror over the three corners. Mismatch not run yet |
-| B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | D22 floorplan with every marker counted, area row printed from the first floorplan (later block issue) | not yet covered |
+| B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | a floorplan of boxes with every marker footprint counted, area row printed from the first floorplan (later block issue) | not yet covered |
 | B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s on 2 (table below); the block's stages are not built yet |
-| R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from D15's segment code, checked on a straight TopMetal2 line (later block issue, section 7); pending row `extract:rc:line_inductance` until then | case held for the plan at 0aa165c (`python3 doc/review2/case1_line_inductance.py`); not yet covered |
-| R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | inductor model with an R-L ladder, fringe and turn-to-turn C; Q and self-resonance compared at one point with an independent calculation (issue "TopMetal2 spiral inductor") | case held for the plan at 0aa165c (`python3 doc/review2/case2_inductor_model.py`); not yet covered |
-| R2-3 | C between nets on different layers extracted as C to ground: 4.4 fF of a 60 um2 Metal1/Metal2 crossing, 15 % of a DF device's 28 fF Cgd | own extractor's overlap and fringe C between layers, lower metal shielding the substrate; one MOS cell's D-G C against Magic's 1.633 fF (later block issue, section 7) | case held for the plan at 0aa165c (`python3 doc/review2/case3_crossing_capacitance.py`); not yet covered |
+| R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from the inductance code's straight-segment term, checked on a straight TopMetal2 line (later block issue, own extractor); pending row `extract:rc:line_inductance` until then | case held at 0aa165c (`python3 doc/review2/case1_line_inductance.py`); not yet covered |
+| R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | inductor model with an R-L ladder, fringe and turn-to-turn C; Q and self-resonance compared at one point with an independent calculation (issue "TopMetal2 spiral inductor") | case held at 0aa165c (`python3 doc/review2/case2_inductor_model.py`); not yet covered |
+| R2-3 | C between nets on different layers extracted as C to ground: 4.4 fF of a 60 um2 Metal1/Metal2 crossing, 15 % of a DF device's 28 fF Cgd | own extractor's overlap and fringe C between layers, lower metal shielding the substrate; one MOS cell's D-G C against Magic's 1.633 fF (later block issue, own extractor) | case held at 0aa165c (`python3 doc/review2/case3_crossing_capacitance.py`); not yet covered |
 
 ## CI time per stage
 
