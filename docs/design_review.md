@@ -20,7 +20,7 @@ extracted block. Each was checked against the design written down for those part
 rule it yields is given below for the part that will carry it.
 
 The scripts were first committed and run at `0aa165c`. They were moved from `doc/review2` to
-`docs/review2` and run again at the new place at commit COMMIT, where each printed the same
+`docs/review2` and run again at the new place at commit 52eaef7, where each printed the same
 lines as the version before the move. To run them again, you set `PDK_ROOT` and `PDK`, build
 and extract the DF cell that case 3 reads, then run the three cases from the repository's
 root:

@@ -21,9 +21,9 @@ yet names the issue part that will write it.
 | B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | power split in `docs/analysis.md` (`make analysis`), limits held by `tests/test_analysis_device.py`; the current mirror cells and their row mirror_layout_error_pct (`signoff run signoff/primitives.toml`, bench mirror) | split at 21a0cfb: 286 uA on each two-finger reference (1:60 and 1:42), gain devices 37.96 mW at tt with the 8.4 % mirror error, references 0.69 mW, worst total 39.45 mW at ff against 42.75 mW; slow-corner least S21 over 3-15 GHz from the equations 11.92 dB with Table 1 lines and 17.87 dB with the proposed ones (upper bounds: no chokes, DC blocks or combiner). Drawn mirrors at 835b0ae (`.ci/run`): output within 0.35 to 0.43 % of the bare mirror over the three corners. Mismatch not run yet |
 | B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | a floorplan of boxes with every marker footprint counted, area row printed from the first floorplan (later block issue) | not yet covered |
 | B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s on 2 (table below); the block's stages are not built yet |
-| R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from the inductance code's straight-segment term, checked on a straight TopMetal2 line (later block issue, own extractor); pending row `extract:rc:line_inductance` until then | case held at 0aa165c (`python3 doc/review2/case1_line_inductance.py`); not yet covered |
-| R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | inductor model with an R-L ladder, fringe and turn-to-turn C; Q and self-resonance compared at one point with an independent calculation (issue "TopMetal2 spiral inductor") | case held at 0aa165c (`python3 doc/review2/case2_inductor_model.py`); not yet covered |
-| R2-3 | C between nets on different layers extracted as C to ground: 4.4 fF of a 60 um2 Metal1/Metal2 crossing, 15 % of a DF device's 28 fF Cgd | own extractor's overlap and fringe C between layers, lower metal shielding the substrate; one MOS cell's D-G C against Magic's 1.633 fF (later block issue, own extractor) | case held at 0aa165c (`python3 doc/review2/case3_crossing_capacitance.py`); not yet covered |
+| R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from the inductance code's straight-segment term, checked on a straight TopMetal2 line (later block issue, own extractor); pending row `extract:rc:line_inductance` until then | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case1_line_inductance.py`); not yet covered |
+| R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | inductor model with an R-L ladder, fringe and turn-to-turn C; Q and self-resonance compared at one point with an independent calculation (issue "TopMetal2 spiral inductor") | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case2_inductor_model.py`); not yet covered |
+| R2-3 | C between nets on different layers extracted as C to ground: 4.4 fF of a 60 um2 Metal1/Metal2 crossing, 15 % of a DF device's 28 fF Cgd | own extractor's overlap and fringe C between layers, lower metal shielding the substrate; one MOS cell's D-G C against Magic's 1.633 fF (later block issue, own extractor) | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case3_crossing_capacitance.py`); not yet covered |
 
 ## CI time per stage
 
