@@ -17,23 +17,30 @@ def greatest(figures):
     return figures[name], name
 
 
-def ratio_farthest_from_one(pairs):
-    """The drawn-to-bare ratio farthest from 1 over the cells, and its cell; on a tie, the first cell given.
-
-    pairs: {cell: (drawn, bare)}, both positive, in one unit.
-    """
+def _ratios(pairs, error):
+    """[(cell, drawn over bare)] of {cell: (drawn, bare)}, both positive, in one unit."""
     if not pairs:
-        raise FigureError("no cells to take the worst ratio over")
-    worst_ratio, worst_cell = None, None
+        raise error("no cells to take the ratio over")
+    ratios = []
     for cell, values in pairs.items():
         try:
             drawn, bare = (float(value) for value in values)
         except (TypeError, ValueError):
-            raise FigureError(f"{cell}: expected (drawn, bare), got {values!r}") from None
+            raise error(f"{cell}: expected (drawn, bare), got {values!r}") from None
         for what, value in (("drawn", drawn), ("bare", bare)):
             if not (math.isfinite(value) and value > 0):
-                raise FigureError(f"{cell}: the {what} value is {value!r}, not a positive number")
-        ratio = drawn / bare
-        if worst_ratio is None or abs(ratio - 1) > abs(worst_ratio - 1):
-            worst_ratio, worst_cell = ratio, cell
-    return worst_ratio, worst_cell
+                raise error(f"{cell}: the {what} value is {value!r}, not a positive number")
+        ratios.append((cell, drawn / bare))
+    return ratios
+
+
+def least_ratio(pairs, error=FigureError):
+    """The least drawn-to-bare ratio over the cells, and its cell; on a tie, the first cell given."""
+    cell, ratio = min(_ratios(pairs, error), key=lambda item: item[1])
+    return ratio, cell
+
+
+def ratio_farthest_from_one(pairs, error=FigureError):
+    """The drawn-to-bare ratio farthest from 1 over the cells, and its cell; on a tie, the first cell given."""
+    cell, ratio = max(_ratios(pairs, error), key=lambda item: abs(item[1] - 1))
+    return ratio, cell

@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from odeline.worst import least_ratio
+
 
 class FtError(ValueError):
     """An input from which no fT or ratio can be told."""
@@ -52,21 +54,7 @@ def ft_ratio_min(pairs):
 
     pairs: {cell: (ft_drawn_hz, ft_bare_hz)}. Returns (ratio, cell); on a tie, the first cell given.
     """
-    if not pairs:
-        raise FtError("no cells to take the least fT ratio over")
-    least_ratio, least_cell = None, None
-    for cell, values in pairs.items():
-        try:
-            ft_drawn_hz, ft_bare_hz = (float(value) for value in values)
-        except (TypeError, ValueError):
-            raise FtError(f"{cell}: expected (ft_drawn_hz, ft_bare_hz), got {values!r}") from None
-        for what, value in (("drawn", ft_drawn_hz), ("bare", ft_bare_hz)):
-            if not math.isfinite(value) or value <= 0:
-                raise FtError(f"{cell}: fT of the {what} device is {value!r} Hz, not a positive number")
-        ratio = ft_drawn_hz / ft_bare_hz
-        if least_ratio is None or ratio < least_ratio:
-            least_ratio, least_cell = ratio, cell
-    return least_ratio, least_cell
+    return least_ratio(pairs, FtError)
 
 
 def meets_min(value, limit):
