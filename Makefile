@@ -9,8 +9,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists layouts analysis test check-ring signoff clean
-all: setup netlists layouts signoff
+.PHONY: all setup netlists layouts extract models analysis test check-ring signoff clean
+all: setup netlists layouts extract signoff
 
 # install the Python deps once; the stamp keeps later runs from reinstalling
 setup: build/setup.stamp
@@ -30,6 +30,14 @@ build/netlist/%.spice: schematics/%.sch
 
 layouts: setup
 	$(PYTHON) -m odeline.library build/gds
+
+# write the spirals' own extracted netlists: Magic can't extract an inductor
+extract: layouts
+	$(PYTHON) -m odeline.extract.spiral_netlist build/extracted build/gds/ind_*.gds
+
+# write the inductor model again from the kit's stack file (committed, held by a test)
+models: setup
+	$(PYTHON) -m odeline.models.inductor models/inductor2.lib
 
 # analysis report and its plots; CI writes its copy under build/
 ANALYSIS_OUT ?= docs/analysis.md

@@ -10,6 +10,7 @@ from odeline.currents import imbalance_pct, layout_error_pct, single_point  # no
 from odeline.rf import cmim as cmim_figures  # noqa: E402
 from odeline.rf import rterm  # noqa: E402
 from odeline.rf.ft import FtError, ft_hz, ft_ratio_min  # noqa: E402
+from odeline.rf.inductance import impedance_ohm, l_h_and_q, point, self_resonance_hz  # noqa: E402
 from odeline.worst import greatest  # noqa: E402
 from odeline.wrdata import read_wrdata, read_wrdata_real  # noqa: E402
 
@@ -92,8 +93,36 @@ def mirror(folder):
     return figures, f"greatest layout error from the {worst_tag} mirror"
 
 
+# ind: tag -> driving source of each spiral cell
+IND_SOURCES = {"lg": "vlg", "lint": "vlint", "ld": "vld", "choke": "vchoke"}
+IND_POINTS_GHZ = (1, 5, 10, 20)
+IND_FILE = "ind_ac.txt"
+
+
+def ind(folder):
+    """L and Q of each spiral at 1, 5, 10 and 20 GHz and its self-resonance (no row: for the datasheet)."""
+    freq_hz, vectors = read_wrdata(Path(folder) / IND_FILE, [f"i({source})" for source in IND_SOURCES.values()])
+    figures, inductive = [], []
+    for tag, source in IND_SOURCES.items():
+        z_ohm = [impedance_ohm(current) for current in vectors[f"i({source})"]]
+        srf_hz = self_resonance_hz(freq_hz, z_ohm)
+        for ghz in IND_POINTS_GHZ:
+            index = point(freq_hz, ghz * 1e9)
+            if srf_hz is not None and ghz * 1e9 >= srf_hz:
+                continue
+            l_h, q = l_h_and_q(freq_hz[index], z_ohm[index])
+            figures += [(f"l_{tag}_{ghz}ghz_nh", l_h * 1e9), (f"q_{tag}_{ghz}ghz", q)]
+        if srf_hz is None:
+            figures.append((f"srf_{tag}_above_ghz", freq_hz[-1] / 1e9))
+        else:
+            figures.append((f"srf_{tag}_ghz", srf_hz / 1e9))
+        if srf_hz is None or srf_hz > 22e9:
+            inductive.append(tag)
+    return figures, f"inductive from 1 to 22 GHz: {', '.join(inductive) or 'none'}"
+
+
 BENCHES = {"mos": mos, "pair": pair, "mirror": mirror, "cmim": cmim_figures.figures,
-           "rterm": rterm.figures}
+           "rterm": rterm.figures, "ind": ind}
 
 
 # exit non-zero on a missing or garbled file, printing no figure in its place

@@ -9,6 +9,7 @@ from odeline.primitives.mirror import current_mirror, mirror_name
 from odeline.primitives.mos import mos
 from odeline.primitives.pair import mirrored_pair, pair_name
 from odeline.primitives.rppd import rppd_termination
+from odeline.primitives.spiral import spiral_inductor, spiral_name
 
 # drawing choices shared by the MOS cells (um)
 STRAP_W_UM = 0.6      # source strap and gate bus height
@@ -53,6 +54,15 @@ RPPD_CELLS = {
 }
 RPPD_PLATE_UM = 1.0   # Metal1 plate over each head, along the current
 
+# TopMetal2 spirals: (w_um, s_um, d_um, turns); d is the inner diameter across flats, from the
+# model's Wheeler diameter_for at each inductance
+SPIRAL_CELLS = {
+    spiral_name(6, 2.1, 39.1, 2): (6.0, 2.1, 39.1, 2),         # Lg 0.31 nH
+    spiral_name(8, 2.1, 63.9, 2): (8.0, 2.1, 63.9, 2),         # Lint 0.52 nH
+    spiral_name(8, 2.1, 83.1, 2): (8.0, 2.1, 83.1, 2),         # Ld 0.70 nH
+    spiral_name(4, 2.1, 103.68, 4): (4.0, 2.1, 103.68, 4),     # supply choke 3.5 nH
+}
+
 # the ring of the active-split device, standing alone for DRC (its LVS: signoff/pending)
 RING_CELL = "guard_ring_17p88x3p89_r0p36"
 
@@ -95,6 +105,12 @@ def build_rppd(name):
     return layout, top
 
 
+def build_spiral(name):
+    layout = geom.new_layout()
+    top = spiral_inductor(layout, *SPIRAL_CELLS[name])
+    return layout, top
+
+
 def build_ring():
     """The active-split device's ring, with the same inner box, labelled VSS."""
     layout, top = build_mos("nmos_f10_w1p25_l0p13_m3")
@@ -116,6 +132,7 @@ def builders():
     table.update({name: build_mirror for name in MIRROR_CELLS})
     table.update({name: build_cmim for name in CMIM_CELLS})
     table.update({name: build_rppd for name in RPPD_CELLS})
+    table.update({name: build_spiral for name in SPIRAL_CELLS})
     return table
 
 

@@ -1,0 +1,1 @@
+"""Simulation models the kit does not ship"""
