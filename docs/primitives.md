@@ -22,9 +22,10 @@ mos_ft_ratio_min to six digits.
 
 ## Layout and sign-off
 
-drc passes on all twelve cells (the kit's KLayout deck, main and extra rules; density and
-antenna rules not run, as signoff notes), lvs on the eleven cells that hold a device, pex on
-all. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
+drc passes on all sixteen cells (the kit's KLayout deck, main and extra rules; density and
+antenna rules not run, as signoff notes), lvs on the fifteen cells that hold a device, pex on
+all. The figures of the first twelve cells are from 835b0ae; the four spirals' are from
+f2f5ed2 (`CI=true HOME=$(mktemp -d) bash .ci/run`), where values.csv is the same as at 835b0ae. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
 device); `make check-ring` stands in and passes.
 
 | cell | area, um2 | parasitics extracted |
@@ -40,6 +41,10 @@ device); `make check-ring` stands in and passes.
 | rppd_w12_l2p04 | 53.8 | R and C |
 | rppd_w6_l2p275 | 29.3 | R and C |
 | rppd_w2_l38p42 | 97.7 | R and C |
+| ind_w6_s2p1_d39p1_n2 | 16332.6 | own netlist, 50.1 fF |
+| ind_w8_s2p1_d63p9_n2 | 25792.1 | own netlist, 86.9 fF |
+| ind_w8_s2p1_d83p1_n2 | 32327.8 | own netlist, 105.7 fF |
+| ind_w4_s2p1_d103p68_n4 | 43588.8 | own netlist, 191.7 fF |
 | guard_ring_17p88x3p89_r0p36 | 87.1 | C |
 
 You get wire, contact and via resistance only where a cell's entry in
@@ -124,6 +129,42 @@ with the kit's values read from its model files at run time (260 ohm per square,
 head), against the bench run at the typical corner on the bare rppd and on the cells'
 schematics with the drawn body's w and l, within 2 %.
 
+## Spiral inductors (bench ind)
+
+The kit's KLayout deck extracts each spiral for LVS, and matches it against the schematic with
+the drawn w, s, d and turns; signoff simulates the project's own extracted netlist (`make
+extract`): the `inductor2` instance with the measured size and `shunt=0`, the model's shunt C
+beside it as elements, and the two leads' R and C. signoff's match accepted the extra `shunt=0`
+on the instance, and the R elements of the leads and of the substrate network.
+
+Bench `benches/ind.sp` (no row judges it): LA driven with 1 V AC, LB and the substrate at ground,
+Z = 1/Y11, swept from 1 to 100 GHz in 1 GHz steps. L = Im(Z)/omega and Q = Im(Z)/Re(Z); the
+self-resonance is where Im(Y) turns positive. The model has no process corners (it takes the
+typical stack), so the three corners print the same figures. Run: commit f2f5ed2, CI stage
+"datasheet ind" (`signoff sim signoff/primitives.toml ind`).
+
+| cell | use | L, nH at 1 / 5 / 10 / 20 GHz | Q at 1 / 5 / 10 / 20 GHz | self-resonance, GHz |
+|---|---|---|---|---|
+| ind_w6_s2p1_d39p1_n2 | Lg | 0.380 / 0.334 / 0.325 / 0.328 | 1.7 / 4.9 / 8.1 / 12.9 | above 100 |
+| ind_w8_s2p1_d63p9_n2 | Lint | 0.611 / 0.548 / 0.548 / 0.589 | 2.8 / 7.4 / 12.2 / 16.9 | 61.9 |
+| ind_w8_s2p1_d83p1_n2 | Ld | 0.813 / 0.738 / 0.747 / 0.847 | 3.2 / 8.2 / 12.9 / 15.7 | 49.7 |
+| ind_w4_s2p1_d103p68_n4 | supply choke | 3.92 / 3.90 / 4.70 / past resonance | 3.0 / 7.0 / 6.4 / 0.2 | 20.3 |
+
+The three line inductors stay inductive from 3 to 22 GHz. The choke does not: it resonates at
+20.3 GHz, inside 3-22 GHz though above the 3-15 GHz band, and its apparent L rises from 3.9 nH
+at 5 GHz to 4.7 nH at 10 GHz as the resonance nears. Its DC resistance is 7.1 ohm. In a scan of
+the model alone at 3.5 nH (`diameter_for` over w 4, 5, 6, 8 and 10 um and 1 to 4 turns, a
+scratch run of the code at f2f5ed2, not kept as a script), no drawable size resonated higher;
+a choke that stays inductive to 22 GHz needs another form, such as a narrower trace at more DC
+resistance. The L at
+1 GHz lies 10 to 20 % over Wheeler's because the loss ladder adds internal inductance there.
+
+Second calculation of L: a Greenhouse partial-inductance sum over the straight segments read
+from each drawn GDS (`odeline/extract/greenhouse.py`) against the model's Wheeler L
+(`tests/test_spiral.py`): 0.305 against 0.310 nH (Lg, 1.6 %), 0.502 against 0.520 (Lint,
+3.7 %), 0.665 against 0.700 (Ld, 5.4 %), 3.254 against 3.500 (choke, 7.6 %), all within the
+10 % the test holds. The choke drawn with one turn more misses by 42 %.
+
 ## MOS cells: fT after extraction (bench mos)
 
 Bench `benches/mos.sp`: VGS 0.8 V, VDS 1.2 V; fT where the short-circuit current gain
@@ -165,4 +206,4 @@ bare devices (ratio 1 within 1e-6) and by their finger-by-finger devices (wiring
 ## Not run
 
 Mismatch (no primitive row asks for it; the block's Monte Carlo does), density and antenna
-rules, and the spiral inductor, which is not built yet (signoff/pending).
+rules, and any field solve or measurement of the spirals: their model is lumped.

@@ -7,7 +7,7 @@ yet names the issue part that will write it.
 
 | id | failing case | test or run that covers it | last result |
 |---|---|---|---|
-| O1 | a single-ended spiral is read by the kit's LVS deck as nr_r = 2 with a wrong d | each spiral size's LVS item in `signoff run signoff/primitives.toml`; issue "TopMetal2 spiral inductor" | not yet covered: no spiral cell |
+| O1 | a single-ended spiral is read by the kit's LVS deck as nr_r = 2 with a wrong d | each spiral size's LVS item in `signoff run signoff/primitives.toml` (symmetric spirals with crossovers, the drawing refusing sizes where the deck misreads the width) | passed on all four spirals at f2f5ed2 (`.ci/run`): the deck reads w, s, d and the turns as drawn |
 | O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` (issue "First central cells"); the block's ports IN OUT VDD VSS IBIAS_AS IBIAS_DF in a later block issue | passed on both MOS cells and the ring at 6e0736e (`.ci/run`, stage test) |
 | O3 | shorting C_C moves the DF bias to VDD; the S21 fault entry likely misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`); fault entries `cc_shorted_s21`, `cc_shorted_power` (later block issue) | predicted at 69e487f (`make analysis`): S21 at 15 GHz rises from 18.95 to 21.65 dB in the equations and the dual-feed gate-line cut-off falls from 51.4 to 45.6 GHz, so the S21 entry should miss; each dual-feed device draws 21.4 mA at VGS 1.2 V and the block 74.4 mW at tt (63.3 at ss, 86.6 at ff, at 21a0cfb with the two-finger references), so the power entry should catch. Entries not planted yet |
 | O4 | a full-precision Verilog-A fit differs in its last digits on another machine; `[[rebuilt]]` fails | own test of the Verilog-A view against a fresh `.sp` run, 0.5 dB, 3-22 GHz (later block issue, views) | not yet covered |
@@ -22,28 +22,29 @@ yet names the issue part that will write it.
 | B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | a floorplan of boxes with every marker footprint counted, area row printed from the first floorplan (later block issue) | not yet covered |
 | B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s on 2 (table below); the block's stages are not built yet |
 | R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from the inductance code's straight-segment term, checked on a straight TopMetal2 line (later block issue, own extractor); pending row `extract:rc:line_inductance` until then | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case1_line_inductance.py`); not yet covered |
-| R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | inductor model with an R-L ladder, fringe and turn-to-turn C; Q and self-resonance compared at one point with an independent calculation (issue "TopMetal2 spiral inductor") | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case2_inductor_model.py`); not yet covered |
+| R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | `models/inductor2.lib` with an R-L ladder for skin and crowding, fringe C and turn-to-turn C; `tests/test_inductor_model.py` holds its series R at 10 GHz to a skin-depth hand calculation; pending row `inductor:model:band_loss_and_c` for the self-resonance's independent calculation | at f2f5ed2 (`.ci/run`): Q at 10 GHz 8.1 to 12.9 on the line spirals, 6.4 on the choke; the choke's self-resonance 20.3 GHz (`signoff sim signoff/primitives.toml ind`); case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case2_inductor_model.py`) |
 | R2-3 | C between nets on different layers extracted as C to ground: 4.4 fF of a 60 um2 Metal1/Metal2 crossing, 15 % of a DF device's 28 fF Cgd | own extractor's overlap and fringe C between layers, lower metal shielding the substrate; one MOS cell's D-G C against Magic's 1.633 fF (later block issue, own extractor) | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case3_crossing_capacitance.py`); not yet covered |
 
 ## CI time per stage
 
-Measured on this machine from a clean clone with an empty HOME, at commit 835b0ae:
+Measured on this machine from a clean clone with an empty HOME, at commit f2f5ed2:
 `CI=true HOME=$(mktemp -d) bash .ci/run` (8 cores), and the same under `taskset -c 0,1` (2 cores).
 The signoff rows are the group times that `signoff run signoff/primitives.toml` prints; its
 groups run side by side, so they add up to more than the whole.
 
 | stage | seconds, 8 cores | seconds, 2 cores |
 |---|---|---|
-| install (pip install -e .[test], tools present) | 7 | 7 |
-| build (xschem netlists, GDS of 12 cells) | 2 | 1 |
-| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 14 | 16 |
-| test (ring check, 475 pytest cases) | 38 | 33 |
-| primitives: drc (12 cells, kit KLayout deck) | 9 | 17 |
-| primitives: lvs (Magic + netgen) | 2 | 12 |
-| primitives: pex (Magic, resistance on 6 cells) | 2 | 12 |
-| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 6 | 21 |
-| signoff primitives, whole | 10 | 22 |
-| CI whole | 71 | 79 |
+| install (pip install -e .[test], tools present) | 8 | 7 |
+| build (xschem netlists, GDS of 16 cells, the spirals' own extraction) | 3 | 2 |
+| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 13 | 11 |
+| test (ring check, 576 pytest cases and one expected failure) | 37 | 34 |
+| primitives: drc (16 cells, kit KLayout deck) | 8 | 16 |
+| primitives: lvs (Magic + netgen; the kit's KLayout deck for the spirals) | 8 | 25 |
+| primitives: pex (Magic, resistance on 6 cells; own netlists for the spirals) | 5 | 17 |
+| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 8 | 27 |
+| signoff primitives, whole | 9 | 28 |
+| datasheet ind (`signoff sim`, 3 corners) | 3 | 3 |
+| CI whole | 73 | 85 |
 
-Not built yet and so not measured: the spiral inductor, the block's DRC, LVS and Magic
-capacitance, its benches over 5 corners and 40 samples, and the faults.
+Not built yet and so not measured: the block's DRC, LVS and Magic capacitance, its benches over
+5 corners and 40 samples, and the faults.
