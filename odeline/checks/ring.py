@@ -1,10 +1,10 @@
 """Guard ring connectivity check"""
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from odeline import tech
+from odeline.layout import geom
 
 
 class RingError(RuntimeError):
@@ -32,18 +32,7 @@ def check_ring(gds_path, net):
     and Metal1 are each one closed loop, every contact lies on both, pSD covers the Activ, and
     the Metal1 carries exactly one label, the expected net name.
     """
-    path = Path(gds_path)
-    if not path.is_file():
-        raise RingError(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path} is not a readable GDS: {error}") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise RingError(f"{path} has {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = geom.read_top_cell(gds_path, RingError)
     activ, metal1 = _region(layout, top, "Activ"), _region(layout, top, "Metal1")
     cont, psd = _region(layout, top, "Cont"), _region(layout, top, "pSD")
     items = []

@@ -1,11 +1,11 @@
 """Straight current-carrying segments of drawn metal"""
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from odeline import stack, tech
+from odeline.layout import geom
 
 SPIRAL_LAYERS = ("TopMetal2", "TopMetal1")
 VIA_LAYER = "TopVia2"
@@ -72,18 +72,7 @@ def load_cell(source):
     """(layout, cell) from a Cell or a GDS path (its one top cell); keep the layout while the cell is used."""
     if isinstance(source, db.Cell):
         return source.layout(), source
-    path = Path(source)
-    if not path.is_file():
-        raise SegmentError(f"layout {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SegmentError(f"layout {path} cannot be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SegmentError(f"layout {path} holds {len(tops)} top cells, not one")
-    return layout, tops[0]
+    return geom.read_top_cell(source, SegmentError)
 
 
 def layer_region(cell, name):

@@ -1,5 +1,6 @@
 """Geometry helpers on kit layers"""
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -71,6 +72,25 @@ def cut_array(cell, layer_name, x1_um, y1_um, x2_um, y2_um, cut_um, space_um, en
 def label(cell, layer_name, text, x_um, y_um):
     """A text label at a point, on a kit text layer such as 'Metal1.text'."""
     cell.shapes(layer_index(cell.layout(), layer_name)).insert(db.Text(text, db.Trans(to_dbu(snap_um(x_um)), to_dbu(snap_um(y_um)))))
+
+
+def read_top_cell(path, error):
+    """(layout, its one top cell) from a GDS file; error is the exception class to raise.
+
+    Keep the layout while the cell is used: the cell dies with it.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as reason:
+        raise error(f"{path} is not a readable GDS (cannot be read): {reason}") from None
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise error(f"{path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
 
 
 def bbox_um(cell):
