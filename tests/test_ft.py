@@ -12,7 +12,7 @@ from bench_post import load_figures
 import numpy as np
 import pytest
 
-from odeline.rf.ft import FtError, ft_hz, ft_ratio_min, meets_min
+from odeline.rf.ft import FtError, ft_hz, ft_ratio_min
 
 ROOT = Path(__file__).resolve().parent.parent
 # mos_ac_*.txt as benches/mos.sp writes mos_ac.txt, from h21 = fT/(j f) at 0.1, 1, 10, 100 and
@@ -96,14 +96,7 @@ def test_ratio_just_past_the_limit():
     under, _ = ft_ratio_min({"a": (79.9e9, 100e9)})
     over, _ = ft_ratio_min({"a": (80.1e9, 100e9)})
     assert under == pytest.approx(0.799) and over == pytest.approx(0.801)
-    assert not meets_min(under, FT_RATIO_MIN_LIMIT)
-    assert meets_min(over, FT_RATIO_MIN_LIMIT)
-    assert meets_min(0.8, FT_RATIO_MIN_LIMIT)
-
-
-def test_meets_min_refuses_nan():
-    with pytest.raises(FtError):
-        meets_min(math.nan, FT_RATIO_MIN_LIMIT)
+    assert under < FT_RATIO_MIN_LIMIT < over
 
 
 def test_least_when_the_first_cell_is_worse():

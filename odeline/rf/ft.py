@@ -55,10 +55,3 @@ def ft_ratio_min(pairs):
     pairs: {cell: (ft_drawn_hz, ft_bare_hz)}. Returns (ratio, cell); on a tie, the first cell given.
     """
     return least_ratio(pairs, FtError)
-
-
-def meets_min(value, limit):
-    """True where value >= limit, as a row with a lone min is judged; NaN is no number to judge."""
-    if not (math.isfinite(value) and math.isfinite(limit)):
-        raise FtError(f"cannot judge {value!r} against the limit {limit!r}")
-    return value >= limit
