@@ -165,6 +165,25 @@ from each drawn GDS (`odeline/extract/greenhouse.py`) against the model's Wheele
 3.7 %), 0.665 against 0.700 (Ld, 5.4 %), 3.254 against 3.500 (choke, 7.6 %), all within the
 10 % the test holds. The choke drawn with one turn more misses by 42 %.
 
+### The model against two independent calculations
+
+The model's series R and its oxide C per length are held at 10 GHz to a filament solve of the
+drawn spiral (`odeline/models/filament.py`, 8 x 4 filaments a segment) and a 2-D field solve of
+a lone TopMetal2 trace over the kit's stack (`odeline/models/field_c.py`, 120 x 120 mesh). Run:
+commit 4b7ca14, `python3 -m pytest -q -s tests/test_model_second_calculations.py`.
+
+| cell | series R, model / filament, ohm | C per length, model / field, pF/m |
+|---|---|---|
+| ind_w6_s2p1_d39p1_n2 | 2.451 / 1.425 | 98.60 / 79.80 |
+| ind_w8_s2p1_d63p9_n2 | 2.556 / 1.626 | 105.91 / 86.97 |
+| ind_w8_s2p1_d83p1_n2 | 3.072 / 1.927 | 105.91 / 86.97 |
+| ind_w4_s2p1_d103p68_n4 | 15.248 / 7.775 | 91.28 / 72.34 |
+
+Neither holds: the model's R lies 58 to 96 % over the filaments' (25 % allowed) and its C 22 to
+26 % over the field's (20 % allowed), so its Q is low and its self-resonance low. Both stand as
+listed misses in `signoff/pending` with their causes; the model is not yet mended, and Q and
+self-resonance are not yet compared.
+
 ## MOS cells: fT after extraction (bench mos)
 
 Bench `benches/mos.sp`: VGS 0.8 V, VDS 1.2 V; fT where the short-circuit current gain
