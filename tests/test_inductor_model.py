@@ -47,14 +47,18 @@ def hand_series_r_ohm(f_hz):
     # Sum octagon centre lines: across flats d + w + 2k (w + s), perimeter 8 tan(22.5 deg) times that
     length_um = sum(8 * math.tan(math.pi / 8) * (D_UM + W_UM + 2 * k * (W_UM + S_UM)) for k in range(TURNS))
     r_trace_ohm = rpsq_ohm * length_um / W_UM
-    # Take skin on both faces: R/Rdc = (t/2delta) / (1 - exp(-t/2delta))
-    delta_m = math.sqrt(rpsq_ohm * t_um * 1e-6 / (math.pi * f_hz * MU0))
-    half = t_um * 1e-6 / (2 * delta_m)
-    skin_ohm = r_trace_ohm * half / (1 - math.exp(-half))
-    # Add crowding: Kuhn's onset (f/fcrit)^2/10, held to one Rdc at most
+    # Take skin on all four faces, each delta (1 - exp(-side / 2 delta)) deep
+    delta_um = math.sqrt(rpsq_ohm * t_um * 1e-6 / (math.pi * f_hz * MU0)) * 1e6
+    skin_w_um = delta_um * (1 - math.exp(-W_UM / (2 * delta_um)))
+    skin_t_um = delta_um * (1 - math.exp(-t_um / (2 * delta_um)))
+    carrying_um2 = W_UM * t_um - (W_UM - 2 * skin_w_um) * (t_um - 2 * skin_t_um)
+    skin_ohm = r_trace_ohm * W_UM * t_um / carrying_um2
+    # Add crowding on the inner turns: Kuhn's onset (f/fcrit)^2/10, held to one Rdc of them at most
+    inner_um = sum(D_UM + W_UM + 2 * k * (W_UM + S_UM) for k in range(TURNS - 1))
+    inner_ohm = r_trace_ohm * inner_um / sum(D_UM + W_UM + 2 * k * (W_UM + S_UM) for k in range(TURNS))
     f_crit_hz = 3.1 * (W_UM + S_UM) * 1e-6 * rpsq_ohm / (2 * math.pi * MU0 * (W_UM * 1e-6) ** 2)
     onset = (f_hz / f_crit_hz) ** 2 / 10
-    crowding_ohm = r_trace_ohm * onset / (1 + onset)
+    crowding_ohm = inner_ohm * onset / (1 + onset)
     spiral = Spiral(W_UM, S_UM, D_UM, TURNS)
     return skin_ohm + crowding_ohm + spiral.dc_r_ohm() - spiral.trace_dc_r_ohm()
 

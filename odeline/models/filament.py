@@ -70,7 +70,7 @@ def conductor_values(layer, stack_path=None):
 
 def split_bar(start, end, z_um, width_um, thickness_um, rpsq_ohm, across_width=ACROSS_WIDTH,
               across_thickness=ACROSS_THICKNESS, group=0):
-    """Filaments of one straight bar in the plane, its centre line from start to end (x, y um) at height z_um."""
+    """Filaments of one straight bar in x and y, its centre line from start to end (x, y um) at height z_um."""
     across_width = _count(across_width, "the filament count across the width")
     across_thickness = _count(across_thickness, "the filament count across the thickness")
     width_um = _positive(width_um, "the bar width (um)")

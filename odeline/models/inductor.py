@@ -26,8 +26,9 @@ SAKURAI_EXPONENT = 0.222
 # Inductors"): omega_crit = 3.1 (w+s) Rsheet / (mu0 w^2), R/Rdc = 1 + (omega/omega_crit)^2 / 10
 KUHN_CRIT = 3.1
 KUHN_ONSET = 10.0
-# Assume crowding at most doubles the trace resistance: the onset above is the paper's, the
-# ceiling is not
+# Assume crowding at most doubles the resistance of the turns that lie inside another turn, the
+# ones whose current the outer turns' field crowds; the outermost turn has none outside it. The
+# onset above is the paper's, the ceiling is not
 CROWDING_MAX = 1.0
 # Assume a p-substrate of 50 ohm cm (2 S/m) returning its current 20 um down: the kit's files
 # here give no substrate resistivity
@@ -36,15 +37,26 @@ SUBSTRATE_DEPTH_UM = 20.0
 SILICON_ER = 11.9
 # Fit the skin ladder over the band the amplifier uses
 SKIN_FIT_BAND_HZ = (2e9, 40e9)
+# fit the skin ladder at these trace widths and interpolate between them: the four-face skin
+# depends on the width
+SKIN_FIT_WIDTHS_UM = (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0, 30.0)
 OCTAGON_PERIMETER_PER_WIDTH = 8 * math.tan(math.pi / 8)
 SQRT2 = math.sqrt(2.0)
 KIT_LAYER_TRACE, KIT_LAYER_UNDERPASS, KIT_VIA = "TopMetal2", "TopMetal1", "TopVia2"
 
 
-def skin_factor(f_hz, t_um, rpsq_ohm):
-    """R/Rdc of a strip whose current flows on its top and bottom faces, each one skin depth deep."""
-    half_ratio = t_um / (2 * skin_depth_um(f_hz, t_um, rpsq_ohm))
-    return half_ratio / -math.expm1(-half_ratio)
+def skin_factor(f_hz, t_um, rpsq_ohm, w_um):
+    """R/Rdc of a w x t bar whose current flows in a skin on all four faces.
+
+    Take each face's skin as delta (1 - exp(-side / (2 delta))), so that it fills the bar at low
+    frequency: a current on the top and bottom faces alone overstates R, as the filament solve
+    of a lone bar shows, where the sides carry current too.
+    """
+    delta_um = skin_depth_um(f_hz, t_um, rpsq_ohm)
+    skin_w_um = -delta_um * math.expm1(-w_um / (2 * delta_um))
+    skin_t_um = -delta_um * math.expm1(-t_um / (2 * delta_um))
+    carrying_um2 = w_um * t_um - (w_um - 2 * skin_w_um) * (t_um - 2 * skin_t_um)
+    return w_um * t_um / carrying_um2
 
 
 def skin_depth_um(f_hz, t_um=None, rpsq_ohm=None):
@@ -63,14 +75,14 @@ def _pair_fraction(f_hz, corner_hz):
     return x2 / (1 + x2)
 
 
-def fit_skin_ladder(t_um, rpsq_ohm, band_hz=SKIN_FIT_BAND_HZ):
+def fit_skin_ladder(t_um, rpsq_ohm, w_um, band_hz=SKIN_FIT_BAND_HZ):
     """((k, corner_hz), (k, corner_hz)) of two R-L pairs with R = k Rdc fitting skin_factor in band."""
     f_hz = np.logspace(math.log10(band_hz[0]), math.log10(band_hz[1]), 60)
-    target = np.array([skin_factor(f, t_um, rpsq_ohm) for f in f_hz])
+    target = np.array([skin_factor(f, t_um, rpsq_ohm, w_um) for f in f_hz])
     excess, best = target - 1, None
     # Search both corners on a log grid; solve the two amplitudes by least squares on relative error
-    for corner_a in np.logspace(8.5, 10.5, 81):
-        for corner_b in np.logspace(9.5, 12.0, 81):
+    for corner_a in np.logspace(8.5, 10.5, 41):
+        for corner_b in np.logspace(9.5, 12.0, 41):
             if corner_b <= 1.5 * corner_a:
                 continue
             basis = np.stack([_pair_fraction(f_hz, corner_a), _pair_fraction(f_hz, corner_b)], 1)
@@ -84,6 +96,35 @@ def fit_skin_ladder(t_um, rpsq_ohm, band_hz=SKIN_FIT_BAND_HZ):
     if best is None:
         raise tech.KitError("no skin ladder fits the stack's trace metal")
     return best[1]
+
+
+def effective_er(er_below, w_um, h_um):
+    """Microstrip effective permittivity (Hammerstad and Jensen, "Accurate Models for Microstrip
+    Computer-Aided Design"): the field above the trace runs in thin passivation and air, not in
+    the oxide below."""
+    return (er_below + 1) / 2 + (er_below - 1) / 2 / math.sqrt(1 + 12 * h_um / w_um)
+
+
+def skin_pairs(w_um):
+    """((k, corner_hz), (k, corner_hz)) of the skin ladder at w_um, linear between the fitted widths."""
+    table = stack_values().skin_ladder
+    widths = [w for w, _ in table]
+    if not widths[0] <= w_um <= widths[-1]:
+        raise ValueError(f"trace width {w_um} um lies outside the skin ladder's fitted {widths[0]} to {widths[-1]} um")
+    for (w_low, low), (w_high, high) in zip(table, table[1:]):
+        if w_low <= w_um <= w_high:
+            share = (w_um - w_low) / (w_high - w_low)
+            return tuple((a[0] + share * (b[0] - a[0]), a[1] + share * (b[1] - a[1])) for a, b in zip(low, high))
+    raise ValueError(f"trace width {w_um} um found no fitted interval")
+
+
+def interpolation_text(table):
+    """An ngspice .param expression of w, linear between (w_um, value) points, as skin_pairs takes them."""
+    text = _number(table[-1][1])
+    for (w_low, low), (w_high, high) in reversed(list(zip(table, table[1:]))):
+        slope = (high - low) / ((w_high - w_low) * 1e-6)
+        text = f"(w <= {_number(w_high * 1e-6)} ? {_number(low)}+{_number(slope)}*(w-{_number(w_low * 1e-6)}) : {text})"
+    return text
 
 
 @dataclass(frozen=True)
@@ -126,7 +167,7 @@ def stack_values(path=None):
         via_rpv_ohm=vias[KIT_VIA]["rpv_ohm"], via_size_um=tech.rule_um("TV2.a"),
         via_space_um=tech.rule_um("TV2.b"),
         via_enclosure_um=max(tech.rule_um("TV2.c"), tech.rule_um("TV2.d")), grid_um=tech.rule_um("grid"),
-        skin_ladder=fit_skin_ladder(trace["t_um"], trace["rpsq_ohm"]))
+        skin_ladder=tuple((w_um, fit_skin_ladder(trace["t_um"], trace["rpsq_ohm"], w_um)) for w_um in SKIN_FIT_WIDTHS_UM))
 
 
 def drawing_error(w_um, s_um, d_um, turns):
@@ -235,13 +276,20 @@ class Spiral:
         omega = KUHN_CRIT * (w_m + s_m) * stack_values().trace_rpsq_ohm / (kit_stack.MU0_H_PER_M * w_m ** 2)
         return omega / (2 * math.pi)
 
+    def inner_share(self):
+        """Share of the trace length in turns that lie inside another turn."""
+        n, pitch_um = self.turns, self.w_um + self.s_um
+        inner_um = (n - 1) * (self.d_um + self.w_um) + (n - 1) * (n - 2) * pitch_um
+        return inner_um / (n * (self.d_um + self.w_um) + n * (n - 1) * pitch_um)
+
     def ladder(self):
         """[(R ohm, L H)] of the parallel R-L pairs in series with the trace."""
-        r_trace_ohm, pairs = self.trace_dc_r_ohm(), []
-        for k, corner_hz in stack_values().skin_ladder:
-            pairs.append((k, corner_hz))
-        # Match the crowding pair's low-frequency rise to Kuhn's (f/f_crit)^2 / 10
-        pairs.append((CROWDING_MAX, self.crowding_onset_hz() * math.sqrt(KUHN_ONSET * CROWDING_MAX)))
+        r_trace_ohm = self.trace_dc_r_ohm()
+        pairs = list(skin_pairs(self.w_um))
+        # Match the crowding pair's low-frequency rise to Kuhn's (f/f_crit)^2 / 10 on the inner turns
+        if self.turns > 1:
+            pairs.append((CROWDING_MAX * self.inner_share(),
+                          self.crowding_onset_hz() * math.sqrt(KUHN_ONSET * CROWDING_MAX)))
         return [(k * r_trace_ohm, k * r_trace_ohm / (2 * math.pi * corner_hz)) for k, corner_hz in pairs]
 
     def series_z_ohm(self, f_hz):
@@ -257,7 +305,7 @@ class Spiral:
     # Shunt branch
     def shunt_elements(self):
         values = stack_values()
-        eps_f_per_m = values.trace_er * kit_stack.EPS0_F_PER_M
+        eps_f_per_m = effective_er(values.trace_er, self.w_um, values.trace_height_um) * kit_stack.EPS0_F_PER_M
         per_m = eps_f_per_m * (SAKURAI_AREA * self.w_um / values.trace_height_um
                                + SAKURAI_FRINGE * (values.trace_t_um / values.trace_height_um) ** SAKURAI_EXPONENT)
         length_m = self.trace_length_um() * 1e-6
@@ -334,7 +382,9 @@ def _number(value):
 def library_text():
     """The .lib: every element from the instance's w, s, d, nr_r (metres, turns) at simulation time."""
     values = stack_values()
-    (k_a, corner_a_hz), (k_b, corner_b_hz) = values.skin_ladder
+    ladder = values.skin_ladder
+    columns = {name: [(w_um, pairs[row][column]) for w_um, pairs in ladder]
+               for name, row, column in (("ka", 0, 0), ("fa", 0, 1), ("kb", 1, 0), ("fb", 1, 1))}
     eps0, mu0 = kit_stack.EPS0_F_PER_M, kit_stack.MU0_H_PER_M
     stack_lines = [
         f"+ trace_t={_number(values.trace_t_um * 1e-6)} trace_rpsq={_number(values.trace_rpsq_ohm)}",
@@ -366,14 +416,22 @@ def library_text():
         "* DC resistance: trace, underpass legs, via arrays",
         ".param rtrace={trace_rpsq*len/w}",
         ".param rdc={rtrace+under_rpsq*under_len/w+arrays*via_rpv/(across*across)}",
-        "* Skin ladder: two R-L pairs fitted to the two-face skin factor of the trace metal",
-        f".param ra={{{_number(k_a)}*rtrace}} la={{ra/(twopi*{_number(corner_a_hz)})}}",
-        f".param rb={{{_number(k_b)}*rtrace}} lb={{rb/(twopi*{_number(corner_b_hz)})}}",
-        "* Crowding pair: low-frequency rise (f/fcrit)^2/10 of Kuhn and Ibrahim, ceiling one Rdc",
+        "* Skin ladder: two R-L pairs fitted to the four-face skin factor, linear in w between fitted widths",
+        f".param ka={{{interpolation_text(columns['ka'])}}}",
+        f".param fa={{{interpolation_text(columns['fa'])}}}",
+        f".param kb={{{interpolation_text(columns['kb'])}}}",
+        f".param fb={{{interpolation_text(columns['fb'])}}}",
+        ".param ra={ka*rtrace} la={ra/(twopi*fa)}",
+        ".param rb={kb*rtrace} lb={rb/(twopi*fb)}",
+        "* Crowding pair on the inner turns: rise (f/fcrit)^2/10 of Kuhn and Ibrahim, ceiling one Rdc of them",
         f".param fcrit={{{_number(KUHN_CRIT)}*pitch*trace_rpsq/(twopi*mu0*w*w)}}",
-        f".param rc={{{_number(CROWDING_MAX)}*rtrace}} lc={{rc/(twopi*fcrit*{_number(math.sqrt(KUHN_ONSET * CROWDING_MAX))})}}",
-        "* Oxide C, single line over a plane (Sakurai and Tamaru), half to each terminal",
-        f".param cox={{trace_er*eps0*len*({_number(SAKURAI_AREA)}*w/trace_h+{_number(SAKURAI_FRINGE)}"
+        ".param inner={(n-1)*(d+w+(n-2)*pitch)/(n*(d+w)+n*(n-1)*pitch)}",
+        f".param rc={{max({_number(CROWDING_MAX)}*inner*rtrace, 1e-9)}}"
+        f" lc={{rc/(twopi*fcrit*{_number(math.sqrt(KUHN_ONSET * CROWDING_MAX))})}}",
+        "* Oxide C, single line over a plane (Sakurai and Tamaru), in the microstrip effective permittivity",
+        "* (Hammerstad and Jensen), half to each terminal",
+        ".param er_eff={(trace_er+1)/2+(trace_er-1)/2/sqrt(1+12*trace_h/w)}",
+        f".param cox={{er_eff*eps0*len*({_number(SAKURAI_AREA)}*w/trace_h+{_number(SAKURAI_FRINGE)}"
         f"*pwr(trace_t/trace_h, {_number(SAKURAI_EXPONENT)}))/2}}",
         f"* Substrate under each half: {SUBSTRATE_RESISTIVITY_OHM_M * 100:g} ohm cm, "
         f"{SUBSTRATE_DEPTH_UM:g} um deep (assumed)",

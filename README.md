@@ -105,13 +105,20 @@ computed from the instance's w, s, d (in metres) and nr_r.
 | `d` | inner diameter across flats of the innermost octagon |
 | `shunt=0` | drops the oxide, substrate and between-terminal C, so that an extracted netlist can carry them as C elements |
 
-This is a lumped model, not a field solve. Its inductance is the modified Wheeler expression,
-its loss a fitted R-L ladder that approximates skin effect and current crowding, its shunt
-the trace's oxide C with fringe over an assumed 50 ohm cm substrate, and the underpass C
-between the terminals. It leaves out eddy currents in the substrate, coupling between
-inductors and the effect of neighbouring metal. A Greenhouse sum over the drawn segments
-(`odeline/extract/greenhouse.py`) stands within 10 % of its L for every cell
-(`tests/test_spiral.py`).
+This is a lumped model, not a field solve. Its inductance is the modified Wheeler expression;
+its loss a fitted R-L ladder for skin effect (current on all four faces of the trace) and for
+current crowding in the turns that lie inside another turn; its shunt the trace's oxide C with
+fringe in the microstrip effective permittivity, over an assumed 50 ohm cm substrate; and the
+underpass C between the terminals. It leaves out eddy currents in the substrate, coupling
+between inductors, the lateral C between turns and the effect of neighbouring metal.
+
+Three calculations of its own check it (`docs/primitives.md` has the figures): a Greenhouse sum
+over the drawn segments for L (`odeline/extract/greenhouse.py`, within 10 %), a filament solve
+of the drawn spiral for series R (`odeline/models/filament.py`, within 25 % at 10 GHz) and a
+2-D field solve of the trace over the kit's stack for C per length (`odeline/models/field_c.py`,
+within 20 %). Its self-resonance stands 46 to 88 % over what the two solves give, because the
+model's substrate sits in series with the oxide C where the field solve grounds the substrate's
+top; both are listed in `signoff/pending`.
 
 Magic can't extract an inductor, so each spiral cell is signed off on the project's own
 extracted netlist (`make extract`): the `inductor2` instance with the measured w, s, d and
