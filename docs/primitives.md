@@ -25,7 +25,7 @@ mos_ft_ratio_min to six digits.
 drc passes on all sixteen cells (the kit's KLayout deck, main and extra rules; density and
 antenna rules not run, as signoff notes), lvs on the fifteen cells that hold a device, pex on
 all. The figures of the first twelve cells are from 835b0ae; the four spirals' are from
-f2f5ed2 (`CI=true HOME=$(mktemp -d) bash .ci/run`), where values.csv is the same as at 835b0ae. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
+f2f5ed2 and a56821e (`CI=true HOME=$(mktemp -d) bash .ci/run`), where values.csv is the same as at 835b0ae. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
 device); `make check-ring` stands in and passes.
 
 | cell | area, um2 | parasitics extracted |
@@ -41,11 +41,14 @@ device); `make check-ring` stands in and passes.
 | rppd_w12_l2p04 | 53.8 | R and C |
 | rppd_w6_l2p275 | 29.3 | R and C |
 | rppd_w2_l38p42 | 97.7 | R and C |
-| ind_w6_s2p1_d39p1_n2 | 16332.6 | own netlist, 50.1 fF |
-| ind_w8_s2p1_d63p9_n2 | 25792.1 | own netlist, 86.9 fF |
-| ind_w8_s2p1_d83p1_n2 | 32327.8 | own netlist, 105.7 fF |
-| ind_w4_s2p1_d103p68_n4 | 43588.8 | own netlist, 191.7 fF |
+| ind_w6_s2p1_d39p1_n2 | 16332.6 | own netlist, 39.5 fF |
+| ind_w8_s2p1_d63p9_n2 | 25792.1 | own netlist, 70.1 fF |
+| ind_w8_s2p1_d83p1_n2 | 32327.8 | own netlist, 85.0 fF |
+| ind_w4_s2p1_d103p68_n4 | 43588.8 | own netlist, 143.4 fF |
 | guard_ring_17p88x3p89_r0p36 | 87.1 | C |
+
+The spirals' wiring C is the pex figure of their own extracted netlists, from `signoff run
+signoff/primitives.toml` at a56821e.
 
 You get wire, contact and via resistance only where a cell's entry in
 `signoff/primitives.toml` sets `parasitics = "rc"`: the pair's and the mirrors' figures are DC
@@ -140,49 +143,60 @@ on the instance, and the R elements of the leads and of the substrate network.
 Bench `benches/ind.sp` (no row judges it): LA driven with 1 V AC, LB and the substrate at ground,
 Z = 1/Y11, swept from 1 to 100 GHz in 1 GHz steps. L = Im(Z)/omega and Q = Im(Z)/Re(Z); the
 self-resonance is where Im(Y) turns positive. The model has no process corners (it takes the
-typical stack), so the three corners print the same figures. Run: commit f2f5ed2, CI stage
+typical stack), so the three corners print the same figures. Run: commit a56821e, CI stage
 "datasheet ind" (`signoff sim signoff/primitives.toml ind`).
 
 | cell | use | L, nH at 1 / 5 / 10 / 20 GHz | Q at 1 / 5 / 10 / 20 GHz | self-resonance, GHz |
 |---|---|---|---|---|
-| ind_w6_s2p1_d39p1_n2 | Lg | 0.380 / 0.334 / 0.325 / 0.328 | 1.7 / 4.9 / 8.1 / 12.9 | above 100 |
-| ind_w8_s2p1_d63p9_n2 | Lint | 0.611 / 0.548 / 0.548 / 0.589 | 2.8 / 7.4 / 12.2 / 16.9 | 61.9 |
-| ind_w8_s2p1_d83p1_n2 | Ld | 0.813 / 0.738 / 0.747 / 0.847 | 3.2 / 8.2 / 12.9 / 15.7 | 49.7 |
-| ind_w4_s2p1_d103p68_n4 | supply choke | 3.92 / 3.90 / 4.70 / past resonance | 3.0 / 7.0 / 6.4 / 0.2 | 20.3 |
+| ind_w6_s2p1_d39p1_n2 | Lg | 0.342 / 0.323 / 0.320 / 0.325 | 1.7 / 6.1 / 10.8 / 17.7 | above 100 |
+| ind_w8_s2p1_d63p9_n2 | Lint | 0.566 / 0.539 / 0.542 / 0.583 | 2.9 / 9.8 / 16.4 / 22.9 | 64.2 |
+| ind_w8_s2p1_d83p1_n2 | Ld | 0.757 / 0.726 / 0.739 / 0.832 | 3.4 / 10.9 / 17.4 / 21.4 | 51.6 |
+| ind_w4_s2p1_d103p68_n4 | supply choke | 3.71 / 3.82 / 4.57 / past resonance | 3.1 / 8.7 / 8.3 / 0.8 | 21.0 |
 
-The three line inductors stay inductive from 3 to 22 GHz. The choke does not: it resonates at
-20.3 GHz, inside 3-22 GHz though above the 3-15 GHz band, and its apparent L rises from 3.9 nH
-at 5 GHz to 4.7 nH at 10 GHz as the resonance nears. Its DC resistance is 7.1 ohm. In a scan of
-the model alone at 3.5 nH (`diameter_for` over w 4, 5, 6, 8 and 10 um and 1 to 4 turns, a
-scratch run of the code at f2f5ed2, not kept as a script), no drawable size resonated higher;
-a choke that stays inductive to 22 GHz needs another form, such as a narrower trace at more DC
-resistance. The L at
-1 GHz lies 10 to 20 % over Wheeler's because the loss ladder adds internal inductance there.
+The three line inductors stay inductive from 3 to 22 GHz. The choke does not: the model puts its
+resonance at 21.0 GHz, above the 3-15 GHz band but inside 3-22 GHz, and the two solves below put
+it at 11.6 GHz, inside the band, if the substrate's top is held at ground. Its DC resistance is
+7.1 ohm. A choke that stays inductive to 22 GHz needs another form, such as a narrower trace at
+more DC resistance; none of the sizes scanned with the model at 3.5 nH (w 4 to 10 um, 1 to 4
+turns, a scratch run at f2f5ed2, not kept as a script) resonated higher.
 
-Second calculation of L: a Greenhouse partial-inductance sum over the straight segments read
-from each drawn GDS (`odeline/extract/greenhouse.py`) against the model's Wheeler L
-(`tests/test_spiral.py`): 0.305 against 0.310 nH (Lg, 1.6 %), 0.502 against 0.520 (Lint,
-3.7 %), 0.665 against 0.700 (Ld, 5.4 %), 3.254 against 3.500 (choke, 7.6 %), all within the
-10 % the test holds. The choke drawn with one turn more misses by 42 %.
+### The model against three calculations of its own
 
-### The model against two independent calculations
+L: a Greenhouse partial-inductance sum over the straight segments read from each drawn GDS
+(`odeline/extract/greenhouse.py`) against the model's Wheeler L (`tests/test_spiral.py`): 0.305
+against 0.310 nH (Lg, 1.6 %), 0.502 against 0.520 (Lint, 3.7 %), 0.665 against 0.700 (Ld,
+5.4 %), 3.254 against 3.500 (choke, 7.6 %), within the 10 % the test holds. The choke drawn with
+one turn more misses by 42 %.
 
-The model's series R and its oxide C per length are held at 10 GHz to a filament solve of the
-drawn spiral (`odeline/models/filament.py`, 8 x 4 filaments a segment) and a 2-D field solve of
-a lone TopMetal2 trace over the kit's stack (`odeline/models/field_c.py`, 120 x 120 mesh). Run:
-commit 4b7ca14, `python3 -m pytest -q -s tests/test_model_second_calculations.py`.
+R, C, Q and self-resonance at 10 GHz: a filament solve of the drawn spiral from LA to LB
+(`odeline/models/filament.py`, 8 x 4 filaments a segment) and a 2-D field solve of a lone
+TopMetal2 trace over the kit's stack with the substrate's top at ground
+(`odeline/models/field_c.py`, 120 x 120 mesh). Each side takes what it lacks from the other: the
+filaments get the model's via R, the model gets the extracted leads' R. The solves' Q and
+self-resonance put half the trace's field-solved C at the driven port, as the model's pi does.
+Run: commit a56821e, `python3 -m pytest -q -s tests/test_model_second_calculations.py`.
 
-| cell | series R, model / filament, ohm | C per length, model / field, pF/m |
-|---|---|---|
-| ind_w6_s2p1_d39p1_n2 | 2.451 / 1.425 | 98.60 / 79.80 |
-| ind_w8_s2p1_d63p9_n2 | 2.556 / 1.626 | 105.91 / 86.97 |
-| ind_w8_s2p1_d83p1_n2 | 3.072 / 1.927 | 105.91 / 86.97 |
-| ind_w4_s2p1_d103p68_n4 | 15.248 / 7.775 | 91.28 / 72.34 |
+| cell | series R, model / solve, ohm | C per length, model / field, pF/m | Q, model / solves | self-resonance, model / solves, GHz |
+|---|---|---|---|---|
+| ind_w6_s2p1_d39p1_n2 | 2.069 / 1.914 | 68.71 / 79.80 | 9.50 / 9.26 | 125.1 / 80.8 |
+| ind_w8_s2p1_d63p9_n2 | 2.082 / 1.901 | 75.01 / 86.97 | 14.99 / 15.01 | 70.3 / 48.2 |
+| ind_w8_s2p1_d83p1_n2 | 2.450 / 2.202 | 75.01 / 86.97 | 16.28 / 16.80 | 55.9 / 37.5 |
+| ind_w4_s2p1_d103p68_n4 | 12.016 / 9.975 | 62.36 / 72.34 | 8.31 / 5.09 | 21.8 / 11.6 |
 
-Neither holds: the model's R lies 58 to 96 % over the filaments' (25 % allowed) and its C 22 to
-26 % over the field's (20 % allowed), so its Q is low and its self-resonance low. Both stand as
-listed misses in `signoff/pending` with their causes; the model is not yet mended, and Q and
-self-resonance are not yet compared.
+R holds within 25 % (8 to 20 %), C within 20 % (14 % under: the formula leaves out the
+passivation over the trace), Q within 25 % on the three line inductors. The self-resonance does
+not hold on any size, nor the choke's Q: the model's substrate (an assumed 50 ohm cm, 20 um deep)
+sits in series with the oxide C, where the field solve grounds the substrate's top; with the
+substrate shorted the model gives 82.1, 48.9, 37.9 and 11.8 GHz, within 2 % of the solves. The
+kit's files here give no substrate resistivity, so both stand as listed misses in
+`signoff/pending`. A model without its loss ladder misses the filament R on Lint and Ld
+(31.5 and 32.9 %), so the comparison sees the ladder.
+
+Before a56821e the model took skin on two faces only, crowding on every turn, and its oxide C in
+the oxide's permittivity alone. At 4b7ca14 (same test file) its R stood 58 to 96 % and its C 22
+to 26 % over the solves. The causes were mended in the model's form, not at this point: skin on
+all four faces, crowding only in the turns that lie inside another turn, the microstrip
+effective permittivity for the field above the trace.
 
 ## MOS cells: fT after extraction (bench mos)
 

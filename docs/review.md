@@ -22,29 +22,33 @@ yet names the issue part that will write it.
 | B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | a floorplan of boxes with every marker footprint counted, area row printed from the first floorplan (later block issue) | not yet covered |
 | B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s on 2 (table below); the block's stages are not built yet |
 | R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from the inductance code's straight-segment term, checked on a straight TopMetal2 line (later block issue, own extractor); pending row `extract:rc:line_inductance` until then | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case1_line_inductance.py`); not yet covered |
-| R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | `models/inductor2.lib` with an R-L ladder for skin and crowding, fringe C and turn-to-turn C; `tests/test_inductor_model.py` holds its series R at 10 GHz to a skin-depth hand calculation; pending row `inductor:model:band_loss_and_c` for the self-resonance's independent calculation | at f2f5ed2 (`.ci/run`): Q at 10 GHz 8.1 to 12.9 on the line spirals, 6.4 on the choke; the choke's self-resonance 20.3 GHz (`signoff sim signoff/primitives.toml ind`); case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case2_inductor_model.py`) |
+| R2-2 | the inductor model's DC R and area-only C: Q 37 instead of about 11 at 10 GHz; a 3.5 nH choke's self-resonance 17 GHz instead of 8.3-11.7 GHz | `models/inductor2.lib` with an R-L ladder for four-face skin and inner-turn crowding, fringe C in the microstrip effective permittivity and underpass C; `tests/test_model_second_calculations.py` holds R, C and Q at 10 GHz to a filament solve and a 2-D field solve; listed misses `miss:model_srf_over_field`, `miss:model_choke_q_over_field` | at a56821e (`.ci/run`): R within 8 to 20 % of the filaments, C 14 % under the field, Q within 3 % on the line spirals; Q at 10 GHz 10.8, 16.4 and 17.4 on the line spirals, 8.3 on the choke (`signoff sim signoff/primitives.toml ind`); self-resonance 46 to 88 % over the solves, from the model's substrate in series with the oxide C: on a grounded substrate the choke resonates at 11.6 GHz, in band. Case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case2_inductor_model.py`) |
 | R2-3 | C between nets on different layers extracted as C to ground: 4.4 fF of a 60 um2 Metal1/Metal2 crossing, 15 % of a DF device's 28 fF Cgd | own extractor's overlap and fringe C between layers, lower metal shielding the substrate; one MOS cell's D-G C against Magic's 1.633 fF (later block issue, own extractor) | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case3_crossing_capacitance.py`); not yet covered |
 
 ## CI time per stage
 
-Measured on this machine from a clean clone with an empty HOME, at commit f2f5ed2:
+Measured on this machine from a clean clone with an empty HOME, at commit a56821e:
 `CI=true HOME=$(mktemp -d) bash .ci/run` (8 cores), and the same under `taskset -c 0,1` (2 cores).
 The signoff rows are the group times that `signoff run signoff/primitives.toml` prints; its
 groups run side by side, so they add up to more than the whole.
 
 | stage | seconds, 8 cores | seconds, 2 cores |
 |---|---|---|
-| install (pip install -e .[test], tools present) | 8 | 7 |
-| build (xschem netlists, GDS of 16 cells, the spirals' own extraction) | 3 | 2 |
-| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 13 | 11 |
-| test (ring check, 576 pytest cases and one expected failure) | 37 | 34 |
-| primitives: drc (16 cells, kit KLayout deck) | 8 | 16 |
-| primitives: lvs (Magic + netgen; the kit's KLayout deck for the spirals) | 8 | 25 |
-| primitives: pex (Magic, resistance on 6 cells; own netlists for the spirals) | 5 | 17 |
-| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 8 | 27 |
-| signoff primitives, whole | 9 | 28 |
-| datasheet ind (`signoff sim`, 3 corners) | 3 | 3 |
-| CI whole | 73 | 85 |
+| install (pip install -e .[test], tools present) | 5 | 5 |
+| build (xschem netlists, GDS of 16 cells, the spirals' own extraction) | 2 | 2 |
+| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 9 | 9 |
+| test (ring check, 635 pytest cases and 6 expected failures) | 37 | 32 |
+| primitives: drc (16 cells, kit KLayout deck) | 6 | 12 |
+| primitives: lvs (Magic + netgen; the kit's KLayout deck for the spirals) | 6 | 18 |
+| primitives: pex (Magic, resistance on 6 cells; own netlists for the spirals) | 5 | 12 |
+| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 7 | 21 |
+| signoff primitives, whole | 7 | 21 |
+| datasheet ind (`signoff sim`, 3 corners) | 3 | 2 |
+| CI whole | 63 | 71 |
+
+Within the test stage, the spiral model's solves, each file alone under `taskset -c 0,1` with one
+thread at a56821e: `tests/test_filament.py` 3.0 s, `tests/test_field_c.py` 1.6 s,
+`tests/test_model_second_calculations.py` 4.9 s.
 
 Not built yet and so not measured: the block's DRC, LVS and Magic capacitance, its benches over
 5 corners and 40 samples, and the faults.
