@@ -18,6 +18,7 @@ CELLS = 120
 
 SRF_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_srf_over_field in signoff/pending")
 Q_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_choke_q_over_field in signoff/pending")
+TURN_C_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_turn_c in signoff/pending")
 CHOKE = "ind_w4_s2p1_d103p68_n4"
 
 
@@ -96,6 +97,22 @@ def test_q_against_the_solves(figures, name):
 def test_self_resonance_against_the_solves(figures, name):
     row = figures[name]
     assert relative_difference(row["srf_model_hz"], row["srf_solved_hz"]) <= Q_SRF_AGREEMENT
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=TURN_C_MISS) for name in library.SPIRAL_CELLS])
+def test_c_between_terminals_against_the_turn_to_turn_field(name):
+    # take the field-solved C between neighbouring turns along each inner turn's length, with a turn's
+    # share of the voltage, 1/n, across it: C between the terminals that stores the same energy
+    w_um, s_um, d_um, turns = library.SPIRAL_CELLS[name]
+    spiral = inductor.Spiral(w_um, s_um, d_um, turns)
+    mutual_f_per_m = field_c.solve(field_c.kit_section(), w_um, s_um, CELLS).mutual_f_per_m
+    neighbours_m = sum(inductor.OCTAGON_PERIMETER_PER_WIDTH * (d_um + w_um + 2 * k * (w_um + s_um))
+                       for k in range(turns - 1)) * 1e-6
+    field_between_f = mutual_f_per_m * neighbours_m / turns ** 2
+    model_between_f = spiral.shunt_elements().c_between_f
+    print(f"second calculation: {name} C between the terminals, model {model_between_f * 1e15:.2f} fF "
+          f"(underpasses only), turn-to-turn field {field_between_f * 1e15:.2f} fF")
+    assert relative_difference(model_between_f, field_between_f) <= C_AGREEMENT
 
 
 def test_a_model_without_its_ladder_misses_the_filament_r(figures, monkeypatch):

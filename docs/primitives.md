@@ -189,8 +189,10 @@ not hold on any size, nor the choke's Q: the model's substrate (an assumed 50 oh
 sits in series with the oxide C, where the field solve grounds the substrate's top; with the
 substrate shorted the model gives 82.1, 48.9, 37.9 and 11.8 GHz, within 2 % of the solves. The
 kit's files here give no substrate resistivity, so both stand as listed misses in
-`signoff/pending`. A model without its loss ladder misses the filament R on Lint and Ld
-(31.5 and 32.9 %), so the comparison sees the ladder.
+`signoff/pending`. The model's C between its terminals holds the underpass overlaps only, 1.40 to
+2.49 fF, where the field-solved C between neighbouring turns gives 3.38 to 6.91 fF; that too is a
+listed miss. A model without its loss ladder misses the filament R on Lint and Ld (31.5 and
+32.9 %), so the comparison sees the ladder.
 
 Before a56821e the model took skin on two faces only, crowding on every turn, and its oxide C in
 the oxide's permittivity alone. At 4b7ca14 (same test file) its R stood 58 to 96 % and its C 22
