@@ -5,7 +5,7 @@ $(error PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit)
 endif
 PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRC := schematics/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
@@ -49,6 +49,7 @@ test: setup check-ring
 
 signoff:
 	signoff run signoff/primitives.toml
+	signoff run signoff/asdfda.toml
 
 clean:
 	rm -rf build

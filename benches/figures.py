@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the repo's od
 
 from odeline.currents import imbalance_pct, layout_error_pct, single_point  # noqa: E402
 from odeline.rf import cmim as cmim_figures  # noqa: E402
-from odeline.rf import rterm  # noqa: E402
+from odeline.rf import rterm, sparams, split  # noqa: E402
 from odeline.rf.ft import FtError, ft_hz, ft_ratio_min  # noqa: E402
 from odeline.rf.inductance import impedance_ohm, l_h_and_q, point, self_resonance_hz  # noqa: E402
 from odeline.worst import greatest  # noqa: E402
@@ -94,7 +94,7 @@ def mirror(folder):
 
 
 # ind: tag -> driving source of each spiral cell
-IND_SOURCES = {"lg": "vlg", "lint": "vlint", "ld": "vld", "choke": "vchoke"}
+IND_SOURCES = {"lg": "vlg", "lint": "vlint", "ld": "vld", "choke": "vchoke", "half": "vhalf", "ld_end": "vldend"}
 IND_POINTS_GHZ = (1, 5, 10, 20)
 IND_FILE = "ind_ac.txt"
 
@@ -122,7 +122,7 @@ def ind(folder):
 
 
 BENCHES = {"mos": mos, "pair": pair, "mirror": mirror, "cmim": cmim_figures.figures,
-           "rterm": rterm.figures, "ind": ind}
+           "rterm": rterm.figures, "ind": ind, "sp": sparams.figures, "split": split.figures}
 
 
 # exit non-zero on a missing or garbled file, printing no figure in its place

@@ -17,6 +17,10 @@ XLD la_ld 0 ind_w8_s2p1_d83p1_n2
 VLD la_ld 0 DC 0 AC 1
 XCHOKE la_choke 0 ind_w4_s2p1_d103p68_n4
 VCHOKE la_choke 0 DC 0 AC 1
+XHALF la_half 0 ind_w4_s2p1_d32p32_n2
+VHALF la_half 0 DC 0 AC 1
+XLDEND la_ldend 0 ind_w6_s2p1_d43p66_n2
+VLDEND la_ldend 0 DC 0 AC 1
 
 .control
 set num_threads=1
@@ -24,6 +28,6 @@ set num_threads=1
 ac lin 100 1g 100g
 set wr_singlescale
 set wr_vecnames
-wrdata ind_ac.txt i(vlg) i(vlint) i(vld) i(vchoke)
+wrdata ind_ac.txt i(vlg) i(vlint) i(vld) i(vchoke) i(vhalf) i(vldend)
 .endc
 .end

@@ -28,6 +28,12 @@ VDw2 f dw2 DC 0
 XBw2 bw2 0 0 rppd w=2u l=38.42u b=0
 VBw2 f bw2 DC 0
 
+* centre of the dual-feed drain line, 150 ohm: w 6 um, l 3.2 um
+Xw6l3p2 dw6l3p2 0 rppd_w6_l3p2
+VDw6l3p2 f dw6l3p2 DC 0
+XBw6l3p2 bw6l3p2 0 0 rppd w=6u l=3.2u b=0
+VBw6l3p2 f bw6l3p2 DC 0
+
 .control
 set num_threads=1
 * sweep two points through zero: the chord dV/dI holds no offset, and 10 mV is too little for
@@ -36,6 +42,6 @@ dc VF -10m 10m 20m
 * write to a bare name: it lands in the run's folder, which the post reads as $SIGNOFF_DIR
 set wr_singlescale
 set wr_vecnames
-wrdata rterm_dc.txt v(f) i(vdw12) i(vbw12) i(vdw6) i(vbw6) i(vdw2) i(vbw2)
+wrdata rterm_dc.txt v(f) i(vdw12) i(vbw12) i(vdw6) i(vbw6) i(vdw2) i(vbw2) i(vdw6l3p2) i(vbw6l3p2)
 .endc
 .end

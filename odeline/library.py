@@ -20,6 +20,7 @@ MOS_CELLS = {
     # name: (fingers, finger_w_um, l_um, mult, dummies_per_side)
     "nmos_f10_w1p25_l0p13_m3": (10, 1.25, 0.13, 3, 1),   # active-split device
     "nmos_f14_w1p25_l0p13_m3": (14, 1.25, 0.13, 3, 1),   # dual-feed device
+    "nmos_f2_w1p25_l0p13_m1": (2, 1.25, 0.13, 1, 1),     # bias reference, diode-connected in the block
 }
 
 PAIR_GAP_UM = 1.2     # between the two rows of a mirrored pair, on its axis
@@ -51,6 +52,7 @@ RPPD_CELLS = {
     "rppd_w12_l2p04": (12.0, 2.04, 50.0),    # input gate-line termination
     "rppd_w6_l2p275": (6.0, 2.275, 110.0),   # idle drain-line termination
     "rppd_w2_l38p42": (2.0, 38.42, 5000.0),  # dual-feed gate bias
+    "rppd_w6_l3p2": (6.0, 3.2, 150.0),       # centre of the dual-feed drain line
 }
 RPPD_PLATE_UM = 1.0   # Metal1 plate over each head, along the current
 
@@ -61,6 +63,8 @@ SPIRAL_CELLS = {
     spiral_name(8, 2.1, 63.9, 2): (8.0, 2.1, 63.9, 2),         # Lint 0.52 nH
     spiral_name(8, 2.1, 83.1, 2): (8.0, 2.1, 83.1, 2),         # Ld 0.70 nH
     spiral_name(4, 2.1, 103.68, 4): (4.0, 2.1, 103.68, 4),     # supply choke 3.5 nH
+    spiral_name(4, 2.1, 32.32, 2): (4.0, 2.1, 32.32, 2),       # half section, 0.26 nH
+    spiral_name(6, 2.1, 43.66, 2): (6.0, 2.1, 43.66, 2),       # dual-feed drain line end, 0.35 nH
 }
 
 # the ring of the active-split device, standing alone for DRC (its LVS: signoff/pending)

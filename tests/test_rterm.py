@@ -80,7 +80,7 @@ def test_post_reads_the_good_case(tmp_path):
 
 def test_write_case_gives_the_good_case(tmp_path):
     written = dict(rterm.figures(write_case(tmp_path, {"w12": (50.3, 50.0), "w6": (108.9, 110.0),
-                                                       "w2": (5010.0, 5000.0)}))[0])
+                                                       "w2": (5010.0, 5000.0), "w6l3p2": (150.3, 150.0)}))[0])
     committed = dict(rterm.figures(case_folder(tmp_path, "rterm_dc_good.txt"))[0])
     assert list(written) == list(committed)
     assert written == pytest.approx(committed, rel=1e-9)
@@ -88,11 +88,11 @@ def test_write_case_gives_the_good_case(tmp_path):
 
 # each pair of cases swaps which cell is worst, below 1 and above 1
 @pytest.mark.parametrize("ohms, ratio, cell", [
-    ({"w12": (96.0, 100.0), "w6": (103.0, 100.0), "w2": (1000.0, 1000.0)}, 0.96, "rppd_w12_l2p04"),
-    ({"w12": (103.0, 100.0), "w6": (96.0, 100.0), "w2": (1000.0, 1000.0)}, 0.96, "rppd_w6_l2p275"),
-    ({"w12": (104.0, 100.0), "w6": (97.0, 100.0), "w2": (1000.0, 1000.0)}, 1.04, "rppd_w12_l2p04"),
-    ({"w12": (97.0, 100.0), "w6": (104.0, 100.0), "w2": (1000.0, 1000.0)}, 1.04, "rppd_w6_l2p275"),
-    ({"w12": (100.0, 100.0), "w6": (101.0, 100.0), "w2": (1020.0, 1000.0)}, 1.02, "rppd_w2_l38p42"),
+    ({"w12": (96.0, 100.0), "w6": (103.0, 100.0), "w2": (1000.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 0.96, "rppd_w12_l2p04"),
+    ({"w12": (103.0, 100.0), "w6": (96.0, 100.0), "w2": (1000.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 0.96, "rppd_w6_l2p275"),
+    ({"w12": (104.0, 100.0), "w6": (97.0, 100.0), "w2": (1000.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 1.04, "rppd_w12_l2p04"),
+    ({"w12": (97.0, 100.0), "w6": (104.0, 100.0), "w2": (1000.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 1.04, "rppd_w6_l2p275"),
+    ({"w12": (100.0, 100.0), "w6": (101.0, 100.0), "w2": (1020.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 1.02, "rppd_w2_l38p42"),
 ], ids=["below_first", "below_second", "above_first", "above_second", "last"])
 def test_post_takes_the_ratio_farthest_from_one(tmp_path, ohms, ratio, cell):
     figures, note = rterm.figures(write_case(tmp_path, ohms))
@@ -114,10 +114,10 @@ def test_farthest_is_by_ratio_not_by_ohm():
 
 # each case stands just past or just inside one limit of the row; the figure must land there
 @pytest.mark.parametrize("ohms, ratio, inside", [
-    ({"w12": (94.9, 100.0), "w6": (104.0, 100.0), "w2": (1000.0, 1000.0)}, 0.949, False),
-    ({"w12": (95.1, 100.0), "w6": (104.0, 100.0), "w2": (1000.0, 1000.0)}, 0.951, True),
-    ({"w12": (96.0, 100.0), "w6": (105.1, 100.0), "w2": (1000.0, 1000.0)}, 1.051, False),
-    ({"w12": (96.0, 100.0), "w6": (104.9, 100.0), "w2": (1000.0, 1000.0)}, 1.049, True),
+    ({"w12": (94.9, 100.0), "w6": (104.0, 100.0), "w2": (1000.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 0.949, False),
+    ({"w12": (95.1, 100.0), "w6": (104.0, 100.0), "w2": (1000.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 0.951, True),
+    ({"w12": (96.0, 100.0), "w6": (105.1, 100.0), "w2": (1000.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 1.051, False),
+    ({"w12": (96.0, 100.0), "w6": (104.9, 100.0), "w2": (1000.0, 1000.0), "w6l3p2": (150.0, 150.0)}, 1.049, True),
 ], ids=["just_under_min", "just_over_min", "just_over_max", "just_under_max"])
 def test_ratio_just_past_each_limit(tmp_path, ohms, ratio, inside):
     low, high = row_limits()

@@ -12,6 +12,7 @@ CELLS = {
     "rppd_w12_l2p04": ("w12", "vdw12", "vbw12"),
     "rppd_w6_l2p275": ("w6", "vdw6", "vbw6"),
     "rppd_w2_l38p42": ("w2", "vdw2", "vbw2"),
+    "rppd_w6_l3p2": ("w6l3p2", "vdw6l3p2", "vbw6l3p2"),
 }
 
 

@@ -1,0 +1,115 @@
+"""AS-DFDA design study: the recorded attempts"""
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from odeline import library  # noqa: E402
+from odeline.models import inductor  # noqa: E402
+from odeline.rf import sparams  # noqa: E402
+from odeline.spice import run  # noqa: E402
+from odeline.tech import KIT_NAME  # noqa: E402
+
+NETLIST = ROOT / "build" / "netlist" / "asdfda.spice"
+BENCH = ROOT / "benches" / "sp.sp"
+MODEL = ROOT / "models" / "inductor2.lib"
+# the specification's corners: transistor, resistor and capacitor sections of the kit's libraries
+CORNERS = {
+    "typical": ("mos_tt", "res_typ", "cap_typ"),
+    "slow": ("mos_ss", "res_wcs", "cap_wcs"),
+    "fast": ("mos_ff", "res_bcs", "cap_bcs"),
+    "slow_mos_fast_passives": ("mos_ss", "res_bcs", "cap_bcs"),
+    "fast_mos_slow_passives": ("mos_ff", "res_wcs", "cap_wcs"),
+}
+ROWS = ("s21_min_db", "s11_max_db", "s22_max_db", "pdc_mw", "k_min")
+LG, LINT, LD, HALF = "ind_w6_s2p1_d39p1_n2", "ind_w8_s2p1_d63p9_n2", "ind_w8_s2p1_d83p1_n2", "ind_w4_s2p1_d32p32_n2"
+
+
+def swap(text, instance, line):
+    """The netlist with one instance line of the block replaced."""
+    found = re.subn(rf"(?m)^{instance} .*$", line, text)
+    if found[1] != 1:
+        raise SystemExit(f"study: instance {instance} is not in {NETLIST}")
+    return found[0]
+
+
+def spiral(l_h):
+    """An inductor2 instance's parameters at l_h, as the model draws it."""
+    for w_um, turns in ((8.0, 2), (6.0, 2), (4.0, 2), (8.0, 1)):
+        try:
+            d_um = inductor.diameter_for(l_h, w_um, 2.1, turns)
+        except ValueError:
+            continue
+        return f"w={w_um:g}e-6 s=2.1e-6 d={d_um:g}e-6 nr_r={turns}"
+    raise SystemExit(f"study: no drawable spiral of {l_h * 1e9:.3f} nH")
+
+
+def first(text):
+    """The analysis's proposed lines, each end section as large as a whole one, no centre resistor."""
+    for instance in ("xlg0", "xlg2"):
+        nodes = {"xlg0": "g_in gt1", "xlg2": "gt2 g_end"}[instance]
+        text = swap(text, instance, f"{instance} {nodes} {LG}")
+    for instance, nodes in (("xlil0", "idle_l dl1"), ("xlil2", "dl2 ASL"), ("xlir0", "idle_r dr1"),
+                            ("xlir2", "dr2 ASR"), ("xlf0", "ASL fg1"), ("xlf2", "fg2 ASR")):
+        text = swap(text, instance, f"{instance} {nodes} {LINT}")
+    return drain_line_whole(text, LD)
+
+
+def drain_line_whole(text, end_cell):
+    """One Ld between the dual-feed drains in place of the two halves and their centre resistor."""
+    text = swap(text, "xld0", f"xld0 comb DFD_L {end_cell}")
+    text = swap(text, "xld3", f"xld3 DFD_R comb {end_cell}")
+    text = swap(text, "xld1", f"xld1 DFD_L DFD_R {LD}")
+    text = swap(text, "xld2", "")
+    return swap(text, "xrc", "")
+
+
+def halves(text):
+    """Half sections at every line end (Lg/2 as a one-turn spiral of its own), no centre resistor."""
+    for instance, nodes in (("xlg0", "g_in gt1"), ("xlg2", "gt2 g_end")):
+        text = swap(text, instance, f"x{instance[1:]} {nodes} sub! inductor2 {spiral(0.155e-9)}")
+    return drain_line_whole(text, "ind_w6_s2p1_d43p66_n2")
+
+
+ATTEMPTS = {
+    "1 first": first,
+    "2 half sections": halves,
+    "3 centre resistor (the schematic)": lambda text: text,
+}
+
+
+def with_cells(netlist):
+    """The netlist and an include of each library cell it names without defining it."""
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist))
+    named = set(re.findall(r"(?m)^x\S+ .* (\S+)$", netlist)) & set(library.all_cells())
+    includes = [f".include {ROOT / 'build' / 'netlist' / (cell + '.spice')}" for cell in sorted(named - defined)]
+    return "\n".join([netlist, *includes])
+
+
+def deck(netlist, corner):
+    netlist = with_cells(netlist)
+    mos, res, cap = CORNERS[corner]
+    libraries = "\n".join([f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
+                           f".include {MODEL}"])
+    bench = BENCH.read_text().split("\n", 1)
+    return f"{bench[0]}\n{libraries}\n{netlist}\n{bench[1]}"
+
+
+def main():
+    if not NETLIST.is_file():
+        raise SystemExit(f"study: {NETLIST} is missing: run `make netlists`")
+    if set(library.SPIRAL_CELLS) < {LG, LINT, LD, HALF}:
+        raise SystemExit("study: a spiral cell of the attempts is not in the library")
+    text = NETLIST.read_text()
+    print("attempt | corner | " + " | ".join(ROWS))
+    for name, change in ATTEMPTS.items():
+        netlist = change(text)
+        for corner in CORNERS:
+            _, (figures, _) = run(deck(netlist, corner), kit=KIT_NAME, read=sparams.figures)
+            values = dict(figures)
+            print(f"{name} | {corner} | " + " | ".join(f"{values[row]:.2f}" for row in ROWS), flush=True)
+
+
+if __name__ == "__main__":
+    main()
