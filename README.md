@@ -91,6 +91,16 @@ markers. Its third terminal is the substrate, `sub!` in the schematic; the cell 
 The kit's LVS deck reads w, s, d and the turns from the TopMetal2 rings, and misreads the width
 where a crossing cuts the inner turn too near its corner, so the drawing refuses such sizes.
 
+## The amplifier
+
+`schematics/asdfda.sch` is the AS-DFDA made only of the cells above (symbols beside their
+schematics; `schematics/xschemrc` adds them to the kit's xschem set-up). Its ports, in order:
+IN, OUT, VDD, VSS, IBIAS_AS, IBIAS_DF; each IBIAS pin takes 286 uA into a two-finger reference.
+`signoff run signoff/asdfda.toml` judges it with the benches `sp` (S-parameters, stability,
+DC power) and `split` (balance of the two active-split outputs) at five corners and over 40
+mismatch samples; until its layout exists every row is judged on the schematic.
+`docs/asdfda-design.md` has the design, its figures and the attempts that led to it.
+
 ## Inductor model
 
 The kit has no simulation model of its `inductor2` spiral, so the project writes one:
@@ -145,6 +155,8 @@ leads.
   the run that made them. `make analysis` writes it again.
 - `docs/primitives.md`: the primitive cells' figures after extraction over corners, with the run
   that made them.
+- `docs/asdfda-design.md`: the amplifier on the schematic, its figures at every corner and the
+  design study's attempts (`python3 docs/asdfda/study.py` runs them again).
 - `docs/review.md`: one row per design-review finding with the test or run that covers it, and
   the CI time per stage.
 - `docs/design_review.md`: the second design review's three cases, each checked by a short calculation.

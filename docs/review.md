@@ -8,17 +8,17 @@ yet names the issue part that will write it.
 | id | failing case | test or run that covers it | last result |
 |---|---|---|---|
 | O1 | a single-ended spiral is read by the kit's LVS deck as nr_r = 2 with a wrong d | each spiral size's LVS item in `signoff run signoff/primitives.toml` (symmetric spirals with crossovers, the drawing refusing sizes where the deck misreads the width) | passed on all four spirals at f2f5ed2 (`.ci/run`): the deck reads w, s, d and the turns as drawn |
-| O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` (issue "First central cells"); the block's ports IN OUT VDD VSS IBIAS_AS IBIAS_DF in a later block issue | passed on both MOS cells and the ring at 6e0736e (`.ci/run`, stage test) |
+| O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` on every cell; `tests/test_asdfda_netlist.py::test_ports_in_the_configured_order` on the block | passed on every cell and on the block (ports IN OUT VDD VSS IBIAS_AS IBIAS_DF) at fb45960 (`.ci/run`, stage test) |
 | O3 | shorting C_C moves the DF bias to VDD; the S21 fault entry likely misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`); fault entries `cc_shorted_s21`, `cc_shorted_power` (later block issue) | predicted at 69e487f (`make analysis`): S21 at 15 GHz rises from 18.95 to 21.65 dB in the equations and the dual-feed gate-line cut-off falls from 51.4 to 45.6 GHz, so the S21 entry should miss; each dual-feed device draws 21.4 mA at VGS 1.2 V and the block 74.4 mW at tt (63.3 at ss, 86.6 at ff, at 21a0cfb with the two-finger references), so the power entry should catch. Entries not planted yet |
 | O4 | a full-precision Verilog-A fit differs in its last digits on another machine; `[[rebuilt]]` fails | own test of the Verilog-A view against a fresh `.sp` run, 0.5 dB, 3-22 GHz (later block issue, views) | not yet covered |
 | O5 | one via of an array opened leaves the net connected; LVS passes | fault entry `drain_via_opened` fails lvs (later block issue) | not yet covered |
-| L1 | `sg13_lv_nmos` defaults to rfmode=0: no gate resistance, less gate C | `tests/test_netlists.py::test_gain_devices_carry_rfmode` (issue "First central cells"); M1-M6 of the block netlist in a later block issue | passed on both MOS cells at 6e0736e (`.ci/run`, stage test) |
+| L1 | `sg13_lv_nmos` defaults to rfmode=0: no gate resistance, less gate C | `tests/test_netlists.py::test_gain_devices_carry_rfmode` on every cell; `tests/test_asdfda_netlist.py::test_every_gain_device_carries_rfmode` on the block's whole netlist | passed on every cell and on the block's M1-M6 and references at fb45960 (`.ci/run`, stage test) |
 | L2 | as O3, from the limits side: the short moves the bias, not the cut-off | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`) | predicted at 69e487f, as O3: the cut-off moves by 11 % and the bias from 0.835 to 1.2 V |
 | L3 | as O5, from the own extractor's via model (resistance per via over the count) | fault entry `drain_via_opened` (later block issue) | not yet covered |
 | L4 | fault entries simulate the clean build: every patched check passes | `build = "make netlists layouts extract"` on each entry and each fault's own rebuilt-differs test (later block issues) | not yet covered |
 | L5 | amplitude and phase imbalance cannot share one entry; the amplitude entry probably misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`), from the ideal-element deck of the whole circuit; entries `lint_scaled_amp`, `lint_scaled_phase` (later block issue) | predicted at 69e487f: worst over 3-15 GHz -0.42 dB and -2.98 deg at tt with the proposed lines, both under the 0.5 dB and 5 deg limits before mismatch; the phase entry is the likelier miss, not the amplitude one. Entries not planted yet |
 | B1 | P1dB as a plain sweep: about 240 transients and 30 GB of vectors | a P1dB bench that bisects the input power, and its time in the table below (later block issue) | not yet covered |
-| B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | power split in `docs/analysis.md` (`make analysis`), limits held by `tests/test_analysis_device.py`; the current mirror cells and their row mirror_layout_error_pct (`signoff run signoff/primitives.toml`, bench mirror) | split at 21a0cfb: 286 uA on each two-finger reference (1:60 and 1:42), gain devices 37.96 mW at tt with the 8.4 % mirror error, references 0.69 mW, worst total 39.45 mW at ff against 42.75 mW; slow-corner least S21 over 3-15 GHz from the equations 11.92 dB with Table 1 lines and 17.87 dB with the proposed ones (upper bounds: no chokes, DC blocks or combiner). Drawn mirrors at 835b0ae (`.ci/run`): output within 0.35 to 0.43 % of the bare mirror over the three corners. Mismatch not run yet |
+| B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | power split in `docs/analysis.md` (`make analysis`), limits held by `tests/test_analysis_device.py`; the current mirror cells and their row mirror_layout_error_pct (`signoff run signoff/primitives.toml`, bench mirror) | split at 21a0cfb: 286 uA on each two-finger reference (1:60 and 1:42), gain devices 37.96 mW at tt with the 8.4 % mirror error, references 0.69 mW, worst total 39.45 mW at ff against 42.75 mW; slow-corner least S21 over 3-15 GHz from the equations 11.92 dB with Table 1 lines and 17.87 dB with the proposed ones (upper bounds: no chokes, DC blocks or combiner). Drawn mirrors at 835b0ae (`.ci/run`): output within 0.35 to 0.43 % of the bare mirror over the three corners. The block on the schematic at fb45960 (`signoff run signoff/asdfda.toml`): pdc_mw 37.10 to 38.49 mW over the five corners and at most 39.10 mW over 40 mismatch samples, against 45 mW |
 | B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | a floorplan of boxes with every marker footprint counted, area row printed from the first floorplan (later block issue) | not yet covered |
 | B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s on 2 (table below); the block's stages are not built yet |
 | R2-1 | the extracted netlist has R and C only: a 200 um TopMetal2 route's 15-17 ohm at 15 GHz is simulated as 0.2-0.4 ohm | own extractor's series L per pi section from the inductance code's straight-segment term, checked on a straight TopMetal2 line (later block issue, own extractor); pending row `extract:rc:line_inductance` until then | case held at 0aa165c; the same lines at 52eaef7 from the scripts' new place (`python3 docs/review2/case1_line_inductance.py`); not yet covered |
@@ -27,28 +27,30 @@ yet names the issue part that will write it.
 
 ## CI time per stage
 
-Measured on this machine from a clean clone with an empty HOME, at commit a56821e:
+Measured on this machine from a clean clone with an empty HOME, at commit fb45960:
 `CI=true HOME=$(mktemp -d) bash .ci/run` (8 cores), and the same under `taskset -c 0,1` (2 cores).
-The signoff rows are the group times that `signoff run signoff/primitives.toml` prints; its
-groups run side by side, so they add up to more than the whole.
+The signoff rows are the group times that `signoff run` prints; its groups run side by side, so
+they add up to more than the whole.
 
 | stage | seconds, 8 cores | seconds, 2 cores |
 |---|---|---|
-| install (pip install -e .[test], tools present) | 5 | 5 |
-| build (xschem netlists, GDS of 16 cells, the spirals' own extraction) | 2 | 2 |
-| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 9 | 9 |
-| test (ring check, 635 pytest cases and 6 expected failures) | 37 | 32 |
-| primitives: drc (16 cells, kit KLayout deck) | 6 | 12 |
-| primitives: lvs (Magic + netgen; the kit's KLayout deck for the spirals) | 6 | 18 |
-| primitives: pex (Magic, resistance on 6 cells; own netlists for the spirals) | 5 | 12 |
-| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 7 | 21 |
-| signoff primitives, whole | 7 | 21 |
-| datasheet ind (`signoff sim`, 3 corners) | 3 | 2 |
-| CI whole | 63 | 71 |
+| install (pip install -e .[test], tools present) | 5 | 6 |
+| build (xschem netlists, GDS of 20 cells, the spirals' own extraction) | 3 | 2 |
+| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 8 | 9 |
+| test (ring check, 754 pytest cases and 14 expected failures) | 36 | 38 |
+| primitives: drc (20 cells, kit KLayout deck) | 6 | 13 |
+| primitives: lvs (Magic + netgen; the kit's KLayout deck for the spirals) | 8 | 25 |
+| primitives: pex (Magic, resistance on 7 cells; own netlists for the spirals) | 6 | 20 |
+| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 7 | 28 |
+| signoff primitives, whole | 8 | 28 |
+| asdfda: spec on the schematic (sp and split, 5 corners, 40 samples, -40 and 125 C) | 8 | 29 |
+| signoff asdfda, whole | 9 | 30 |
+| datasheet ind (`signoff sim`, 3 corners) | 3 | 3 |
+| CI whole | 72 | 116 |
 
 Within the test stage, the spiral model's solves, each file alone under `taskset -c 0,1` with one
 thread at a56821e: `tests/test_filament.py` 3.0 s, `tests/test_field_c.py` 1.6 s,
 `tests/test_model_second_calculations.py` 4.9 s.
 
-Not built yet and so not measured: the block's DRC, LVS and Magic capacitance, its benches over
-5 corners and 40 samples, and the faults.
+Not built yet and so not measured: the block's layout, DRC, LVS and Magic capacitance, and the
+faults.

@@ -1,0 +1,91 @@
+# AS-DFDA: design on the schematic
+
+You have the active-split dual-feed distributed amplifier as `schematics/asdfda.sch`, made only of
+the library's cells, and it meets every binding row of its specification on the schematic at
+all five corners and over 40 mismatch samples, with at least 1.77 dB of margin on S21, S11 and
+S22. Its layout is not drawn yet, so signoff keeps each row open until the extracted block is
+judged.
+
+## The block
+
+| port | what |
+|---|---|
+| IN | 50 ohm input, behind a 5 pF DC block |
+| OUT | 50 ohm output, behind a 5 pF DC block |
+| VDD | 1.2 V supply, with 10 pF decoupling inside |
+| VSS | ground |
+| IBIAS_AS | 286 uA into the active-split gate line's two-finger reference (ratio 1:60) |
+| IBIAS_DF | 286 uA into the dual-feed gates' two-finger reference (ratio 1:42) |
+
+Labelled inner nets: ASL, ASR (the two active-split outputs), DFG_L, DFG_R (dual-feed gates),
+DFD_L, DFD_R (dual-feed drains).
+
+| line | sections | cells |
+|---|---|---|
+| active-split gate line | 0.26 / 0.31 / 0.26 nH, taps at the two mirrored pairs, 50 ohm into the IBIAS_AS reference | ind_w4_s2p1_d32p32_n2, ind_w6_s2p1_d39p1_n2, rppd_w12_l2p04 |
+| split drain lines, left and right | 0.26 / 0.52 / 0.26 nH, idle end 110 ohm behind a 5 pF DC block, 3.5 nH choke from VDD | ind_w4_s2p1_d32p32_n2, ind_w8_s2p1_d63p9_n2, rppd_w6_l2p275, ind_w4_s2p1_d103p68_n4 |
+| dual-feed gate line | 0.26 / 0.52 / 0.26 nH from ASL to ASR, taps through C_C = 0.5 pF, 5 kohm bias from IBIAS_DF | cmim_w18p2_l18p2_r1_c1, rppd_w2_l38p42 |
+| dual-feed drain line | 0.35 / 0.26 / 0.26 / 0.35 nH, both ends joined at the output node, 150 ohm from its centre to VDD, 3.5 nH choke from VDD at the output node | ind_w6_s2p1_d43p66_n2, rppd_w6_l3p2 |
+
+The devices are Table 1's at L 0.13 um: two `pair_nmos_f10_w1p25_l0p13_m3` (10 fingers x 1.25 um,
+m 3 each side) and two `nmos_f14_w1p25_l0p13_m3`; the references are `nmos_f2_w1p25_l0p13_m1`,
+diode-connected. The spirals' and resistors' substrate terminal is the global `sub!`, which the
+benches tie to ground.
+
+## Results on the schematic
+
+Run: commit fb45960, `CI=true HOME=$(mktemp -d) bash .ci/run` (stage `signoff asdfda`, which runs
+`signoff run signoff/asdfda.toml`: benches sp and split at the five corners and 40 fixed-seed
+samples at the typical corner).
+
+| row | limit | typical | slow | fast | slow MOS, fast passives | fast MOS, slow passives |
+|---|---|---|---|---|---|---|
+| s21_min_db | at least 8 dB | 10.89 | 10.31 | 11.15 | 9.77 | 11.67 |
+| s11_max_db | at most -8 dB | -11.75 | -11.20 | -12.27 | -13.10 | -10.37 |
+| s22_max_db | at most -6 dB | -9.62 | -9.99 | -9.46 | -10.60 | -8.87 |
+| pdc_mw | at most 45 mW | 37.78 | 37.10 | 38.49 | 37.11 | 38.48 |
+| k_min | at least 1 | 3.90 | 4.13 | 3.86 | 4.59 | 3.48 |
+
+| row over 40 samples | limit | worst |
+|---|---|---|
+| amp_imbalance_db, mean + 3 sigma | at most 0.5 dB | 0.068 |
+| phase_imbalance_deg, mean + 3 sigma | at most 5 deg | 0.74 |
+| s21_min_db_mc | at least 8 dB | 10.67 |
+| s11_max_db_mc | at most -8 dB | -11.52 |
+| s22_max_db_mc | at most -6 dB | -9.49 |
+| pdc_mw_mc | at most 45 mW | 39.10 |
+| k_min_mc | at least 1 | 3.74 |
+
+Stretch rows (they gate nothing): mu_min 1.005, met. Missed: s21_min_22g_db 6.54 dB at the slow
+MOS, fast passives corner (at least 10), gd_ripple_ps 71 to 82 ps (at most 20), and S21 at 125 C
+7.75 dB at the slow MOS, fast passives corner (at least 8). Not measured: noise figure, output
+1-dB compression and area, which have no bench or layout yet.
+
+## Attempts
+
+Each attempt is a variant of the schematic's netlist, simulated with the `sp` bench at the five
+corners: `python3 docs/asdfda/study.py` after `make netlists`, at commit fb45960. The figures are
+the worst over the five corners; the script prints each corner.
+
+| attempt | what changed and why | S21 min, dB | S11 max, dB | S22 max, dB | Pdc max, mW | K min |
+|---|---|---|---|---|---|---|
+| 1 first | the analysis's proposed line values (Lg 0.31, Lint 0.52, Ld 0.70 nH), each end section as large as a whole one, Table 1's 3.5 nH chokes, 50 and 110 ohm terminations, the power split's 286 uA | 12.79 | -8.46 | -4.74 | 38.51 | 1.79 |
+| 2 half sections | the lines as the analysis models them: half sections at every end (Lg/2 0.155 nH as a one-turn spiral, 0.26 nH on the drain lines, 0.35 nH on the dual-feed drain line), to raise the lines' cut-off | 10.93 | -9.17 | -5.56 | 38.47 | 2.79 |
+| 3 centre resistor (the schematic) | S22 stayed worst near 15 GHz, where the output node looks into the dual-feed drain line's reactive ladder with both ends joined: about 15 ohm and no match. A 150 ohm resistor from the line's centre to VDD gives that ladder a real part; the centre section splits into two 0.26 nH spirals, and the gate line's ends take the 0.26 nH spiral too, which keeps S11 clear | 9.77 | -10.37 | -8.87 | 38.49 | 3.48 |
+
+Attempt 3 is the schematic, and the study script's figures for it equal signoff's to the last
+digit. The first attempt already met S21 with 4.8 dB to spare, because the spiral model's Q at
+10 GHz (10.8 to 17.4 on the line spirals) is higher than the pessimistic Q 11 stand-in that the
+analysis took; it missed S22 by 1.3 dB at the fast MOS, slow passives corner. The centre
+resistor costs about 1 dB of S21 for 4 dB of S22.
+
+## What to watch
+
+- The 3.5 nH chokes resonate near 21 GHz in the model, so S21 above 15 GHz falls (the 3 to 22 GHz
+  stretch row). A filament and field solve with the substrate's top at ground put a choke's
+  resonance at 11.6 GHz, inside the band (`docs/primitives.md`); if the substrate acts so, the
+  block's band edge will suffer. Smaller chokes or a narrower trace are the first lever.
+- The group delay ripple, 71 to 82 ps, comes with the gain's shape: 14.6 dB at 3 GHz, 16.3 at
+  5 GHz, 12.6 at 10 GHz and 11.0 at 15 GHz at the typical corner (the same run); a flatter response
+  needs the lines' cut-offs pushed up.
+- Layout and extraction will take some of the margin; the smallest is 1.77 dB on S21.
