@@ -323,6 +323,10 @@ def section_gain(devices_by_corner, proposed, plot_name, plot_path):
             f"![|S21| from the equations, typical and slow corners]({plot_name})", ""]
 
 
+# one of two equal dual-feed devices at half its fingers: the summed drain current at 3/4
+DF_HALVED_GAIN = (1 + 0.5) / 2
+
+
 def section_faults(devices, proposed, choice):
     progress("fault predictions")
     freq_hz = np.array([15e9])
@@ -365,7 +369,13 @@ def section_faults(devices, proposed, choice):
             "nodes: the phase difference between ASL and ASR is about half of what the scaled section alone adds. "
             "Both differences grow with frequency and are worst at the 15 GHz edge. Against "
             "limits of 0.5 dB and 5 deg at mean + 3 sigma, both entries sit near or under their limits before "
-            "mismatch adds its spread: either may miss.", ""]
+            "mismatch adds its spread: either may miss.", "",
+            "One dual-feed device at 7 fingers of its 14: the dual-feed stage's output is the sum of its two "
+            "devices' currents, so with one device at half its gm the voltage gain falls to (1 + 1/2)/2 of its "
+            f"value, {20 * math.log10(DF_HALVED_GAIN):.2f} dB across the band, a little less where the lighter "
+            "gate line's cut-off helps at the upper edge. An entry that expects S21 under 8 dB catches the fault "
+            "at every corner where the clean block's least S21 stands under "
+            f"{8 - 20 * math.log10(DF_HALVED_GAIN):.2f} dB, and misses where it stands over.", ""]
 
 
 def write(out_path):
