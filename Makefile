@@ -9,7 +9,7 @@ XSCHEMRC := schematics/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists layouts extract models analysis test check-ring signoff clean
+.PHONY: all setup netlists layouts extract models analysis test acceptance check-ring signoff clean
 all: setup netlists layouts extract signoff
 
 # install the Python deps once; the stamp keeps later runs from reinstalling
@@ -46,6 +46,10 @@ analysis: setup
 
 test: setup check-ring
 	$(PYTHON) -m pytest -q
+
+# compare the block's S-parameters from two .ac runs' port waves with its .sp bench, typical corner
+acceptance: setup netlists
+	$(PYTHON) -m odeline.rf.acceptance
 
 signoff:
 	signoff run signoff/primitives.toml

@@ -6,22 +6,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from odeline import library  # noqa: E402
+from odeline.blocks import asdfda  # noqa: E402
 from odeline.models import inductor  # noqa: E402
 from odeline.rf import sparams  # noqa: E402
 from odeline.spice import run  # noqa: E402
 from odeline.tech import KIT_NAME  # noqa: E402
 
-NETLIST = ROOT / "build" / "netlist" / "asdfda.spice"
-BENCH = ROOT / "benches" / "sp.sp"
-MODEL = ROOT / "models" / "inductor2.lib"
-# the specification's corners: transistor, resistor and capacitor sections of the kit's libraries
-CORNERS = {
-    "typical": ("mos_tt", "res_typ", "cap_typ"),
-    "slow": ("mos_ss", "res_wcs", "cap_wcs"),
-    "fast": ("mos_ff", "res_bcs", "cap_bcs"),
-    "slow_mos_fast_passives": ("mos_ss", "res_bcs", "cap_bcs"),
-    "fast_mos_slow_passives": ("mos_ff", "res_wcs", "cap_wcs"),
-}
 ROWS = ("s21_min_db", "s11_max_db", "s22_max_db", "pdc_mw", "k_min")
 LG, LINT, LD, HALF = "ind_w6_s2p1_d39p1_n2", "ind_w8_s2p1_d63p9_n2", "ind_w8_s2p1_d83p1_n2", "ind_w4_s2p1_d32p32_n2"
 
@@ -30,7 +20,7 @@ def swap(text, instance, line):
     """The netlist with one instance line of the block replaced."""
     found = re.subn(rf"(?m)^{instance} .*$", line, text)
     if found[1] != 1:
-        raise SystemExit(f"study: instance {instance} is not in {NETLIST}")
+        raise SystemExit(f"study: instance {instance} is not in {asdfda.NETLIST}")
     return found[0]
 
 
@@ -79,34 +69,15 @@ ATTEMPTS = {
 }
 
 
-def with_cells(netlist):
-    """The netlist and an include of each library cell it names without defining it."""
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist))
-    named = set(re.findall(r"(?m)^x\S+ .* (\S+)$", netlist)) & set(library.all_cells())
-    includes = [f".include {ROOT / 'build' / 'netlist' / (cell + '.spice')}" for cell in sorted(named - defined)]
-    return "\n".join([netlist, *includes])
-
-
-def deck(netlist, corner):
-    netlist = with_cells(netlist)
-    mos, res, cap = CORNERS[corner]
-    libraries = "\n".join([f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
-                           f".include {MODEL}"])
-    bench = BENCH.read_text().split("\n", 1)
-    return f"{bench[0]}\n{libraries}\n{netlist}\n{bench[1]}"
-
-
 def main():
-    if not NETLIST.is_file():
-        raise SystemExit(f"study: {NETLIST} is missing: run `make netlists`")
     if set(library.SPIRAL_CELLS) < {LG, LINT, LD, HALF}:
         raise SystemExit("study: a spiral cell of the attempts is not in the library")
-    text = NETLIST.read_text()
+    text = asdfda.netlist()
     print("attempt | corner | " + " | ".join(ROWS))
     for name, change in ATTEMPTS.items():
         netlist = change(text)
-        for corner in CORNERS:
-            _, (figures, _) = run(deck(netlist, corner), kit=KIT_NAME, read=sparams.figures)
+        for corner in asdfda.CORNERS:
+            _, (figures, _) = run(asdfda.deck("sp.sp", netlist, corner), kit=KIT_NAME, read=sparams.figures)
             values = dict(figures)
             print(f"{name} | {corner} | " + " | ".join(f"{values[row]:.2f}" for row in ROWS), flush=True)
 

@@ -74,17 +74,22 @@ def series_r_ohm(l_h):
     return 2 * math.pi * 10e9 * l_h / Q_AT_10_GHZ
 
 
-def line_specs(devices, values):
-    """Deck lines (as gate, as drain, df gate, df drain): a pair on each active-split gate tap."""
+def line_specs(devices, values, r_series=None):
+    """Deck lines (as gate, as drain, df gate, df drain): a pair on each active-split gate tap.
+
+    r_series: {"lg", "lint", "ld": ohm of one whole section}, for lines of known loss; else each
+    takes the Q of the stand-in spiral.
+    """
     d, v = devices, values
-    return (decks.LineSpec(v.lg_h, 2 * d.cgg_as_f, SECTIONS, series_r_ohm(v.lg_h), d.rg_as_ohm / 2),
-            decks.LineSpec(v.lint_h, d.cdd_as_f, SECTIONS, series_r_ohm(v.lint_h), r_shunt_ohm=d.rds_as_ohm),
-            decks.LineSpec(v.lint_h, d.cgg_df_f, SECTIONS, series_r_ohm(v.lint_h), d.rg_df_ohm, c_series_f=v.cc_f),
-            decks.LineSpec(v.ld_h, d.cdd_df_f, SECTIONS, series_r_ohm(v.ld_h), r_shunt_ohm=d.rds_df_ohm))
+    r = r_series or {"lg": series_r_ohm(v.lg_h), "lint": series_r_ohm(v.lint_h), "ld": series_r_ohm(v.ld_h)}
+    return (decks.LineSpec(v.lg_h, 2 * d.cgg_as_f, SECTIONS, r["lg"], d.rg_as_ohm / 2),
+            decks.LineSpec(v.lint_h, d.cdd_as_f, SECTIONS, r["lint"], r_shunt_ohm=d.rds_as_ohm),
+            decks.LineSpec(v.lint_h, d.cgg_df_f, SECTIONS, r["lint"], d.rg_df_ohm, c_series_f=v.cc_f),
+            decks.LineSpec(v.ld_h, d.cdd_df_f, SECTIONS, r["ld"], r_shunt_ohm=d.rds_df_ohm))
 
 
-def amplifier(devices, values):
-    return tracking.equation_amplifier(*line_specs(devices, values), devices.gm_as_s, devices.gm_df_s)
+def amplifier(devices, values, r_series=None):
+    return tracking.equation_amplifier(*line_specs(devices, values, r_series), devices.gm_as_s, devices.gm_df_s)
 
 
 def cutoff_rows(devices, values):
@@ -106,9 +111,9 @@ def band_frequencies_hz(band_hz=STRETCH_BAND_HZ):
     return np.linspace(band_hz[0], band_hz[1], SWEEP_POINTS)
 
 
-def s21_db(freq_hz, devices, values):
+def s21_db(freq_hz, devices, values, r_series=None):
     """|S21| in a 50 ohm system: the equations' gain with the input's mismatch, an ideal output combiner."""
-    a = amplifier(devices, values)
+    a = amplifier(devices, values, r_series)
     omega = 2 * math.pi * np.asarray(freq_hz, dtype=float)
     gain = dfda.amplifier_gain(omega, a, 0.0, 0.0)
     x = omega / a.as_gate.omega_c_rad_s

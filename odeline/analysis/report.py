@@ -190,7 +190,13 @@ def section_tracking_table():
             table(["set", "circuit", "worst deviation, dB", "at, GHz", "verdict"], tracking_rows()), "",
             "Stage by stage, the decks' outputs are superposed on the dual-feed gate line as the equations do. The "
             "whole circuit with an open idle end does not follow the stage equations, which assume a matched "
-            "interstage: those two cases are listed misses in `signoff/pending`.", ""]
+            "interstage: those two cases are listed misses in `signoff/pending`.", "",
+            "Against the block's schematic (`schematics/asdfda.sch`), the equations take the typical corner's "
+            "devices at the mirrors' bias and the schematic's line values and spiral losses; the tolerance is the "
+            f"same {tracking.TOLERANCE_DB} dB, on the shape of S21 over 3-15 GHz taken from its 3 GHz value, since the "
+            "equations leave out the chokes, the idle and centre resistors and the DC blocks that set its level. "
+            "`tests/test_block_tracking.py` holds it; the report does not simulate the block, and the test's last "
+            "figure stands in `signoff/pending` (analysis:tracking).", ""]
 
 
 def device_rows(splits):

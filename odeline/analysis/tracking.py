@@ -71,6 +71,19 @@ def worst_deviation_db(freq_hz, equation_gain, deck_gain):
     return float(deviation[index]), float(np.asarray(freq_hz)[index])
 
 
+def shape_deviation_db(freq_hz, equation_db, simulated_db):
+    """(signed worst deviation in dB, its frequency) of the equations' S21 over the simulated one, each
+    taken relative to its value at the first frequency: the shape, not the level."""
+    freq_hz, equation_db, simulated_db = (np.asarray(x, dtype=float) for x in (freq_hz, equation_db, simulated_db))
+    if not (freq_hz.shape == equation_db.shape == simulated_db.shape) or freq_hz.ndim != 1 or len(freq_hz) < 2:
+        raise dfda.AnalysisInputError("frequency, equation and simulated arrays must be one length of 2 or more")
+    if not (np.all(np.isfinite(equation_db)) and np.all(np.isfinite(simulated_db))):
+        raise dfda.AnalysisInputError("equation or simulated S21 holds NaN or infinity")
+    deviation = (equation_db - equation_db[0]) - (simulated_db - simulated_db[0])
+    index = int(np.argmax(np.abs(deviation)))
+    return float(deviation[index]), float(freq_hz[index])
+
+
 def track_cda(gate, drain, gm_s):
     sweep = sweep_for(gate, drain)
     result = decks.run_cda(gate, drain, gm_s, sweep)

@@ -1,0 +1,1 @@
+"""Blocks built of the library's cells"""

@@ -1,0 +1,1 @@
+* acceptance case: a netlist with nothing in it; the case benches hold their own circuit

@@ -1,0 +1,39 @@
+"""The block's planted faults: each patch applies and changes the netlist"""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+FAULTS = sorted((REPO / "tests" / "faults").glob("*.patch"))
+
+
+def netlist(folder):
+    """The block's netlist lines, comments left out, as `make netlists` writes it from folder's schematics."""
+    out = folder / "netlist"
+    out.mkdir()
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "-o", str(out), "--rcfile", "schematics/xschemrc",
+                           "--tcl", "set top_is_subckt 1; set undo_type memory", "schematics/asdfda.sch"],
+                          cwd=folder, capture_output=True, text=True, env=dict(os.environ), stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, f"xschem failed: {done.stdout[-500:]} {done.stderr[-500:]}"
+    return [line for line in (out / "asdfda.spice").read_text().splitlines() if line and not line.startswith("*")]
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=[path.stem for path in FAULTS])
+def test_patch_applies_and_changes_the_netlist(tmp_path, patch):
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    shutil.copytree(REPO / "schematics", tmp_path / "schematics")
+    clean = netlist(tmp_path)
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch.name} does not apply: {done.stdout} {done.stderr}"
+    shutil.rmtree(tmp_path / "netlist")
+    faulty = netlist(tmp_path)
+    changed = sorted(set(faulty) ^ set(clean))
+    print(f"fault {patch.stem}: {len(changed)} netlist lines differ, e.g. {changed[:2]}")
+    assert changed
+
+
+def test_three_faults_are_planted():
+    assert [path.stem for path in FAULTS] == ["cc_shorted", "df_halved", "lint_scaled"]

@@ -22,6 +22,7 @@ ngspice, KLayout, Magic, netgen and `signoff` on PATH. Then:
 | `make layouts` | `python3 -m odeline.library build/gds` draws every cell into `build/gds/` |
 | `make extract` | writes the spirals' own extracted netlists into `build/extracted/` |
 | `make models` | writes `models/inductor2.lib` again from the kit's stack file |
+| `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner; fails past 0.05 dB or 0.5 deg |
 | `make signoff` | `signoff run signoff/primitives.toml` judges them |
 | `make analysis` | writes `docs/analysis.md` again |
 

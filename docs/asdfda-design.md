@@ -89,3 +89,25 @@ resistor costs about 1 dB of S21 for 4 dB of S22.
   5 GHz, 12.6 at 10 GHz and 11.0 at 15 GHz at the typical corner (the same run); a flatter response
   needs the lines' cut-offs pushed up.
 - Layout and extraction will take some of the margin; the smallest is 1.77 dB on S21.
+
+## Planted faults
+
+Three faults act on the circuit; each is a patch in `tests/faults/` that `signoff run
+signoff/asdfda.toml` applies to a copy, rebuilds with `make netlists` and runs against its rows
+on the schematic. The predictions come from `docs/analysis.md` ("Fault predictions"), written
+before the entries ran. Run: commit 0c80523 plus the entries of the next commit,
+`signoff run signoff/asdfda.toml`.
+
+| entry | patch | row | predicted | result |
+|---|---|---|---|---|
+| cc_shorted_s21 | both C_C replaced by wires | s21_min_db | S21 rises, the entry misses | missed: least S21 11.45 dB (worst corner) |
+| cc_shorted_power | both C_C replaced by wires | pdc_mw | the block draws about 74 mW at typical, caught | caught: 54.2 to 72.0 mW |
+| lint_scaled_amp | one Lint of the right split drain line x1.5 (0.78 nH spiral) | amp_imbalance_db | -0.42 dB before mismatch, may miss | caught: 0.96 dB at mean + 3 sigma |
+| lint_scaled_phase | the same | phase_imbalance_deg | -2.98 deg before mismatch, may miss | missed: 2.8 deg at mean + 3 sigma |
+| df_halved_s21 | the right dual-feed device at 7 fingers | s21_min_db | S21 down 2.50 dB, caught at the corners under 10.50 dB | missed: S21 down 0.6 dB only, least 9.12 dB |
+
+The three misses stand in `signoff/pending`. The halved device's small effect was not foreseen:
+the analysis sums the two devices' currents, while in the block the dual-feed drain line's
+joined ends and its centre resistor share the output between the devices. signoff words each
+miss as its row failing without the fault too, because the row's item on the extracted layout
+is open until the layout exists.
