@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from odeline import spice
+from odeline.blocks import asdfda
 from odeline.rf import sparams
 from odeline.tech import KIT_NAME, KitError
 from odeline.worst import FigureError, greatest
@@ -16,10 +17,10 @@ from odeline.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "sp.sp"
-NETLIST = ROOT / "build" / "netlist" / "asdfda.spice"
-MODEL = ROOT / "models" / "inductor2.lib"
+NETLIST, MODEL = asdfda.NETLIST, asdfda.MODEL
 # kit sections of the typical corner, and its temperature
-TYPICAL = (".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27")
+TYPICAL = (*(f".lib {library} {section}" for library, section in zip(
+    ("cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib"), asdfda.CORNERS["typical"])), ".temp 27")
 BAND_HZ = (0.1e9, 40e9)
 MAGNITUDE_LIMIT_DB = 0.05
 PHASE_LIMIT_DEG = 0.5
