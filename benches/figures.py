@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the repo's od
 
 from odeline.currents import imbalance_pct, layout_error_pct, single_point  # noqa: E402
 from odeline.rf import cmim as cmim_figures  # noqa: E402
-from odeline.rf import rterm, sparams, split  # noqa: E402
+from odeline.rf import noise, p1db, rterm, sparams, split  # noqa: E402
 from odeline.rf.ft import FtError, ft_hz, ft_ratio_min  # noqa: E402
 from odeline.rf.inductance import impedance_ohm, l_h_and_q, point, self_resonance_hz  # noqa: E402
 from odeline.worst import greatest  # noqa: E402
@@ -122,7 +122,8 @@ def ind(folder):
 
 
 BENCHES = {"mos": mos, "pair": pair, "mirror": mirror, "cmim": cmim_figures.figures,
-           "rterm": rterm.figures, "ind": ind, "sp": sparams.figures, "split": split.figures}
+           "rterm": rterm.figures, "ind": ind, "sp": sparams.figures, "split": split.figures,
+           "noise": noise.figures, "p1db": p1db.figures}
 
 
 # exit non-zero on a missing or garbled file, printing no figure in its place

@@ -9,14 +9,14 @@ yet names the issue part that will write it.
 |---|---|---|---|
 | O1 | a single-ended spiral is read by the kit's LVS deck as nr_r = 2 with a wrong d | each spiral size's LVS item in `signoff run signoff/primitives.toml` (symmetric spirals with crossovers, the drawing refusing sizes where the deck misreads the width) | passed on all four spirals at f2f5ed2 (`.ci/run`): the deck reads w, s, d and the turns as drawn |
 | O2 | xschem writes the `.subckt` line commented out; no cell can be signed off | `tests/test_netlists.py::test_subckt_ports_as_configured` on every cell; `tests/test_asdfda_netlist.py::test_ports_in_the_configured_order` on the block | passed on every cell and on the block (ports IN OUT VDD VSS IBIAS_AS IBIAS_DF) at fb45960 (`.ci/run`, stage test) |
-| O3 | shorting C_C moves the DF bias to VDD; the S21 fault entry likely misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`); fault entries `cc_shorted_s21`, `cc_shorted_power` (later block issue) | predicted at 69e487f (`make analysis`): S21 at 15 GHz rises from 18.95 to 21.65 dB in the equations and the dual-feed gate-line cut-off falls from 51.4 to 45.6 GHz, so the S21 entry should miss; each dual-feed device draws 21.4 mA at VGS 1.2 V and the block 74.4 mW at tt (63.3 at ss, 86.6 at ff, at 21a0cfb with the two-finger references), so the power entry should catch. Entries not planted yet |
+| O3 | shorting C_C moves the DF bias to VDD; the S21 fault entry likely misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`); fault entries `cc_shorted_s21`, `cc_shorted_power` of `signoff/asdfda.toml`, patch `tests/faults/cc_shorted.patch` | at 957ce1d (`signoff run signoff/asdfda.toml`): as predicted, cc_shorted_s21 misses (least S21 rises to 11.45 dB) and is a listed miss; cc_shorted_power catches it (54.2 to 72.0 mW against 45) |
 | O4 | a full-precision Verilog-A fit differs in its last digits on another machine; `[[rebuilt]]` fails | own test of the Verilog-A view against a fresh `.sp` run, 0.5 dB, 3-22 GHz (later block issue, views) | not yet covered |
 | O5 | one via of an array opened leaves the net connected; LVS passes | fault entry `drain_via_opened` fails lvs (later block issue) | not yet covered |
 | L1 | `sg13_lv_nmos` defaults to rfmode=0: no gate resistance, less gate C | `tests/test_netlists.py::test_gain_devices_carry_rfmode` on every cell; `tests/test_asdfda_netlist.py::test_every_gain_device_carries_rfmode` on the block's whole netlist | passed on every cell and on the block's M1-M6 and references at fb45960 (`.ci/run`, stage test) |
-| L2 | as O3, from the limits side: the short moves the bias, not the cut-off | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`) | predicted at 69e487f, as O3: the cut-off moves by 11 % and the bias from 0.835 to 1.2 V |
+| L2 | as O3, from the limits side: the short moves the bias, not the cut-off | the same entries | at 957ce1d, as O3: the power row catches the short, the S21 row does not |
 | L3 | as O5, from the own extractor's via model (resistance per via over the count) | fault entry `drain_via_opened` (later block issue) | not yet covered |
-| L4 | fault entries simulate the clean build: every patched check passes | `build = "make netlists layouts extract"` on each entry and each fault's own rebuilt-differs test (later block issues) | not yet covered |
-| L5 | amplitude and phase imbalance cannot share one entry; the amplitude entry probably misses | prediction in `docs/analysis.md`, "Fault predictions" (`make analysis`), from the ideal-element deck of the whole circuit; entries `lint_scaled_amp`, `lint_scaled_phase` (later block issue) | predicted at 69e487f: worst over 3-15 GHz -0.42 dB and -2.98 deg at tt with the proposed lines, both under the 0.5 dB and 5 deg limits before mismatch; the phase entry is the likelier miss, not the amplitude one. Entries not planted yet |
+| L4 | fault entries simulate the clean build: every patched check passes | `build = "make netlists"` on each entry of `signoff/asdfda.toml`; `tests/test_faults.py` holds that each patch applies and changes the rebuilt netlist | passed at 957ce1d (`.ci/run`, stage test); the layout entries wait for the block's layout |
+| L5 | amplitude and phase imbalance cannot share one entry; the amplitude entry probably misses | prediction in `docs/analysis.md`; entries `lint_scaled_amp`, `lint_scaled_phase`, patch `tests/faults/lint_scaled.patch` (one Lint drawn at 0.78 nH) | at 957ce1d: the amplitude entry catches (0.96 dB at mean + 3 sigma against 0.5), the phase entry misses (2.8 deg against 5) and is a listed miss |
 | B1 | P1dB as a plain sweep: about 240 transients and 30 GB of vectors | a P1dB bench that bisects the input power, and its time in the table below (later block issue) | not yet covered |
 | B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | power split in `docs/analysis.md` (`make analysis`), limits held by `tests/test_analysis_device.py`; the current mirror cells and their row mirror_layout_error_pct (`signoff run signoff/primitives.toml`, bench mirror) | split at 21a0cfb: 286 uA on each two-finger reference (1:60 and 1:42), gain devices 37.96 mW at tt with the 8.4 % mirror error, references 0.69 mW, worst total 39.45 mW at ff against 42.75 mW; slow-corner least S21 over 3-15 GHz from the equations 11.92 dB with Table 1 lines and 17.87 dB with the proposed ones (upper bounds: no chokes, DC blocks or combiner). Drawn mirrors at 835b0ae (`.ci/run`): output within 0.35 to 0.43 % of the bare mirror over the three corners. The block on the schematic at fb45960 (`signoff run signoff/asdfda.toml`): pdc_mw 37.10 to 38.49 mW over the five corners and at most 39.10 mW over 40 mismatch samples, against 45 mW |
 | B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | a floorplan of boxes with every marker footprint counted, area row printed from the first floorplan (later block issue) | not yet covered |
