@@ -1,6 +1,9 @@
-"""The benches' post script (benches/figures.py) loaded as a module, for the tests that call it."""
+"""Helpers of the bench tests: the post script as a module, numbers ngspice printed"""
 import importlib.util
+import re
 from pathlib import Path
+
+import pytest
 
 FIGURES = Path(__file__).resolve().parent.parent / "benches" / "figures.py"
 
@@ -10,3 +13,11 @@ def load_figures():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def printed(log, name):
+    """The one number ngspice printed as `name = value` in log; none or several fail the test."""
+    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if len(values) != 1:
+        pytest.fail(f"ngspice printed {name} {len(values)} times, not once")
+    return float(values[0])

@@ -1,9 +1,8 @@
 """fT hand calculation against the mos bench"""
 import math
-import re
 from pathlib import Path
 
-from bench_post import load_figures
+from bench_post import load_figures, printed
 
 import pytest
 
@@ -49,13 +48,6 @@ def run_ngspice(deck, read=None):
         return spice.run(deck, kit="ihp-sg13g2", read=read, timeout_s=300)
     except spice.SpiceError as error:
         pytest.fail(str(error))
-
-
-def printed(log, name):
-    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if len(values) != 1:
-        pytest.fail(f"ngspice printed {name} {len(values)} times, not once")
-    return float(values[0])
 
 
 def bench_deck(cells):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from bench_post import load_figures
+from bench_post import load_figures, printed
 
 from odeline import spice
 from odeline.blocks import asdfda
@@ -325,13 +325,6 @@ def run_block(bench, read=None, change=lambda deck: deck):
         return spice.run(deck, kit=KIT_NAME, read=read, timeout_s=600)
     except (asdfda.DeckError, spice.SpiceError) as error:
         pytest.fail(str(error))
-
-
-def printed(log, name):
-    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if len(values) != 1:
-        pytest.fail(f"ngspice printed {name} {len(values)} times, not once")
-    return float(values[0])
 
 
 def one_frequency(deck, freq_hz=HAND_HZ):

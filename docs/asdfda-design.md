@@ -56,10 +56,34 @@ samples at the typical corner).
 | pdc_mw_mc | at most 45 mW | 39.10 |
 | k_min_mc | at least 1 | 3.74 |
 
-Stretch rows (they gate nothing): mu_min 1.005, met. Missed: s21_min_22g_db 6.54 dB at the slow
-MOS, fast passives corner (at least 10), gd_ripple_ps 71 to 82 ps (at most 20), and S21 at 125 C
-7.75 dB at the slow MOS, fast passives corner (at least 8). Not measured: noise figure, output
-1-dB compression and area, which have no bench or layout yet.
+Stretch rows (they gate nothing), from `signoff run signoff/asdfda.toml` at 413ce26:
+
+| stretch row | limit | worst | where | verdict |
+|---|---|---|---|---|
+| nf_max_db (bench noise) | at most 7 dB | 6.76 | slow MOS, fast passives, at 3 GHz | met |
+| mu_min | at least 1 | 1.005 | fast | met |
+| op1db_min_dbm (bench p1db) | at least 5 dBm | 3.68 | slow MOS, fast passives, at 3 GHz | missed |
+| s21_min_22g_db | at least 10 dB | 6.54 | slow MOS, fast passives | missed |
+| gd_ripple_ps | at most 20 ps | 81.7 | fast MOS, slow passives | missed |
+| s21_min_db at -40 and 125 C | at least 8 dB | 7.75 | slow MOS, fast passives, 125 C | missed |
+| area_um2 | at most 0.6 mm2 | | | not measured: no layout |
+
+The output P1dB is set by the dual-feed devices' current: 12.8 mA each at typical, of which
+about 0.68 reaches the load beside the 150 ohm centre resistor (hand value 5.3 dBm at 9 GHz
+against the bench's 4.9, `tests/test_p1db.py`); at 3 GHz the 3.5 nH output choke takes some of
+the load's current too. More current in the dual-feed devices or a larger centre resistor would
+raise it, at the cost of power or of S22.
+
+## Checks on the schematic
+
+- Acceptance (`make acceptance`, in CI): S-parameters from two `.ac` runs' port waves against the
+  `.sp` bench at the typical corner, 0.1-40 GHz: worst 3.6e-8 dB and 1.7e-7 deg apart (limits
+  0.05 dB and 0.5 deg), at 957ce1d.
+- Noise: the bench's figure against ngspice's `.sp` noise figure referred to 290 K, 5.9692 dB
+  from both at 9 GHz (`tests/test_noise.py`).
+- The analysis's equations against the block's S21 (`tests/test_block_tracking.py`): the shape
+  from 3 GHz is off by +2.83 dB at 15 GHz against the 1.2 dB tolerance, and the level by 5 to
+  7.6 dB; a listed miss in `signoff/pending`.
 
 ## Attempts
 
