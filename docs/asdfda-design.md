@@ -119,7 +119,7 @@ resistor costs about 1 dB of S21 for 4 dB of S22.
 Three faults act on the circuit; each is a patch in `tests/faults/` that `signoff run
 signoff/asdfda.toml` applies to a copy, rebuilds with `make netlists` and runs against its rows
 on the schematic. The predictions come from `docs/analysis.md` ("Fault predictions"), written
-before the entries ran. Run: commit 0c80523 plus the entries of the next commit,
+before the entries ran. Run: commit 957ce1d,
 `signoff run signoff/asdfda.toml`.
 
 | entry | patch | row | predicted | result |

@@ -17,7 +17,7 @@ yet names the issue part that will write it.
 | L3 | as O5, from the own extractor's via model (resistance per via over the count) | fault entry `drain_via_opened` (later block issue) | not yet covered |
 | L4 | fault entries simulate the clean build: every patched check passes | `build = "make netlists"` on each entry of `signoff/asdfda.toml`; `tests/test_faults.py` holds that each patch applies and changes the rebuilt netlist | passed at 957ce1d (`.ci/run`, stage test); the layout entries wait for the block's layout |
 | L5 | amplitude and phase imbalance cannot share one entry; the amplitude entry probably misses | prediction in `docs/analysis.md`; entries `lint_scaled_amp`, `lint_scaled_phase`, patch `tests/faults/lint_scaled.patch` (one Lint drawn at 0.78 nH) | at 957ce1d: the amplitude entry catches (0.96 dB at mean + 3 sigma against 0.5), the phase entry misses (2.8 deg against 5) and is a listed miss |
-| B1 | P1dB as a plain sweep: about 240 transients and 30 GB of vectors | a P1dB bench that bisects the input power, and its time in the table below (later block issue) | not yet covered |
+| B1 | P1dB as a plain sweep: about 240 transients and 30 GB of vectors | `benches/p1db.sp`: bisection on input power with alterparam in one ngspice run per corner, 6 transients a frequency (18 a corner), only v(out) saved; its time in the table below | at 413ce26 (`.ci/run`): about 145 s and 268 KB a corner; the block's spec stage 162 s on 8 cores, 452 s on 2 |
 | B2 | at the paper's bias the block draws about 51 mW and fails pdc_mw | power split in `docs/analysis.md` (`make analysis`), limits held by `tests/test_analysis_device.py`; the current mirror cells and their row mirror_layout_error_pct (`signoff run signoff/primitives.toml`, bench mirror) | split at 21a0cfb: 286 uA on each two-finger reference (1:60 and 1:42), gain devices 37.96 mW at tt with the 8.4 % mirror error, references 0.69 mW, worst total 39.45 mW at ff against 42.75 mW; slow-corner least S21 over 3-15 GHz from the equations 11.92 dB with Table 1 lines and 17.87 dB with the proposed ones (upper bounds: no chokes, DC blocks or combiner). Drawn mirrors at 835b0ae (`.ci/run`): output within 0.35 to 0.43 % of the bare mirror over the three corners. The block on the schematic at fb45960 (`signoff run signoff/asdfda.toml`): pdc_mw 37.10 to 38.49 mW over the five corners and at most 39.10 mW over 40 mismatch samples, against 45 mW |
 | B3 | the inductors' markers alone take 0.55-0.78 mm2 against the 0.6 mm2 area row | a floorplan of boxes with every marker footprint counted, area row printed from the first floorplan (later block issue) | not yet covered |
 | B4 | block DRC, LVS, Magic extraction and faults pile up serially on 2 cores | per-stage time table below, printed by `.ci/run` on every run | primitives only so far: whole CI 23 s on 8 cores, 28 s on 2 (table below); the block's stages are not built yet |
@@ -27,30 +27,32 @@ yet names the issue part that will write it.
 
 ## CI time per stage
 
-Measured on this machine from a clean clone with an empty HOME, at commit fb45960:
+Measured on this machine from a clean clone with an empty HOME, at commit 413ce26:
 `CI=true HOME=$(mktemp -d) bash .ci/run` (8 cores), and the same under `taskset -c 0,1` (2 cores).
 The signoff rows are the group times that `signoff run` prints; its groups run side by side, so
 they add up to more than the whole.
 
 | stage | seconds, 8 cores | seconds, 2 cores |
 |---|---|---|
-| install (pip install -e .[test], tools present) | 5 | 6 |
+| install (pip install -e .[test], tools present) | 6 | 6 |
 | build (xschem netlists, GDS of 20 cells, the spirals' own extraction) | 3 | 2 |
-| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 8 | 9 |
-| test (ring check, 754 pytest cases and 14 expected failures) | 36 | 38 |
-| primitives: drc (20 cells, kit KLayout deck) | 6 | 13 |
-| primitives: lvs (Magic + netgen; the kit's KLayout deck for the spirals) | 8 | 25 |
-| primitives: pex (Magic, resistance on 7 cells; own netlists for the spirals) | 6 | 20 |
-| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 7 | 28 |
-| signoff primitives, whole | 8 | 28 |
-| asdfda: spec on the schematic (sp and split, 5 corners, 40 samples, -40 and 125 C) | 8 | 29 |
-| signoff asdfda, whole | 9 | 30 |
-| datasheet ind (`signoff sim`, 3 corners) | 3 | 3 |
-| CI whole | 72 | 116 |
+| analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 10 | 9 |
+| test (ring check, 861 pytest cases and 15 expected failures) | 107 | 91 |
+| acceptance (`make acceptance`: .ac port waves against .sp on the block) | 1 | 2 |
+| primitives: drc (20 cells, kit KLayout deck) | 7 | 13 |
+| primitives: lvs (Magic + netgen; the kit's KLayout deck for the spirals) | 9 | 27 |
+| primitives: pex (Magic, resistance on 7 cells; own netlists for the spirals) | 7 | 18 |
+| primitives: spec (benches mos, pair, mirror, cmim, rterm, 3 corners) | 9 | 27 |
+| signoff primitives, whole | 10 | 27 |
+| asdfda: spec on the schematic (sp, split, noise, p1db; 5 corners, 40 samples, -40 and 125 C) | 162 | 452 |
+| asdfda: faults (five entries on the schematic) | 28 | 38 |
+| signoff asdfda, whole | 190 | 490 |
+| datasheet ind (`signoff sim`, 3 corners) | 4 | 4 |
+| CI whole | 331 | 630 |
 
-Within the test stage, the spiral model's solves, each file alone under `taskset -c 0,1` with one
-thread at a56821e: `tests/test_filament.py` 3.0 s, `tests/test_field_c.py` 1.6 s,
-`tests/test_model_second_calculations.py` 4.9 s.
+Within the test stage at 8 cores: the P1dB hand test about 47 s, the spiral model's solves about
+10 s (each file alone under `taskset -c 0,1` at a56821e: `tests/test_filament.py` 3.0 s,
+`tests/test_field_c.py` 1.6 s, `tests/test_model_second_calculations.py` 4.9 s).
 
 Not built yet and so not measured: the block's layout, DRC, LVS and Magic capacitance, and the
-faults.
+layout faults.
