@@ -22,16 +22,19 @@ mos_ft_ratio_min to six digits.
 
 ## Layout and sign-off
 
-drc passes on all sixteen cells (the kit's KLayout deck, main and extra rules; density and
-antenna rules not run, as signoff notes), lvs on the fifteen cells that hold a device, pex on
+drc passes on all twenty cells (the kit's KLayout deck, main and extra rules; density and
+antenna rules not run, as signoff notes), lvs on the nineteen cells that hold a device, pex on
 all. The figures of the first twelve cells are from 835b0ae; the four spirals' are from
-f2f5ed2 and a56821e (`CI=true HOME=$(mktemp -d) bash .ci/run`), where values.csv is the same as at 835b0ae. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
+f2f5ed2 and a56821e, and the four cells that the amplifier added (nmos_f2_w1p25_l0p13_m1,
+rppd_w6_l3p2, ind_w4_s2p1_d32p32_n2, ind_w6_s2p1_d43p66_n2) from 413ce26, each run
+`CI=true HOME=$(mktemp -d) bash .ci/run`; values.csv is the same at all of them as at 835b0ae. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
 device); `make check-ring` stands in and passes.
 
 | cell | area, um2 | parasitics extracted |
 |---|---|---|
 | nmos_f10_w1p25_l0p13_m3 | 85.7 | C |
 | nmos_f14_w1p25_l0p13_m3 | 114.0 | C |
+| nmos_f2_w1p25_l0p13_m1 | 19.9 | C |
 | pair_nmos_f10_w1p25_l0p13_m3 | 167.9 | R and C |
 | mirror_2to120_w1p25_l0p13 | 484.1 | R and C |
 | mirror_2to84_w1p25_l0p13 | 327.8 | R and C |
@@ -41,10 +44,13 @@ device); `make check-ring` stands in and passes.
 | rppd_w12_l2p04 | 53.8 | R and C |
 | rppd_w6_l2p275 | 29.3 | R and C |
 | rppd_w2_l38p42 | 97.7 | R and C |
+| rppd_w6_l3p2 | 35.2 | R and C |
 | ind_w6_s2p1_d39p1_n2 | 16332.6 | own netlist, 39.5 fF |
 | ind_w8_s2p1_d63p9_n2 | 25792.1 | own netlist, 70.1 fF |
 | ind_w8_s2p1_d83p1_n2 | 32327.8 | own netlist, 85.0 fF |
 | ind_w4_s2p1_d103p68_n4 | 43588.8 | own netlist, 143.4 fF |
+| ind_w4_s2p1_d32p32_n2 | 12773.3 | own netlist, 25.8 fF |
+| ind_w6_s2p1_d43p66_n2 | 17518.9 | own netlist, 42.6 fF |
 | guard_ring_17p88x3p89_r0p36 | 87.1 | C |
 
 The spirals' wiring C is the pex figure of their own extracted netlists, from `signoff run
@@ -115,13 +121,15 @@ before signoff in CI, so it does not read the extracted netlists.
 ## rppd terminations (bench rterm)
 
 Bench `benches/rterm.sp`: DC resistance between the pins from a small voltage sweep, beside
-the bare kit rppd of the same w and l.
+the bare kit rppd of the same w and l. The 150 ohm cell's row is from 413ce26, the others from
+835b0ae; the row's worst cell stays the 50 ohm one.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | 50 ohm cell drawn / bare, ohm | 50.314 / 49.989 | 54.730 / 54.405 | 45.898 / 45.574 |
 | 110 ohm cell drawn / bare, ohm | 110.429 / 110.053 | 120.268 / 119.892 | 100.590 / 100.215 |
 | 5 kohm cell drawn / bare, ohm | 5000.35 / 4999.81 | 5496.84 / 5496.29 | 4503.87 / 4503.33 |
+| 150 ohm cell drawn / bare, ohm | 150.43 / 150.06 | 164.27 / 163.90 | 136.59 / 136.22 |
 
 The drawn cells run 0.3 to 0.5 ohm high: the extraction adds the metal and contact resistance
 from each label to its head, and marks the device so that the kit model drops its own
@@ -144,7 +152,7 @@ Bench `benches/ind.sp` (no row judges it): LA driven with 1 V AC, LB and the sub
 Z = 1/Y11, swept from 1 to 100 GHz in 1 GHz steps. L = Im(Z)/omega and Q = Im(Z)/Re(Z); the
 self-resonance is where Im(Y) turns positive. The model has no process corners (it takes the
 typical stack), so the three corners print the same figures. Run: commit a56821e, CI stage
-"datasheet ind" (`signoff sim signoff/primitives.toml ind`).
+"datasheet ind" (`signoff sim signoff/primitives.toml ind`); the last two rows at 413ce26, the same stage.
 
 | cell | use | L, nH at 1 / 5 / 10 / 20 GHz | Q at 1 / 5 / 10 / 20 GHz | self-resonance, GHz |
 |---|---|---|---|---|
@@ -152,8 +160,10 @@ typical stack), so the three corners print the same figures. Run: commit a56821e
 | ind_w8_s2p1_d63p9_n2 | Lint | 0.566 / 0.539 / 0.542 / 0.583 | 2.9 / 9.8 / 16.4 / 22.9 | 64.2 |
 | ind_w8_s2p1_d83p1_n2 | Ld | 0.757 / 0.726 / 0.739 / 0.832 | 3.4 / 10.9 / 17.4 / 21.4 | 51.6 |
 | ind_w4_s2p1_d103p68_n4 | supply choke | 3.71 / 3.82 / 4.57 / past resonance | 3.1 / 8.7 / 8.3 / 0.8 | 21.0 |
+| ind_w4_s2p1_d32p32_n2 | half section | 0.287 / 0.274 / 0.269 / 0.269 | 0.9 / 3.7 / 6.6 / 11.4 | above 100 |
+| ind_w6_s2p1_d43p66_n2 | dual-feed drain line end | 0.385 / 0.365 / 0.362 / 0.369 | 1.8 / 6.5 / 11.4 / 18.4 | above 100 |
 
-The three line inductors stay inductive from 3 to 22 GHz. The choke does not: the model puts its
+The five line inductors stay inductive from 3 to 22 GHz. The choke does not: the model puts its
 resonance at 21.0 GHz, above the 3-15 GHz band but inside 3-22 GHz, and the two solves below put
 it at 11.6 GHz, inside the band, if the substrate's top is held at ground. Its DC resistance is
 7.1 ohm. A choke that stays inductive to 22 GHz needs another form, such as a narrower trace at
