@@ -1,9 +1,25 @@
 # odeline-cells build and sign-off
-PYTHON ?= python3
+KIT := ihp-sg13g2
 ifndef PDK_ROOT
-$(error PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit)
+$(error PDK_ROOT is not set: it names the folder that holds the $(KIT) kit, /opt/pdk on this machine kind)
 endif
-PDK ?= ihp-sg13g2
+# take the kit from here, never from the shell: another kit's PDK breaks xschem's netlist of the block
+ifneq ($(origin PDK),undefined)
+ifneq ($(PDK),$(KIT))
+$(info PDK=$(PDK) from the environment replaced by PDK=$(KIT))
+endif
+endif
+override PDK := $(KIT)
+ifeq ($(MAKECMDGOALS),clean)
+else ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error kit folder $(PDK_ROOT)/$(PDK) is missing or holds no libs.tech: set PDK_ROOT to the folder that holds the $(KIT) kit)
+endif
+# find the machine's python3 before the build's environment comes first on PATH
+BASE_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+# put the environment's bin first: signoff starts each post script as python3 from this PATH
+export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT PDK
 XSCHEMRC := schematics/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
@@ -12,9 +28,12 @@ NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 .PHONY: all setup netlists layouts extract models analysis test acceptance check-ring signoff clean
 all: setup netlists layouts extract signoff
 
-# install the Python deps once; the stamp keeps later runs from reinstalling
+# install the package into the build's own environment; the stamp keeps later runs from reinstalling
 setup: build/setup.stamp
-build/setup.stamp: pyproject.toml
+$(PYTHON):
+	@test -n "$(BASE_PYTHON)" || { echo "no python3 on PATH to make the build's environment from"; exit 1; }
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+build/setup.stamp: pyproject.toml | $(PYTHON)
 	$(PYTHON) -m pip install -q -e '.[test]'
 	mkdir -p $(HOME)/.xschem build
 	touch $@

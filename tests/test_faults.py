@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from odeline.tech import KIT_NAME
+
 REPO = Path(__file__).resolve().parents[1]
 FAULTS = sorted((REPO / "tests" / "faults").glob("*.patch"))
 
@@ -16,7 +18,7 @@ def netlist(folder):
     out.mkdir()
     done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "-o", str(out), "--rcfile", "schematics/xschemrc",
                            "--tcl", "set top_is_subckt 1; set undo_type memory", "schematics/asdfda.sch"],
-                          cwd=folder, capture_output=True, text=True, env=dict(os.environ), stdin=subprocess.DEVNULL)
+                          cwd=folder, capture_output=True, text=True, env=dict(os.environ, PDK=KIT_NAME), stdin=subprocess.DEVNULL)
     assert done.returncode == 0, f"xschem failed: {done.stdout[-500:]} {done.stderr[-500:]}"
     return [line for line in (out / "asdfda.spice").read_text().splitlines() if line and not line.startswith("*")]
 
@@ -37,3 +39,21 @@ def test_patch_applies_and_changes_the_netlist(tmp_path, patch):
 
 def test_three_faults_are_planted():
     assert [path.stem for path in FAULTS] == ["cc_shorted", "df_halved", "lint_scaled"]
+
+
+# hold that the Lint patch changes the right-hand instance alone, so the halves differ
+def test_lint_patch_changes_the_right_hand_instance_only(tmp_path):
+    patch = REPO / "tests" / "faults" / "lint_scaled.patch"
+    shutil.copytree(REPO / "schematics", tmp_path / "schematics")
+    clean = netlist(tmp_path)
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch.name} does not apply: {done.stdout} {done.stderr}"
+    shutil.rmtree(tmp_path / "netlist")
+    faulty = netlist(tmp_path)
+    instance_lines = {line.split()[0]: line for line in clean if line.split()[0].startswith("x")}
+    faulty_instances = {line.split()[0]: line for line in faulty if line.split()[0].startswith("x")}
+    changed = sorted(name for name in instance_lines if faulty_instances.get(name) != instance_lines[name])
+    print(f"lint_scaled changes the instances {changed}")
+    assert changed == ["xlir1"]
+    assert faulty_instances["xlir1"].split()[-1] == "ind_w8_s2p1_d91p36_n2"
+    assert faulty_instances["xlil1"] == instance_lines["xlil1"]

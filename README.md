@@ -15,9 +15,19 @@ ngspice, KLayout, Magic, netgen and `signoff` on PATH. Then:
     make        # install the Python deps, build every netlist and layout, run every sign-off
     make test   # the project's own tests (pytest) and own checks
 
+`make` installs nothing outside the clone. It makes a Python environment of its own in
+`build/venv` (`python3 -m venv --system-site-packages`, so the machine's klayout and numpy are
+used where present), installs the `odeline` package there in editable form with its deps
+(scipy, scikit-rf, matplotlib, scikit-fem, pytest), and puts `build/venv/bin` first on PATH for
+every command it starts, signoff's post scripts among them. A second clone builds its own and
+leaves this one's imports as they are. To use the package by hand, run `build/venv/bin/python3`.
+
+The project works with one kit, so the Makefile sets `PDK=ihp-sg13g2` whatever your shell
+holds, and prints one line when it replaces another value.
+
 | target | what it does |
 |---|---|
-| `make setup` | installs the package and its deps (`pip install -e .[test]`), makes `$HOME/.xschem` |
+| `make setup` | makes `build/venv`, installs the package and its deps there (`pip install -e .[test]`), makes `$HOME/.xschem` |
 | `make netlists` | xschem netlists every schematic in `schematics/` into `build/netlist/` |
 | `make layouts` | `python3 -m odeline.library build/gds` draws every cell into `build/gds/` |
 | `make extract` | writes the spirals' own extracted netlists into `build/extracted/` |
@@ -26,7 +36,18 @@ ngspice, KLayout, Magic, netgen and `signoff` on PATH. Then:
 | `make signoff` | `signoff run signoff/primitives.toml` judges them |
 | `make analysis` | writes `docs/analysis.md` again |
 
-`.ci/run` does the same from a clean clone and prints `signoff/pending`.
+`.ci/run` does the same from a clean clone and prints `signoff/pending`. It also prints which
+`python3` signoff will start, and stops unless that is `build/venv/bin/python3`.
+
+### If `make` fails
+
+| message | cause | what you do |
+|---|---|---|
+| `PDK_ROOT is not set` | your shell does not name the folder of the process kits | `export PDK_ROOT=/opt/pdk` (this machine kind's folder), then `make` again |
+| `kit folder .../ihp-sg13g2 is missing or holds no libs.tech` | PDK_ROOT names a folder without the SG13G2 kit | point PDK_ROOT at the folder that holds `ihp-sg13g2/libs.tech`, or install the kit there |
+
+After a failed install, `make clean` removes `build/` with its environment, and `make` starts
+again from nothing.
 
 ## Sign-off
 
@@ -150,7 +171,8 @@ leads.
 | `benches/` | ngspice decks of the sign-off benches and their post script `figures.py` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases` holds inputs the project wrote, `tests/fixtures` files from elsewhere |
-| `docs/` | reports, and the scripts of the second design review in `docs/review2/` |
+| `doc/` | the design review's table |
+| `docs/` | reports, and the second design review's calculations in `docs/review2/` |
 | `build/` | everything generated (ignored by git) |
 
 ## Reports
@@ -162,6 +184,8 @@ leads.
   that made them.
 - `docs/asdfda-design.md`: the amplifier on the schematic, its figures at every corner and the
   design study's attempts (`python3 docs/asdfda/study.py` runs them again).
-- `docs/review.md`: one row per design-review finding with the test or run that covers it, and
-  the CI time per stage.
-- `docs/design_review.md`: the second design review's three cases, each checked by a short calculation.
+- `doc/design_review.rst`: one row per design-review finding, with its severity, the fix, the
+  test or run that covers it and that run's last result.
+- `docs/review2/README.md`: the second design review's three cases, each checked by a short
+  calculation, with their scripts beside it.
+- `docs/ci-time.md`: the CI time per stage.
