@@ -303,7 +303,10 @@ Severity, from what each failing case states:
        ``build/venv/bin/python3``.
      - The clean-clone ``.ci/run`` on this machine, whose own Python has no scipy,
        scikit-rf or scikit-fem; ``tests/test_make_kit.py`` holds the Makefile's PATH.
-     - clean-clone .ci/run at COMMIT_G1
+     - Passed at db8fdaf (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone,
+       under ``taskset -c 0,1``): signoff started ``build/venv/bin/python3`` of the clone,
+       every bench's post script ran, SIGNOFF OPEN with listed rows only, 987 s. The machine's
+       own ``python3`` still has no odeline, scipy, scikit-rf or scikit-fem after it.
    * - G2
      - With the substrate bound held only as a parameter of the model's shunt, which the
        extraction drops for C elements, both bounds print the same extracted figures and the

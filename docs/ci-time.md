@@ -7,7 +7,7 @@ they add up to more than the whole.
 
 | stage | seconds, 8 cores | seconds, 2 cores |
 |---|---|---|
-| install (pip install -e .[test], tools present) | 6 | 6 |
+| install (pip install -e .[test], tools present; before the build's own environment) | 6 | 6 |
 | build (xschem netlists, GDS of 20 cells, the spirals' own extraction) | 3 | 2 |
 | analysis (`make analysis` into build/, ngspice on the kit's devices and ideal decks) | 10 | 9 |
 | test (ring check, 861 pytest cases and 15 expected failures) | 107 | 91 |
@@ -29,3 +29,10 @@ Within the test stage at 8 cores: the P1dB hand test about 47 s, the spiral mode
 
 Not built yet and so not measured: the block's layout, DRC, LVS and Magic capacitance, and the
 layout faults.
+
+From db8fdaf on, the install stage makes the build's own environment in `build/venv` and
+installs scipy, scikit-rf, matplotlib, scikit-fem and pytest into it, since the machine's Python
+has none of them. In the clean-clone run at db8fdaf under `taskset -c 0,1`, while another build
+ran on the other six cores, it took 28 s and CI as a whole 987 s (test 149 s, signoff
+primitives 62 s, signoff asdfda 724 s). The other rows were not measured again on an idle
+machine.
