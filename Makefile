@@ -24,9 +24,13 @@ export PDK_ROOT PDK
 XSCHEMRC := schematics/xschemrc
 SCHEMATICS := $(wildcard schematics/*.sch)
 NETLISTS := $(patsubst schematics/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+TESTBENCHES := $(wildcard benches/tb_*.sch)
+BENCH_DECKS := $(patsubst benches/tb_%.sch,build/benches/%.sp,$(TESTBENCHES))
 
-.PHONY: all setup netlists layouts extract models analysis test acceptance check-ring signoff clean
-all: setup netlists layouts extract signoff
+# remove a half-written deck or netlist when its recipe fails
+.DELETE_ON_ERROR:
+.PHONY: all setup netlists benches layouts extract models analysis test acceptance check-ring signoff clean
+all: setup netlists benches layouts extract signoff
 
 # install the package into the build's own environment; the stamp keeps later runs from reinstalling
 setup: build/setup.stamp
@@ -41,11 +45,23 @@ build/setup.stamp: pyproject.toml | $(PYTHON)
 netlists: $(NETLISTS)
 
 # keep the .subckt line with top_is_subckt (xschem comments it out otherwise); undo_type memory for parallel runs
-build/netlist/%.spice: schematics/%.sch
+# netlist again on any schematic or symbol: the block's netlist holds copies of its cells
+build/netlist/%.spice: schematics/%.sch $(SCHEMATICS) $(wildcard schematics/*.sym)
 	mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x -o build/netlist --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	test -s $@
+
+benches: $(BENCH_DECKS)
+
+# netlist each testbench as a top-level deck for signoff; name the testbench when xschem refuses it
+# or writes no control section, as it does for a file that is no schematic
+build/benches/%.sp: benches/tb_%.sch $(SCHEMATICS) $(wildcard schematics/*.sym)
+	mkdir -p build/benches $(HOME)/.xschem
+	xschem -n -s -q -x -o build/benches -N $*.sp --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' $< </dev/null \
+	  || { echo "xschem can't netlist the testbench $< (exit $$?)"; exit 1; }
+	grep -q '^\.control' $@ || { echo "the testbench $< netlists to a deck with no .control section"; exit 1; }
 
 layouts: setup
 	$(PYTHON) -m odeline.library build/gds
@@ -70,7 +86,7 @@ test: setup check-ring
 acceptance: setup netlists
 	$(PYTHON) -m odeline.rf.acceptance
 
-signoff:
+signoff: benches
 	signoff run signoff/primitives.toml
 	signoff run signoff/asdfda.toml
 

@@ -111,8 +111,9 @@ Severity, from what each failing case states:
        build, so the faults simulate the clean netlist, lvs reads the clean GDS, and every
        fault goes uncaught.
      - blocking
-     - Each fault entry rebuilds what its patch touches (``build = "make netlists"`` while
-       the block is judged on the schematic), and a test shows that each patch changes the
+     - Each fault entry rebuilds what its patch touches (``build = "make netlists benches"``
+       while the block is judged on the schematic, since the bench decks carry copies of the
+       block's cells), and a test shows that each patch changes the
        rebuilt netlist.
      - ``build`` of each entry in ``signoff/asdfda.toml``. ``tests/test_faults.py`` holds
        that each patch applies and changes the rebuilt netlist.
@@ -140,7 +141,7 @@ Severity, from what each failing case states:
      - The bench bisects on input power with alterparam in one ngspice run per corner, 6
        transients a frequency, settles for twice the slowest bias time constant and saves
        v(out) only.
-     - ``benches/p1db.sp``, its time in
+     - ``benches/tb_p1db.sch``, its time in
        `CI time per stage <../docs/ci-time.md>`__.
      - At 413ce26 (``.ci/run``): about 145 s and 268 KB a corner. The block's spec stage
        162 s on 8 cores, 452 s on 2.

@@ -22,7 +22,7 @@ def simulated_s21_db():
     def read(folder):
         freq_hz, vectors = read_wrdata(folder / "sp_sparams.txt", ["S_2_1"])
         return np.array(freq_hz), 20 * np.log10(np.abs(np.array(vectors["S_2_1"])))
-    _, (freq_hz, s21_db) = run(asdfda.deck("sp.sp", asdfda.netlist(), "typical"), kit=KIT_NAME, read=read)
+    _, (freq_hz, s21_db) = run(asdfda.deck("sp", asdfda.netlist(), "typical"), kit=KIT_NAME, read=read)
     inside = (freq_hz >= BAND_HZ[0]) & (freq_hz <= BAND_HZ[1])
     return freq_hz[inside], s21_db[inside]
 

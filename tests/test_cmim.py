@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 from bench_post import load_figures
 
-from odeline import library, spice, tech
+from odeline import bench_decks, library, spice, tech
 from odeline.layout import geom
 from odeline.primitives.cmim import PORTS, bare_w_l_um, cmim_array, cmim_name, mim_area_um2
 from odeline.rf import cmim
@@ -17,12 +17,12 @@ from odeline.rf.cmim import CapacitanceError, capacitance_f
 from odeline.worst import FigureError, ratio_farthest_from_one
 
 ROOT = Path(__file__).resolve().parent.parent
-# cmim_ac_*.txt as benches/cmim.sp writes cmim_ac.txt, from I = j omega C at 0.5, 1 and 2 GHz:
+# cmim_ac_*.txt as the cmim deck writes cmim_ac.txt, from I = j omega C at 0.5, 1 and 2 GHz:
 # cmim_ac_synthetic.txt holds drawn and bare 0.51 and 0.50 pF (cc), 4.85 and 5.0 pF (block),
 # 10.1 and 10.0 pF (decap), bottom plate shunts 0.005, 0.03 and 0.06 pF; the others are it
 # with one fault each
 CASES = ROOT / "tests" / "cases"
-BENCH = ROOT / "benches" / "cmim.sp"
+BENCH = "cmim"
 CONFIG = ROOT / "signoff" / "primitives.toml"
 MODEL_FOLDER = Path("libs.tech") / "ngspice" / "models"
 HAND_TOLERANCE = 0.02
@@ -54,10 +54,12 @@ def labels(cell):
 
 
 def bench_bare_w_l_um(tag):
-    """w and l of the bare cap_cmim XB<tag> in benches/cmim.sp."""
-    found = re.findall(rf"(?im)^XB{tag}\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$", BENCH.read_text())
+    """w and l of the bare cap_cmim XB<tag> in the cmim deck."""
+    # accept the m=1 that the kit's cap_cmim symbol always writes
+    found = re.findall(rf"(?im)^XB{tag}\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u(?:\s+m=1)?\s*$",
+                       bench_decks.text(BENCH))
     if len(found) != 1:
-        pytest.fail(f"benches/cmim.sp holds {len(found)} lines XB{tag} ... cap_cmim w=..u l=..u, not one")
+        pytest.fail(f"the cmim deck holds {len(found)} lines XB{tag} ... cap_cmim w=..u l=..u, not one")
     return float(found[0][0]), float(found[0][1])
 
 
@@ -174,12 +176,12 @@ def test_name_states_the_sizes():
 def test_cells_are_listed_alike():
     with CONFIG.open("rb") as f:
         config = tomllib.load(f)
-    deck = BENCH.read_text()
+    deck = bench_decks.text(BENCH)
     assert list(cmim.CELLS) == list(library.CMIM_CELLS)
     for name, tag in cmim.CELLS.items():
         assert name in config["library"]["cells"]
         assert {"name": name, "ports": " ".join(PORTS)} in config["cell"]
-        assert re.search(rf"(?im)^X{tag}\s+\S+\s+\S+\s+{name}\s*$", deck), f"benches/cmim.sp has no X{tag} of {name}"
+        assert re.search(rf"(?im)^X{tag}\s+\S+\s+\S+\s+{name}\s*$", deck), f"the cmim deck has no X{tag} of {name}"
 
 
 @pytest.mark.parametrize("name", list(library.CMIM_CELLS))
@@ -321,14 +323,14 @@ def test_model_reader_reads_the_kit():
 
 
 def bench_deck():
-    """benches/cmim.sp with the typical models, temperature and cells that signoff would give it."""
+    """the cmim deck with the typical models, temperature and cells that signoff would give it."""
     cells = []
     for name in library.CMIM_CELLS:
         path = ROOT / "build" / "netlist" / f"{name}.spice"
         if not path.is_file():
             pytest.fail(f"{path.relative_to(ROOT)} is missing: run `make netlists`")
         cells.append(f'.include "{path}"')
-    lines = BENCH.read_text().splitlines()
+    lines = bench_decks.text(BENCH).splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     models = f".lib {tech.kit_root() / MODEL_FOLDER / 'cornerCAP.lib'} cap_typ"
     return "\n".join(["* cmim.sp with its cells as their schematics", models, ".temp 27", *cells, *body,

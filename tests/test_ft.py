@@ -12,6 +12,7 @@ from bench_post import load_figures
 import numpy as np
 import pytest
 
+from odeline import bench_decks
 from odeline.rf.ft import FtError, ft_hz, ft_ratio_min
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,7 +223,7 @@ def test_post_script_refuses_an_unknown_bench(tmp_path):
 # the deck itself (signoff help spec: signoff gives models, temperature and cells)
 
 def test_mos_deck_leaves_models_temperature_and_cells_to_signoff():
-    lines = (ROOT / "benches" / "mos.sp").read_text().splitlines()
+    lines = bench_decks.text("mos").splitlines()
     assert lines[0].strip() and not lines[0].startswith("."), "the first line must be a title"
     cards = [line.split()[0].lower() for line in lines[1:] if line.strip() and not line.startswith("*")]
     for card in (".lib", ".temp", ".subckt", ".options", ".option"):
@@ -248,7 +249,7 @@ def um(value):
 
 
 def test_mos_deck_fingers_are_the_bare_device_split_as_the_extraction_writes_it():
-    text = (ROOT / "benches" / "mos.sp").read_text().lower()
+    text = bench_decks.text("mos").lower()
     assert f"wrdata {load_figures().MOS_FILE} " in text
     written = re.search(rf"(?m)^wrdata {load_figures().MOS_FILE} (.*)$", text).group(1).split()
     for tag, _, _, drain_bare, gate_bare, drain_fingers, gate_fingers in load_figures().MOS_CELLS.values():

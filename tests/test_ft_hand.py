@@ -6,10 +6,10 @@ from bench_post import load_figures, printed
 
 import pytest
 
-from odeline import spice
+from odeline import bench_decks, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "mos.sp"
+BENCH = "mos"
 # run the bench with the cells as their bare devices (the hand value's twin), then finger by
 # finger, where the wiring ratios must be 1: the columns are paired the right way round
 CELLS_AS_BARE = ROOT / "tests" / "cases" / "mos_cells_bare.spice"
@@ -51,10 +51,10 @@ def run_ngspice(deck, read=None):
 
 
 def bench_deck(cells):
-    """benches/mos.sp with the models, temperature and cells (a file) that signoff would give it."""
-    lines = BENCH.read_text().splitlines()
+    """the mos deck with the models, temperature and cells (a file) that signoff would give it."""
+    lines = bench_decks.text(BENCH).splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([f"* {BENCH.name} with its cells from {cells.name}", MODELS, ".temp 27",
+    return "\n".join([f"* {BENCH} with its cells from {cells.name}", MODELS, ".temp 27",
                       f'.include "{cells}"', *body, ".end", ""])
 
 

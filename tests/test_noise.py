@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from bench_post import load_figures
 
-from odeline import spice
+from odeline import bench_decks, spice
 from odeline.blocks import asdfda
 from odeline.rf import noise
 from odeline.rf.noise import NoiseError, nf_db, nf_figures, source_noise_v2_per_hz
@@ -16,8 +16,8 @@ from odeline.tech import KIT_NAME
 from odeline.wrdata import read_wrdata_real
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "noise.sp"
-# noise_spectrum_*.txt as benches/noise.sp writes noise_spectrum.txt, 3 to 15 GHz in 1 GHz steps,
+BENCH = "noise"
+# noise_spectrum_*.txt as the noise deck writes noise_spectrum.txt, 3 to 15 GHz in 1 GHz steps,
 # the input noise at 6 dB of noise figure (onoise four times inoise), and
 #   noise_spectrum_past.txt:   7.01 dB at 9 GHz
 #   noise_spectrum_within.txt: 6.99 dB at 9 GHz
@@ -151,7 +151,7 @@ def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys):
 # the deck and the figure code agree
 
 def test_deck_writes_what_the_figure_code_reads():
-    deck = BENCH.read_text().lower()
+    deck = bench_decks.text(BENCH).lower()
     line = re.search(rf"(?m)^wrdata\s+{re.escape(noise.FILE)}\s+(.*)$", deck)
     assert line and noise.INPUT_NOISE in line.group(1).split()
     assert re.search(r"(?m)^setplot\s+noise1\s*$", deck)
@@ -160,15 +160,15 @@ def test_deck_writes_what_the_figure_code_reads():
 
 
 def test_deck_source_and_load_are_noiseless_50_ohm():
-    deck = BENCH.read_text().lower()
+    deck = bench_decks.text(BENCH).lower()
     assert re.search(rf"(?m)^rin\s+source\s+in\s+{noise.SOURCE_OHM}\s+noisy=0\s*$", deck)
     assert re.search(r"(?m)^rout\s+out\s+0\s+50\s+noisy=0\s*$", deck)
     assert re.search(r"(?m)^vin\s+source\s+0\s+dc\s+0\s+ac\s+1\s*$", deck)
 
 
 def test_deck_sweep_holds_the_band_edges():
-    found = re.findall(r"(?im)^noise\s+v\(out\)\s+vin\s+lin\s+(\d+)\s+([\d.]+)g\s+([\d.]+)g\s*$", BENCH.read_text())
-    assert len(found) == 1, "benches/noise.sp holds no single 'noise v(out) VIN lin N Fg Fg' line"
+    found = re.findall(r"(?im)^noise\s+v\(out\)\s+vin\s+lin\s+(\d+)\s+([\d.]+)g\s+([\d.]+)g\s*$", bench_decks.text(BENCH))
+    assert len(found) == 1, "the noise deck holds no single 'noise v(out) VIN lin N Fg Fg' line"
     count, start_ghz, stop_ghz = int(found[0][0]), float(found[0][1]), float(found[0][2])
     print(f"{count} points from {start_ghz} to {stop_ghz} GHz")
     assert (start_ghz, stop_ghz) == (3.0, 15.0)
@@ -213,8 +213,8 @@ def at(values, freq_hz):
 
 
 def test_bench_against_sp_noise_at_9_ghz():
-    bench_nf = run_block(BENCH.name, read_bench_nf)
-    sp_nf = run_block("sp.sp", read_sp_nf, sp_noise)
+    bench_nf = run_block(BENCH, read_bench_nf)
+    sp_nf = run_block("sp", read_sp_nf, sp_noise)
     # ngspice's .sp noise divides the block's noise by 4 k T at the circuit's temperature: refer
     # its F - 1 to 290 K as the bench does
     temp_k = TEMP_C + 273.15

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from bench_post import load_figures, printed
 
-from odeline import spice
+from odeline import bench_decks, spice
 from odeline.blocks import asdfda
 from odeline.rf import p1db
 from odeline.rf.p1db import P1dbError, compression_point, p1db_figures
@@ -17,8 +17,8 @@ from odeline.tech import KIT_NAME
 from odeline.wrdata import read_wrdata, read_wrdata_real
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "p1db.sp"
-# p1db_steps_*.txt as benches/p1db.sp writes p1db_steps.txt: at each frequency the -30 dBm reference
+BENCH = "p1db"
+# p1db_steps_*.txt as the p1db deck writes p1db_steps.txt: at each frequency the -30 dBm reference
 # and five halvings of -24 to +8 dBm, on a compression of 1 + 0.3 (Pin - Pin1dB) dB, at least 0, with
 # small-signal gains of 14, 13 and 11 dB at 3, 9 and 15 GHz, and
 #   p1db_steps_past.txt:      output 1-dB points 4.99, 6.0 and 5.5 dBm
@@ -210,8 +210,8 @@ def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys):
 # the deck and the figure code agree
 
 def deck_value(name):
-    found = re.findall(rf"(?m)^\s*let\s+{name}\s*=\s*(\S+)\s*$", BENCH.read_text())
-    assert len(found) == 1, f"benches/p1db.sp sets {name} {len(found)} times"
+    found = re.findall(rf"(?m)^\s*let\s+{name}\s*=\s*(\S+)\s*$", bench_decks.text(BENCH))
+    assert len(found) == 1, f"the p1db deck sets {name} {len(found)} times"
     return float(found[0])
 
 
@@ -223,7 +223,7 @@ def test_deck_search_matches_the_figure_code():
     assert halvings + 1 == p1db.STEPS
     assert bracket_db <= p1db.BRACKET_MAX_DB
     assert reference < low
-    deck = BENCH.read_text().lower()
+    deck = bench_decks.text(BENCH).lower()
     frequencies = re.findall(r"(?m)^compose\s+frequencies_hz\s+values\s+(.*)$", deck)
     assert len(frequencies) == 1
     assert [float(value) for value in frequencies[0].split()] == list(p1db.FREQUENCIES_HZ)
@@ -231,7 +231,7 @@ def test_deck_search_matches_the_figure_code():
 
 
 def test_deck_saves_the_output_port_alone():
-    deck = BENCH.read_text().lower()
+    deck = bench_decks.text(BENCH).lower()
     assert re.findall(r"(?m)^save\s+(.*)$", deck) == ["v(out)"]
     assert re.search(r"(?m)^xdut\s+in\s+out\s+vdd\s+0\s+ibias_as\s+ibias_df\s+asdfda\s*$", deck)
     assert re.search(rf"(?m)^rout\s+out\s+0\s+{LOAD_OHM}\s*$", deck)
@@ -240,8 +240,8 @@ def test_deck_saves_the_output_port_alone():
 # the deck's own search on fixtures of known compression
 
 def fixture_deck(cells, bench_text=None):
-    """benches/p1db.sp with a fixture in place of the block, as signoff would give it its cells."""
-    title, body = (bench_text or BENCH.read_text()).split("\n", 1)
+    """the p1db deck with a fixture in place of the block, as signoff would give it its cells."""
+    title, body = (bench_text or bench_decks.text(BENCH)).split("\n", 1)
     return "\n".join([title, f'.include "{cells}"', body])
 
 
@@ -314,7 +314,7 @@ print ids_left_a ids_right_a vds_left_v vds_right_v vdss_left_v vdss_right_v gds
 def operating_point(deck):
     """The p1db deck's circuit with an op of the dual-feed devices and the centre resistor in place of its search."""
     deck, count = re.subn(r"(?ms)^\.control$.*?^\.endc$", lambda _: HAND_OP_LINES, deck)
-    assert count == 1, "benches/p1db.sp holds no single .control section"
+    assert count == 1, "the p1db deck holds no single .control section"
     return deck
 
 
@@ -332,7 +332,7 @@ def one_frequency(deck, freq_hz=HAND_HZ):
     text, count = re.subn(r"(?m)^compose frequencies_hz values .*$",
                           f"compose frequencies_hz values {freq_hz:g} {freq_hz:g}", deck)
     text, loops = re.subn(r"(?m)^while index < length\(frequencies_hz\)$", "while index < 1", text)
-    assert count == 1 and loops == 1, "benches/p1db.sp no longer holds its frequency list and loop as expected"
+    assert count == 1 and loops == 1, "the p1db deck no longer holds its frequency list and loop as expected"
     return text
 
 
@@ -375,7 +375,7 @@ def read_s21_db(folder):
 
 
 def test_block_op1db_at_9_ghz_against_class_a_hand_calculation():
-    log, _ = run_block(BENCH.name, change=operating_point)
+    log, _ = run_block(BENCH, change=operating_point)
     names = ("ids_left_a", "ids_right_a", "vds_left_v", "vds_right_v", "vdss_left_v", "vdss_right_v",
              "gds_left_s", "gds_right_s", "centre_ohm")
     op = {name: printed(log, name) for name in names}
@@ -392,9 +392,9 @@ def test_block_op1db_at_9_ghz_against_class_a_hand_calculation():
     hand_dbm = 10 * math.log10(min(current_w, voltage_w) / 1e-3)
     print(f"share into the load {share:.4f}; current-limited {10 * math.log10(current_w / 1e-3):.3f} dBm, "
           f"voltage-limited {10 * math.log10(voltage_w / 1e-3):.3f} dBm; hand {hand_dbm:.3f} dBm")
-    _, (pins, pouts) = run_block(BENCH.name, read_steps, one_frequency)
+    _, (pins, pouts) = run_block(BENCH, read_steps, one_frequency)
     _, op1db_dbm, gain_db = compression_point(pins, pouts, "9 GHz")
-    _, s21_db = run_block("sp.sp", read_s21_db)
+    _, s21_db = run_block("sp", read_s21_db)
     print(f"bench at 9 GHz: output 1-dB point {op1db_dbm:.3f} dBm, {op1db_dbm - hand_dbm:+.3f} dB from the hand; "
           f"small-signal gain {gain_db:.4f} dB against |S21| {s21_db:.4f} dB")
     assert gain_db == pytest.approx(s21_db, abs=GAIN_TOLERANCE_DB)

@@ -13,7 +13,7 @@ from bench_post import load_figures
 import klayout.db as db
 import pytest
 
-from odeline import library, spice, tech
+from odeline import bench_decks, library, spice, tech
 from odeline.primitives import rppd
 from odeline.layout import geom
 from odeline.rf import rterm
@@ -22,7 +22,7 @@ from odeline.wrdata import Garbled
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-BENCH = ROOT / "benches" / "rterm.sp"
+BENCH = "rterm"
 FIGURES = ROOT / "benches" / "figures.py"
 MODEL_CASE = CASES / "rterm_model_good.lib"
 CORNER_CASE = CASES / "rterm_corner_good.lib"
@@ -368,7 +368,7 @@ def test_length_refuses_a_target_under_the_heads():
 # the deck itself
 
 def test_deck_leaves_models_temperature_and_cells_to_signoff():
-    lines = BENCH.read_text().splitlines()
+    lines = bench_decks.text(BENCH).splitlines()
     assert lines[0].strip() and not lines[0].startswith("."), "the first line must be a title"
     cards = [line.split()[0].lower() for line in lines[1:] if line.strip() and not line.startswith("*")]
     for card in (".lib", ".temp", ".subckt", ".options", ".option", ".include"):
@@ -382,11 +382,12 @@ def test_deck_leaves_models_temperature_and_cells_to_signoff():
 def test_deck_pairs_each_cell_with_its_bare_rppd(name):
     w_um, l_um, _ = library.RPPD_CELLS[name]
     _, drawn_source, bare_source = rterm.CELLS[name]
-    text = BENCH.read_text().lower()
+    text = bench_decks.text(BENCH).lower()
     drawn_node = re.search(rf"(?m)^{drawn_source} f (\S+) dc 0$", text).group(1)
     bare_node = re.search(rf"(?m)^{bare_source} f (\S+) dc 0$", text).group(1)
     assert re.search(rf"(?m)^x\S+ {drawn_node} 0 {name}$", text)
-    bare = re.search(rf"(?m)^x\S+ {bare_node} 0 0 rppd w=(\S+)u l=(\S+)u b=0$", text)
+    # accept the m=1 that the kit's rppd symbol always writes
+    bare = re.search(rf"(?m)^x\S+ {bare_node} 0 0 rppd w=(\S+)u l=(\S+)u (?:m=1 )?b=0$", text)
     assert bare and float(bare.group(1)) == pytest.approx(w_um) and float(bare.group(2)) == pytest.approx(l_um)
 
 
@@ -410,10 +411,10 @@ def drawn_cells(folder):
 
 
 def bench_deck(cells):
-    """benches/rterm.sp with the models, temperature and cells (a file) that signoff would give it."""
-    lines = BENCH.read_text().splitlines()
+    """the rterm deck with the models, temperature and cells (a file) that signoff would give it."""
+    lines = bench_decks.text(BENCH).splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([f"* {BENCH.name} with its cells from {cells.name}", MODELS, ".temp 27",
+    return "\n".join([f"* {BENCH} with its cells from {cells.name}", MODELS, ".temp 27",
                       f'.include "{cells}"', *body, ".end", ""])
 
 

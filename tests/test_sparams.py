@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from odeline import bench_decks
 from bench_post import load_figures
 
 from odeline.rf import sparams
@@ -14,8 +16,8 @@ from odeline.rf.sparams import (SparamError, greatest_in_band, in_band, least_in
                                 sparam_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "sp.sp"
-# sp_sparams_*.txt as benches/sp.sp writes sp_sparams.txt, at 0.1 GHz and 1 to 40 GHz in 1 GHz steps:
+BENCH = "sp"
+# sp_sparams_*.txt as the sp deck writes sp_sparams.txt, at 0.1 GHz and 1 to 40 GHz in 1 GHz steps:
 # S11 and S22 -15 dB, S12 -40 dB, S21 12 dB with a 50 ps delay, and
 #   sp_sparams_past.txt:   S21 7.99 dB at 14 GHz, S11 -7.99 dB at 4 GHz, S22 -5.99 dB at 10 GHz, S21's phase
 #                          moved at 8 GHz so that the group delay is 20.1 ps lower at 7 than at 9 GHz,
@@ -371,7 +373,7 @@ def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys):
 # the deck and the figure code agree
 
 def test_deck_writes_what_the_figure_code_reads():
-    deck = BENCH.read_text().lower()
+    deck = bench_decks.text(BENCH).lower()
     sparams_line = re.search(rf"(?m)^wrdata\s+{re.escape(sparams.SPARAMS_FILE)}\s+(.*)$", deck)
     op_line = re.search(rf"(?m)^wrdata\s+{re.escape(sparams.OP_FILE)}\s+(.*)$", deck)
     assert sparams_line and op_line
@@ -383,8 +385,8 @@ def test_deck_writes_what_the_figure_code_reads():
 
 
 def test_deck_sweep_holds_the_band_edges():
-    found = re.findall(r"(?im)^sp\s+lin\s+(\d+)\s+([\d.]+)g\s+([\d.]+)g\s*$", BENCH.read_text())
-    assert len(found) == 1, "benches/sp.sp holds no single 'sp lin N Fg Fg' line"
+    found = re.findall(r"(?im)^sp\s+lin\s+(\d+)\s+([\d.]+)g\s+([\d.]+)g\s*$", bench_decks.text(BENCH))
+    assert len(found) == 1, "the sp deck holds no single 'sp lin N Fg Fg' line"
     count, start_ghz, stop_ghz = int(found[0][0]), float(found[0][1]), float(found[0][2])
     step_ghz = (stop_ghz - start_ghz) / (count - 1)
     assert (start_ghz, stop_ghz) == (0.1, 40.0)

@@ -7,14 +7,16 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from odeline import bench_decks
 from bench_post import load_figures
 
 from odeline.rf import split
 from odeline.rf.split import SplitError, imbalance
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "split.sp"
-# split_ac_*.txt as benches/split.sp writes split_ac.txt, 3 to 15 GHz in 1 GHz steps, both outputs
+BENCH = "split"
+# split_ac_*.txt as the split deck writes split_ac.txt, 3 to 15 GHz in 1 GHz steps, both outputs
 # delayed 60 ps so that their own phases wrap; ASL over ASR is 0.1 dB and 1 deg, and
 #   split_ac_past.txt:   0.51 dB at 14 GHz and 5.01 deg at 4 GHz
 #   split_ac_within.txt: 0.49 dB at 14 GHz and 4.99 deg at 4 GHz
@@ -187,13 +189,13 @@ def test_post_script_prints_the_figures(tmp_path, monkeypatch, capsys):
 # the deck and the figure code agree
 
 def test_deck_writes_what_the_figure_code_reads():
-    deck = BENCH.read_text().lower()
+    deck = bench_decks.text(BENCH).lower()
     line = re.search(rf"(?m)^wrdata\s+{re.escape(split.FILE)}\s+(.*)$", deck)
     assert line and line.group(1).split() == [split.LEFT, split.RIGHT]
     assert re.search(r"(?m)^xdut\s+in\s+out\s+vdd\s+0\s+ibias_as\s+ibias_df\s+asdfda\s*$", deck)
 
 
 def test_deck_sweep_holds_the_band_edges():
-    found = re.findall(r"(?im)^ac\s+lin\s+(\d+)\s+([\d.]+)g\s+([\d.]+)g\s*$", BENCH.read_text())
-    assert len(found) == 1, "benches/split.sp holds no single 'ac lin N Fg Fg' line"
+    found = re.findall(r"(?im)^ac\s+lin\s+(\d+)\s+([\d.]+)g\s+([\d.]+)g\s*$", bench_decks.text(BENCH))
+    assert len(found) == 1, "the split deck holds no single 'ac lin N Fg Fg' line"
     assert (float(found[0][1]), float(found[0][2])) == (3.0, 15.0)

@@ -77,7 +77,7 @@ def main():
     for name, change in ATTEMPTS.items():
         netlist = change(text)
         for corner in asdfda.CORNERS:
-            _, (figures, _) = run(asdfda.deck("sp.sp", netlist, corner), kit=KIT_NAME, read=sparams.figures)
+            _, (figures, _) = run(asdfda.deck("sp", netlist, corner), kit=KIT_NAME, read=sparams.figures)
             values = dict(figures)
             print(f"{name} | {corner} | " + " | ".join(f"{values[row]:.2f}" for row in ROWS), flush=True)
 

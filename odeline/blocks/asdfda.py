@@ -2,7 +2,7 @@
 import re
 from pathlib import Path
 
-from odeline import library
+from odeline import bench_decks, library
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "netlist" / "asdfda.spice"
@@ -42,15 +42,16 @@ def with_cells(text):
 
 
 def deck(bench, text, corner):
-    """A bench deck of the benches folder with the kit's corner, the inductor model and the block put in,
-    as signoff puts them in."""
+    """The deck of bench (build/benches/BENCH.sp, the cells' copies dropped) with the kit's corner, the
+    inductor model and the block put in, as signoff puts them in."""
     if corner not in CORNERS:
         raise DeckError(f"unknown corner {corner!r}: one of {', '.join(CORNERS)}")
-    path = ROOT / "benches" / bench
-    if not path.is_file():
-        raise DeckError(f"bench {path} does not exist")
+    try:
+        bench_text = bench_decks.text(bench)
+    except bench_decks.BenchDeckError as error:
+        raise DeckError(f"bench {bench}: {error}") from None
     mos, res, cap = CORNERS[corner]
     libraries = "\n".join([f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
                            f".include {MODEL}"])
-    title, body = path.read_text().split("\n", 1)
+    title, body = bench_text.split("\n", 1)
     return f"{title}\n{libraries}\n{with_cells(text)}\n{body}"

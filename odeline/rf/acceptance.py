@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from odeline import spice
+from odeline import bench_decks, spice
 from odeline.blocks import asdfda
 from odeline.rf import sparams
 from odeline.tech import KIT_NAME, KitError
@@ -16,7 +16,7 @@ from odeline.worst import FigureError, greatest
 from odeline.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCH = ROOT / "benches" / "sp.sp"
+BENCH = bench_decks.DECKS / "sp.sp"
 NETLIST, MODEL = asdfda.NETLIST, asdfda.MODEL
 # kit sections of the typical corner, and its temperature
 TYPICAL = (*(f".lib {library} {section}" for library, section in zip(
@@ -278,7 +278,8 @@ def main(argv=None):
     try:
         if not arguments.bench.is_file():
             raise AcceptanceError(f"{arguments.bench}: no such bench")
-        bench = arguments.bench.read_text()
+        # drop the cells' copies that xschem writes into a testbench's deck
+        bench = bench_decks.top_level(arguments.bench.read_text())
         header = header_lines(arguments.netlist)
         # build every deck before the first run: a bench that the .ac runs can't follow fails first
         for driven in (1, 2):
@@ -288,7 +289,7 @@ def main(argv=None):
         freq_ac_hz, s_ac = s_by_ac(bench, header, progress=progress)
         progress("runs done; comparing")
         rows = differences(freq_sp_hz, s_sp, freq_ac_hz, s_ac, BAND_HZ)
-    except (ValueError, spice.SpiceError, KitError, OSError) as error:
+    except (ValueError, spice.SpiceError, KitError, OSError, bench_decks.BenchDeckError) as error:
         print(f"acceptance FAIL: {error}", flush=True)
         return 1
     print(f"method: S = B A^-1 over the two .ac runs; sweep {freq_sp_hz[0] / 1e9:.4g} to "

@@ -29,6 +29,7 @@ holds, and prints one line when it replaces another value.
 |---|---|
 | `make setup` | makes `build/venv`, installs the package and its deps there (`pip install -e .[test]`), makes `$HOME/.xschem` |
 | `make netlists` | xschem netlists every schematic in `schematics/` into `build/netlist/` |
+| `make benches` | xschem netlists every testbench `benches/tb_NAME.sch` into `build/benches/NAME.sp` |
 | `make layouts` | `python3 -m odeline.library build/gds` draws every cell into `build/gds/` |
 | `make extract` | writes the spirals' own extracted netlists into `build/extracted/` |
 | `make models` | writes `models/inductor2.lib` again from the kit's stack file |
@@ -56,6 +57,27 @@ the project does not re-implement its checks. Only a run whose last line is `SIG
 signed off. A run that ends `SIGNOFF OPEN` has failures that are all listed in
 `signoff/pending`, each with its reason; CI prints that list. The specification's limits are
 locked copies (`signoff/*.limits.toml`) that the configurations include and never edit.
+
+## Benches
+
+Every bench is an xschem testbench, `benches/tb_NAME.sch`: the cell under test as its symbol,
+its sources, port terminations and bias feeds drawn, and the `.control` section in a code block
+on the sheet. `make benches` netlists each one into `build/benches/NAME.sp`, which the signoff
+configurations name as the bench's deck; `benches/figures.py` reads what the deck writes.
+
+To open one, you start xschem with the project's set-up from the repository's root:
+
+    PDK=ihp-sg13g2 xschem --rcfile schematics/xschemrc benches/tb_sp.sch
+
+To run a bench by hand, you netlist it and let signoff add the models, the corner and the cells:
+
+    make benches
+    signoff sim signoff/asdfda.toml sp --corner typical --schematic
+
+`signoff sim` prints every figure and leaves the run's deck (`run.sp`) and log in
+`build/signoff/`. To run ngspice yourself, you start in that run folder, beside a copy of the
+kit's `.spiceinit` (`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`), with `PDK=ihp-sg13g2`:
+`ngspice -b run.sp`.
 
 ## Kit facts that shape the cells
 
@@ -168,7 +190,7 @@ leads.
 | `odeline/` | the Python package: kit facts (`tech.py`), geometry, primitives, the cell library (`library.py`), bench figures, the analysis |
 | `schematics/` | one xschem schematic per cell |
 | `models/` | the generated inductor model |
-| `benches/` | ngspice decks of the sign-off benches and their post script `figures.py` |
+| `benches/` | xschem testbenches of the sign-off benches and their post script `figures.py` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases` holds inputs the project wrote, `tests/fixtures` files from elsewhere |
 | `doc/` | the design review's table |

@@ -88,7 +88,8 @@ raise it, at the cost of power or of S22.
 ## Attempts
 
 Each attempt is a variant of the schematic's netlist, simulated with the `sp` bench at the five
-corners: `python3 docs/asdfda/study.py` after `make netlists`, at commit fb45960. The figures are
+corners: `python3 docs/asdfda/study.py` after `make netlists`, at commit fb45960 (from the
+testbenches on, it needs `make netlists benches` first). The figures are
 the worst over the five corners; the script prints each corner.
 
 | attempt | what changed and why | S21 min, dB | S11 max, dB | S22 max, dB | Pdc max, mW | K min |
