@@ -1,7 +1,7 @@
 # odeline-cells build and sign-off
 KIT := ihp-sg13g2
 ifndef PDK_ROOT
-$(error PDK_ROOT is not set: it names the folder that holds the $(KIT) kit, /opt/pdk on this machine kind)
+$(error PDK_ROOT is not set: it names the folder that holds the $(KIT) kit)
 endif
 # take the kit from here, never from the shell: another kit's PDK breaks xschem's netlist of the block
 ifneq ($(origin PDK),undefined)

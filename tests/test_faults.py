@@ -23,15 +23,20 @@ def netlist(folder):
     return [line for line in (out / "asdfda.spice").read_text().splitlines() if line and not line.startswith("*")]
 
 
+def clean_and_faulty(folder, patch):
+    """The block's netlist lines from a copy of the schematics, before and after patch."""
+    shutil.copytree(REPO / "schematics", folder / "schematics")
+    clean = netlist(folder)
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch.name} does not apply: {done.stdout} {done.stderr}"
+    shutil.rmtree(folder / "netlist")
+    return clean, netlist(folder)
+
+
 @pytest.mark.parametrize("patch", FAULTS, ids=[path.stem for path in FAULTS])
 def test_patch_applies_and_changes_the_netlist(tmp_path, patch):
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
-    shutil.copytree(REPO / "schematics", tmp_path / "schematics")
-    clean = netlist(tmp_path)
-    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, f"{patch.name} does not apply: {done.stdout} {done.stderr}"
-    shutil.rmtree(tmp_path / "netlist")
-    faulty = netlist(tmp_path)
+    clean, faulty = clean_and_faulty(tmp_path, patch)
     changed = sorted(set(faulty) ^ set(clean))
     print(f"fault {patch.stem}: {len(changed)} netlist lines differ, e.g. {changed[:2]}")
     assert changed
@@ -43,13 +48,7 @@ def test_three_faults_are_planted():
 
 # hold that the Lint patch changes the right-hand instance alone, so the halves differ
 def test_lint_patch_changes_the_right_hand_instance_only(tmp_path):
-    patch = REPO / "tests" / "faults" / "lint_scaled.patch"
-    shutil.copytree(REPO / "schematics", tmp_path / "schematics")
-    clean = netlist(tmp_path)
-    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, f"{patch.name} does not apply: {done.stdout} {done.stderr}"
-    shutil.rmtree(tmp_path / "netlist")
-    faulty = netlist(tmp_path)
+    clean, faulty = clean_and_faulty(tmp_path, REPO / "tests" / "faults" / "lint_scaled.patch")
     instance_lines = {line.split()[0]: line for line in clean if line.split()[0].startswith("x")}
     faulty_instances = {line.split()[0]: line for line in faulty if line.split()[0].startswith("x")}
     changed = sorted(name for name in instance_lines if faulty_instances.get(name) != instance_lines[name])

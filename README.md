@@ -44,7 +44,7 @@ holds, and prints one line when it replaces another value.
 
 | message | cause | what you do |
 |---|---|---|
-| `PDK_ROOT is not set` | your shell does not name the folder of the process kits | `export PDK_ROOT=/opt/pdk` (this machine kind's folder), then `make` again |
+| `PDK_ROOT is not set` | your shell does not name the folder of the process kits | `export PDK_ROOT=FOLDER` with the folder that holds `ihp-sg13g2`, then `make` again |
 | `kit folder .../ihp-sg13g2 is missing or holds no libs.tech` | PDK_ROOT names a folder without the SG13G2 kit | point PDK_ROOT at the folder that holds `ihp-sg13g2/libs.tech`, or install the kit there |
 
 After a failed install, `make clean` removes `build/` with its environment, and `make` starts
