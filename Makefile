@@ -29,7 +29,7 @@ BENCH_DECKS := $(patsubst benches/tb_%.sch,build/benches/%.sp,$(TESTBENCHES))
 
 # remove a half-written deck or netlist when its recipe fails
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists benches layouts extract models analysis test acceptance check-ring signoff clean
+.PHONY: all setup netlists benches layouts extract models substrate analysis test acceptance check-ring signoff clean
 all: setup netlists benches layouts extract signoff
 
 # install the package into the build's own environment; the stamp keeps later runs from reinstalling
@@ -73,6 +73,10 @@ extract: layouts
 # write the inductor model again from the kit's stack file (committed, held by a test)
 models: setup
 	$(PYTHON) -m odeline.models.inductor models/inductor2.lib
+
+# solve the inductor model's substrate network per length again (committed, held by a test)
+substrate: setup
+	$(PYTHON) -m odeline.models.substrate models/substrate_network.csv
 
 # analysis report and its plots; CI writes its copy under build/
 ANALYSIS_OUT ?= docs/analysis.md

@@ -34,12 +34,8 @@ def trace_metal():
 def test_wheeler_l_against_hand():
     spiral = Spiral(W_UM, S_UM, D_UM, TURNS)
     hand_h = hand_wheeler_h(D_UM, W_UM, S_UM, TURNS)
-    _, model_10ghz_h = spiral.q_and_l(10e9, shunt=False)
-    print(f"hand {hand_h * 1e9:.4f} nH, wheeler_l_h {spiral.wheeler_l_h() * 1e9:.4f} nH, "
-          f"series branch at 10 GHz {model_10ghz_h * 1e9:.4f} nH")
+    print(f"hand {hand_h * 1e9:.4f} nH, wheeler_l_h {spiral.wheeler_l_h() * 1e9:.4f} nH")
     assert spiral.wheeler_l_h() == pytest.approx(hand_h, rel=1e-9)
-    # Allow the ladder's leftover internal inductance at 10 GHz
-    assert model_10ghz_h == pytest.approx(hand_h, rel=0.05)
 
 
 def hand_series_r_ohm(f_hz):
@@ -97,6 +93,11 @@ def test_module_shunt_elements_name_every_element():
     print(f"{len(rows)} shunt elements: {', '.join(row[0] for row in rows)}")
     assert len({row[0] for row in rows}) == len(rows) == 7
     assert all(row[3] > 0 for row in rows)
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="miss: one turn lies outside the L fit's range, so the model refuses the size")
+def test_one_turn_has_no_c_between_terminals():
     assert Spiral(W_UM, S_UM, 60.0, 1).shunt_elements().c_between_f == 0.0
 
 
@@ -107,17 +108,23 @@ def test_diameter_just_past_the_least_passes_and_just_below_fails():
         Spiral(8.0, 2.1, 47.90, 2)
 
 
-def test_diameter_for_solves_wheeler_on_the_grid():
-    for target_h, turns in ((0.70e-9, 2), (0.31e-9, 1), (3.5e-9, 3)):
+def test_diameter_for_solves_the_fitted_l_on_the_grid():
+    for target_h, turns in ((0.70e-9, 2), (1.5e-9, 3), (3.5e-9, 4)):
         d_um = diameter_for(target_h, 6.0, S_UM, turns)
-        got_h = Spiral(6.0, S_UM, d_um, turns).wheeler_l_h()
-        print(f"{target_h * 1e9:.2f} nH, {turns} turns: d {d_um:.2f} um gives {got_h * 1e9:.4f} nH")
+        spiral = Spiral(6.0, S_UM, d_um, turns)
+        got_h = spiral.series_z_ohm(1e6).imag / (2 * math.pi * 1e6)
+        print(f"{target_h * 1e9:.2f} nH, {turns} turns: d {d_um:.2f} um gives {got_h * 1e9:.4f} nH at 1 MHz "
+              f"(fitted {spiral.series_l_h() * 1e9:.4f} nH, Wheeler {spiral.wheeler_l_h() * 1e9:.4f} nH)")
         assert round(d_um / 0.01) == pytest.approx(d_um / 0.01, abs=1e-6)
         assert got_h == pytest.approx(target_h, rel=1e-3)
     with pytest.raises(ValueError, match="cannot draw"):
         diameter_for(0.31e-9, W_UM, S_UM, 2)
     with pytest.raises(ValueError, match="not a positive number"):
         diameter_for(-1e-9, W_UM, S_UM, 2)
+    for target_h, turns in ((0.31e-9, 1), (3.5e-9, 3), (10e-9, 2)):
+        with pytest.raises(ValueError, match="outside the L fit's range") as error:
+            diameter_for(target_h, 6.0, S_UM, turns)
+        print(f"refused: {error.value}")
 
 
 def test_bad_frequency_fails():
@@ -180,6 +187,28 @@ def test_ngspice_l_and_q_match_python():
               f"python L {python_l_h * 1e9:.4f} nH Q {python_q:.3f}")
         assert spice_l_h == pytest.approx(python_l_h, rel=0.01)
         assert spice_q == pytest.approx(python_q, rel=0.01)
+
+
+@pytest.mark.parametrize("size", [(W_UM, S_UM, D_UM, TURNS), (4.0, 2.1, 103.68, 4)])
+def test_ngspice_series_l_is_the_fitted_l_at_low_frequency(size):
+    # drop the shunt: the series branch alone, the fitted L at low frequency with the ladder's L in it
+    frequencies_hz = (1e6, 10e9)
+    deck = "\n".join([
+        "* inductor2 series branch", f".include {LIBRARY}",
+        f"x1 p 0 0 inductor2 {instance(*size)} shunt=0", "v1 p 0 dc 0 ac 1",
+        ".control", "set num_threads=1",
+        f"foreach f {' '.join(repr(f) for f in frequencies_hz)}", "ac lin 1 $f $f",
+        "let z = -1/i(v1)", "print imag(z)", "end", ".endc", ".end", ""])
+    values = spice_values(deck, ("imag(z)",), len(frequencies_hz))
+    spiral = Spiral(*size)
+    for index, f_hz in enumerate(frequencies_hz):
+        spice_l_h = values["imag(z)"][index] / (2 * math.pi * f_hz)
+        python_l_h = spiral.series_z_ohm(f_hz).imag / (2 * math.pi * f_hz)
+        print(f"w {size[0]:g}, d {size[2]:g} um, {size[3]} turns at {f_hz / 1e9:g} GHz: "
+              f"ngspice {spice_l_h * 1e9:.4f} nH, python {python_l_h * 1e9:.4f} nH, "
+              f"fitted {spiral.series_l_h() * 1e9:.4f} nH")
+        assert spice_l_h == pytest.approx(python_l_h, rel=1e-3)
+    assert values["imag(z)"][0] / (2 * math.pi * 1e6) == pytest.approx(spiral.series_l_h(), rel=1e-3)
 
 
 def test_shunt_off_plus_shunt_elements_matches_shunt_on():

@@ -169,7 +169,7 @@ def test_every_size_against_the_model(name):
     layout, top = _build(name)
     found = spiral_segments(top)
     drawn_h = inductance_h(found)
-    model_h = inductor.Spiral(w_um, s_um, d_um, turns).wheeler_l_h()
+    model_h = inductor.Spiral(w_um, s_um, d_um, turns).series_l_h()
     print(f"{name}: {len(found)} segments, Greenhouse {drawn_h * 1e9:.3f} nH, model {model_h * 1e9:.3f} nH, "
           f"difference {100 * l_difference(drawn_h, model_h):.1f} %")
     assert l_difference(drawn_h, model_h) <= L_AGREEMENT
@@ -183,7 +183,7 @@ def test_a_wrongly_drawn_choke_misses_the_agreement(wrong):
     drawn = (w_um, s_um, d_um, turns + 1) if wrong == "one turn more" else (2 * w_um, s_um, d_um, turns)
     layout = geom.new_layout()
     drawn_h = inductance_h(spiral_segments(spiral_inductor(layout, *drawn)))
-    model_h = inductor.Spiral(w_um, s_um, d_um, turns).wheeler_l_h()
+    model_h = inductor.Spiral(w_um, s_um, d_um, turns).series_l_h()
     print(f"choke drawn with {wrong}: Greenhouse {drawn_h * 1e9:.3f} nH, model {model_h * 1e9:.3f} nH, "
           f"difference {100 * l_difference(drawn_h, model_h):.0f} %")
     assert l_difference(drawn_h, model_h) > L_AGREEMENT

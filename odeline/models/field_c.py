@@ -24,6 +24,14 @@ CORE_SHARE = 0.1
 SAMPLES_PER_SEGMENT = 400
 DEFAULT_CELLS = 200
 AIR_ER = 1.0
+# Take the silicon under the oxide, top down (thickness um, conductivity S/m, er), from the stack of
+# IHP Open PDK, openEMS example for SG13G2 (stack of the 2 nH octagon test case), its back side at
+# ground: the kit's files here give no substrate data
+VENDOR_SILICON = ((3.75, 5.0, 11.9), (280.0, 2.0, 11.9))
+# Place the lossy solve's sides this many silicon depths from the outer trace edges: the field
+# spreads about one depth aside. The solved admittance moves by 0.01 % when they go twice as far,
+# by 3 % at one depth
+LOSSY_SIDE_DEPTHS = 4.0
 
 
 class FieldError(ValueError):
@@ -60,6 +68,58 @@ class Section:
 
     def interfaces_um(self):
         return sorted({hi for _, hi, _ in self.dielectrics})
+
+
+@dataclass(frozen=True)
+class Substrate:
+    """Silicon under a section's z = 0, top down: layers [(thickness_um, sigma_s_per_m, er)], back side at ground."""
+    layers: tuple
+
+    def __post_init__(self):
+        if not self.layers:
+            raise FieldError("substrate has no layer")
+        for layer in self.layers:
+            if len(layer) != 3:
+                raise FieldError(f"substrate layer {layer!r} is not (thickness um, conductivity S/m, er)")
+            thickness_um, sigma, er = layer
+            for label, value, least in (("thickness", thickness_um, 0.0), ("er", er, 0.0)):
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                        or not value > least:
+                    raise FieldError(f"substrate layer {layer!r} has a bad {label} {value!r}")
+            if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) or not math.isfinite(sigma) \
+                    or sigma < 0:
+                raise FieldError(f"substrate layer {layer!r} has a bad conductivity {sigma!r}")
+
+    @property
+    def depth_um(self):
+        return sum(layer[0] for layer in self.layers)
+
+    def bounds_um(self):
+        """[(z_lo_um, z_hi_um, sigma_s_per_m, er)] top down, z below 0."""
+        rows, top_um = [], 0.0
+        for thickness_um, sigma, er in self.layers:
+            rows.append((top_um - thickness_um, top_um, float(sigma), float(er)))
+            top_um -= thickness_um
+        return rows
+
+
+def vendor_substrate():
+    return Substrate(VENDOR_SILICON)
+
+
+@dataclass(frozen=True)
+class LossyResult:
+    """Admittance per length (S/m) of each trace to the grounded back side, the traces driven together."""
+    f_hz: np.ndarray
+    admittance_s_per_m: np.ndarray
+    cells: int
+    nodes: int
+    seconds: float
+
+    @property
+    def c_f_per_m(self):
+        """Im Y / omega: the C per length that the admittance shows at each frequency."""
+        return self.admittance_s_per_m.imag / (2 * math.pi * self.f_hz)
 
 
 @dataclass(frozen=True)
@@ -179,6 +239,87 @@ def solve(section, w_um, s_um=None, cells=DEFAULT_CELLS):
                   seconds=time.perf_counter() - started)
 
 
+def _check_count(cells):
+    if isinstance(cells, bool) or not isinstance(cells, (int, np.integer)) or cells < 1:
+        raise FieldError(f"mesh count {cells!r} is not a whole number of 1 or more")
+
+
+def _check_length(label, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise FieldError(f"{label} {value!r} um is not a positive number")
+
+
+def solve_lossy(section, substrate, w_um, f_hz, turns=1, s_um=None, cells=DEFAULT_CELLS, side_um=None):
+    """Admittance per length of `turns` traces of width w at spacing s, driven together, over the
+    substrate to its grounded back side; sigma + j omega eps in every layer, solved at each f_hz."""
+    _check_count(cells)
+    if isinstance(turns, bool) or not isinstance(turns, (int, np.integer)) or turns < 1:
+        raise FieldError(f"trace count {turns!r} is not a whole number of 1 or more")
+    _check_length("trace width", w_um)
+    if turns > 1:
+        _check_length("trace spacing", s_um)
+    frequencies = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    if not frequencies.size or not np.all(np.isfinite(frequencies) & (frequencies > 0)):
+        raise FieldError(f"frequencies {f_hz!r} are not positive numbers")
+    started = time.perf_counter()
+    bottom_um, top_um = section.z_um, section.z_um + section.t_um
+    # Centre the traces on x = 0
+    pitch_um = w_um + (s_um if turns > 1 else 0.0)
+    first_um = -(turns * pitch_um - (pitch_um - w_um)) / 2
+    traces = [(first_um + k * pitch_um, first_um + k * pitch_um + w_um) for k in range(turns)]
+    core_um = CORE_SHARE * min([w_um, section.t_um, bottom_um] + ([s_um] if turns > 1 else []))
+    edges_um = [x for trace in traces for x in trace]
+    side_um = LOSSY_SIDE_DEPTHS * substrate.depth_um if side_um is None else side_um
+    _check_length("box side distance", side_um)
+    half_width_um = max(edges_um) + side_um
+    box_top_um = top_um + BOX_MARGIN_HEIGHTS * top_um
+    layers = substrate.bounds_um()
+    back_um = layers[-1][0]
+    x = _graded_axis(-half_width_um, half_width_um, edges_um, edges_um, core_um, cells)
+    heights = [lo for lo, _, _, _ in layers] + [0.0] + [z for z in section.interfaces_um() if z < box_top_um] \
+        + [bottom_um, top_um]
+    y = _graded_axis(back_um, box_top_um, heights, [0.0, bottom_um, top_um], core_um, cells)
+    mesh = MeshTri.init_tensor(x, y)
+    basis = Basis(mesh, ElementTriP1())
+    silicon_tops = np.array([hi for _, hi, _, _ in layers][::-1])
+    silicon_sigma = np.array([sigma for _, _, sigma, _ in layers][::-1])
+    silicon_er = np.array([er for _, _, _, er in layers][::-1])
+
+    def silicon(values, z_um):
+        # Index the layers bottom up; every quadrature point below 0 lies inside one
+        return values[np.clip(np.searchsorted(silicon_tops, z_um, side="left"), 0, len(values) - 1)]
+
+    @BilinearForm
+    def permittivity(u, v, w):
+        z_um = w.x[1]
+        return np.where(z_um < 0, silicon(silicon_er, z_um), section.er_at(z_um)) * dot(grad(u), grad(v))
+
+    @BilinearForm
+    def conductivity(u, v, w):
+        z_um = w.x[1]
+        return np.where(z_um < 0, silicon(silicon_sigma, z_um), 0.0) * dot(grad(u), grad(v))
+
+    stiffness_er = asm(permittivity, basis).tocsr()
+    stiffness_sigma = asm(conductivity, basis).tocsr()
+    # Fix the back side and every node on or inside a trace
+    px, py = mesh.p
+    tolerance_um = 1e-9 * (box_top_um - back_um)
+    back = np.abs(py - back_um) <= tolerance_um
+    driven = np.logical_or.reduce([(px >= lo - tolerance_um) & (px <= hi + tolerance_um)
+                                   & (py >= bottom_um - tolerance_um) & (py <= top_um + tolerance_um)
+                                   for lo, hi in traces])
+    free = np.flatnonzero(~(back | driven))
+    admittances = []
+    for f in frequencies:
+        # Take Y = phi^T A phi of the complex-symmetric system: sigma and eps0 er carry the units, um cancel
+        system = (stiffness_sigma + 2j * math.pi * f * kit_stack.EPS0_F_PER_M * stiffness_er).tocsr()
+        phi = driven.astype(complex)
+        phi[free] = splu(system[free][:, free].tocsc()).solve(-(system[free] @ phi))
+        admittances.append(complex(phi @ (system @ phi)) / turns)
+    return LossyResult(f_hz=frequencies, admittance_s_per_m=np.array(admittances), cells=cells,
+                       nodes=mesh.p.shape[1], seconds=time.perf_counter() - started)
+
+
 def sakurai_f_per_m(er, w_um, t_um, h_um):
     """Sakurai and Tamaru single line over a plane: C/eps = 1.15 w/h + 2.80 (t/h)^0.222."""
     from odeline.models import inductor
@@ -191,12 +332,13 @@ def compare_spirals(cells=DEFAULT_CELLS, path=None):
     from odeline import library
     from odeline.models import inductor
     section = kit_section(path)
-    values = inductor.stack_values(path)
     rows = []
     for name, (w_um, s_um, d_um, turns) in library.SPIRAL_CELLS.items():
-        model = sakurai_f_per_m(values.trace_er, w_um, values.trace_t_um, values.trace_height_um)
         alone, pair = solve(section, w_um, None, cells), solve(section, w_um, s_um, cells)
-        shunt = inductor.Spiral(w_um, s_um, d_um, turns).shunt_elements()
+        spiral = inductor.Spiral(w_um, s_um, d_um, turns)
+        shunt = spiral.shunt_elements()
+        # Take the model's oxide C per length of trace: both terminals' over the trace length
+        model = 2 * shunt.c_oxide_each_f / (spiral.trace_length_um() * 1e-6)
         rows.append((name, {"w_um": w_um, "s_um": s_um, "model_f_per_m": model,
                             "alone_f_per_m": float(alone.ground_f_per_m[0]),
                             "beside_f_per_m": float(pair.ground_f_per_m[0]), "mutual_f_per_m": pair.mutual_f_per_m,

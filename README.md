@@ -33,6 +33,7 @@ holds, and prints one line when it replaces another value.
 | `make layouts` | `python3 -m odeline.library build/gds` draws every cell into `build/gds/` |
 | `make extract` | writes the spirals' own extracted netlists into `build/extracted/` |
 | `make models` | writes `models/inductor2.lib` again from the kit's stack file |
+| `make substrate` | solves the inductor model's substrate network again into `models/substrate_network.csv` (about 90 s) |
 | `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner; fails past 0.05 dB or 0.5 deg |
 | `make signoff` | `signoff run signoff/primitives.toml` judges them |
 | `make analysis` | writes `docs/analysis.md` again |
@@ -161,27 +162,54 @@ computed from the instance's w, s, d (in metres) and nr_r.
 | `p`, `m` | the spiral's terminals |
 | `sub` | the substrate under it |
 | `d` | inner diameter across flats of the innermost octagon |
-| `shunt=0` | drops the oxide, substrate and between-terminal C, so that an extracted netlist can carry them as C elements |
+| `shunt=0` | drops the oxide, substrate and between-terminal C, so that an extracted netlist can carry them as elements |
+| `sub_short=1` | puts each oxide C straight onto `sub`, the bound of a substrate whose top is at ground; 0, the default, keeps the substrate network |
 
-This is a lumped model, not a field solve. Its inductance is the modified Wheeler expression;
+This is a lumped model, not a field solve. Its inductance is the modified Wheeler expression
+times a correction fitted to filament solves (below);
 its loss a fitted R-L ladder for skin effect (current on all four faces of the trace) and for
-current crowding in the turns that lie inside another turn; its shunt the trace's oxide C with
-fringe in the microstrip effective permittivity, over an assumed 50 ohm cm substrate; and the
-underpass C between the terminals. It leaves out eddy currents in the substrate, coupling
+current crowding in the turns that lie inside another turn; its shunt, at each terminal, half
+the oxide C to a node and from that node the substrate R in parallel with C to `sub`; and the
+underpass C between the terminals. The shunt's values per length come from
+`models/substrate_network.csv`, which `make substrate` writes: a 2-D field solve of
+sigma + j omega eps over the kit's oxide and the silicon of IHP Open PDK, openEMS example for
+SG13G2 (stack of the 2 nH octagon test case), 3.75 um of 20 ohm cm over 280 um of 50 ohm cm with
+its back side at ground, fitted over 1 to 40 GHz. The model takes the turns side by side as one
+band of their build width along the mean turn. It leaves out eddy currents in the substrate, coupling
 between inductors, the lateral C between turns and the effect of neighbouring metal.
 
 Three calculations of its own check it (`docs/primitives.md` has the figures): a Greenhouse sum
 over the drawn segments for L (`odeline/extract/greenhouse.py`, within 10 %), a filament solve
-of the drawn spiral for series R (`odeline/models/filament.py`, within 25 % at 10 GHz) and a
-2-D field solve of the trace over the kit's stack for C per length (`odeline/models/field_c.py`,
-within 20 %). Its self-resonance stands 46 to 88 % over what the two solves give, because the
-model's substrate sits in series with the oxide C where the field solve grounds the substrate's
-top; both are listed in `signoff/pending`.
+of the drawn spiral for series L (`odeline/models/filament.py`, within 5 % at 1, 5, 10 and
+20 GHz) and series R (within 25 % at 10 GHz), and a 2-D field solve of the trace over the stack
+for C per length (`odeline/models/field_c.py`, within 20 %). Cases that miss are listed in
+`signoff/pending`.
+
+The L correction is a least-squares fit, not a published formula: the Wheeler L times
+c0 + c1 fill + c2 ln fill, where fill is (outer - inner) / (outer + inner) of the diameters,
+fitted to the filament L of the drawable spirals of a grid at 1, 5, 10 and 20 GHz
+(`models/spiral_l_grid.csv`, from LA to LB, leads included). The ladder's R-L pairs carry L of
+their own at low frequency, so the model's core L is the fitted L less theirs, and its series L
+at low frequency is the fitted L; `diameter_for` solves that L. The model refuses a size outside
+the fit's range:
+
+| size | least | greatest |
+|---|---|---|
+| w | 3 um | 8 um |
+| s | 2.1 um | 3 um |
+| d | 30 um | 130 um |
+| turns | 2 | 5 |
+
+The .lib carries the same range in its comments but does not refuse a size. When you change the
+spiral cell or the kit's stack, solve the grid again with `python3 -m odeline.models.l_fit`
+(about 7 minutes on one core), then `make models`.
 
 Magic can't extract an inductor, so each spiral cell is signed off on the project's own
 extracted netlist (`make extract`): the `inductor2` instance with the measured w, s, d and
-turns and `shunt=0`, the model's shunt C beside it as elements, and the R and C of the two
-leads.
+turns and `shunt=0`, the model's shunt network beside it as elements (each terminal's oxide C
+to a node of the spiral's own, the substrate R and C from it to `sub!`, the C between the
+terminals), and the R and C of the two leads. `python3 -m odeline.extract.spiral_netlist
+--sub-short OUT GDS...` writes the grounded-top bound instead, each oxide C straight to `sub!`.
 
 ## Layout of the repository
 
@@ -189,7 +217,7 @@ leads.
 |---|---|
 | `odeline/` | the Python package: kit facts (`tech.py`), geometry, primitives, the cell library (`library.py`), bench figures, the analysis |
 | `schematics/` | one xschem schematic per cell |
-| `models/` | the generated inductor model |
+| `models/` | the generated inductor model and its substrate table |
 | `benches/` | xschem testbenches of the sign-off benches and their post script `figures.py` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases` holds inputs the project wrote, `tests/fixtures` files from elsewhere |

@@ -173,10 +173,11 @@ turns, a scratch run at f2f5ed2, not kept as a script) resonated higher.
 ### The model against three calculations of its own
 
 L: a Greenhouse partial-inductance sum over the straight segments read from each drawn GDS
-(`odeline/extract/greenhouse.py`) against the model's Wheeler L (`tests/test_spiral.py`): 0.305
-against 0.310 nH (Lg, 1.6 %), 0.502 against 0.520 (Lint, 3.7 %), 0.665 against 0.700 (Ld,
-5.4 %), 3.254 against 3.500 (choke, 7.6 %), within the 10 % the test holds. The choke drawn with
-one turn more misses by 42 %.
+(`odeline/extract/greenhouse.py`) against the model's series L at low frequency, the fitted L
+(`tests/test_spiral.py`): 0.305 against 0.304 nH (Lg, 0.3 %), 0.502 against 0.502 (Lint,
+0.1 %), 0.665 against 0.669 (Ld, 0.7 %), 3.254 against 3.343 (choke, 2.8 %), within the 10 % the
+test holds. The choke drawn with one turn more misses by 49 %. The uncorrected Wheeler L stands
+1.6 to 7.6 % over the Greenhouse sum on the same four.
 
 R, C, Q and self-resonance at 10 GHz: a filament solve of the drawn spiral from LA to LB
 (`odeline/models/filament.py`, 8 x 4 filaments a segment) and a 2-D field solve of a lone
