@@ -57,14 +57,14 @@ RPPD_CELLS = {
 RPPD_PLATE_UM = 1.0   # Metal1 plate over each head, along the current
 
 # TopMetal2 spirals: (w_um, s_um, d_um, turns); d is the inner diameter across flats, from the
-# model's Wheeler diameter_for at each inductance
+# model's diameter_for at each inductance (the Wheeler L corrected by the filament fit)
 SPIRAL_CELLS = {
-    spiral_name(6, 2.1, 39.1, 2): (6.0, 2.1, 39.1, 2),         # Lg 0.31 nH
-    spiral_name(8, 2.1, 63.9, 2): (8.0, 2.1, 63.9, 2),         # Lint 0.52 nH
-    spiral_name(8, 2.1, 83.1, 2): (8.0, 2.1, 83.1, 2),         # Ld 0.70 nH
-    spiral_name(4, 2.1, 103.68, 4): (4.0, 2.1, 103.68, 4),     # supply choke 3.5 nH
-    spiral_name(4, 2.1, 32.32, 2): (4.0, 2.1, 32.32, 2),       # half section, 0.26 nH
-    spiral_name(6, 2.1, 43.66, 2): (6.0, 2.1, 43.66, 2),       # dual-feed drain line end, 0.35 nH
+    spiral_name(6, 2.1, 39.86, 2): (6.0, 2.1, 39.86, 2),      # Lg 0.31 nH
+    spiral_name(8, 2.1, 66.0, 2): (8.0, 2.1, 66.0, 2),        # Lint 0.52 nH
+    spiral_name(8, 2.1, 86.56, 2): (8.0, 2.1, 86.56, 2),      # Ld 0.70 nH
+    spiral_name(4, 2.1, 108.02, 4): (4.0, 2.1, 108.02, 4),    # supply choke 3.5 nH
+    spiral_name(4, 2.1, 33.22, 2): (4.0, 2.1, 33.22, 2),      # half section, 0.26 nH
+    spiral_name(6, 2.1, 44.82, 2): (6.0, 2.1, 44.82, 2),      # dual-feed drain line end, 0.35 nH
 }
 
 # the ring of the active-split device, standing alone for DRC (its LVS: signoff/pending)

@@ -19,7 +19,7 @@ CELLS = 120
 SRF_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_srf_over_field in signoff/pending")
 Q_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_choke_q_over_field in signoff/pending")
 TURN_C_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_turn_c in signoff/pending")
-CHOKE = "ind_w4_s2p1_d103p68_n4"
+CHOKE = "ind_w4_s2p1_d108p02_n4"
 
 
 def relative_difference(model, reference):
@@ -127,7 +127,7 @@ def test_a_model_without_its_ladder_misses_the_filament_r(figures, monkeypatch):
               f"{100 * difference:.1f} % off")
         if difference > R_AGREEMENT:
             missed.append(name)
-    assert missed == ["ind_w8_s2p1_d63p9_n2", "ind_w8_s2p1_d83p1_n2"]
+    assert missed == ["ind_w8_s2p1_d66_n2", "ind_w8_s2p1_d86p56_n2"]
 
 
 def test_agreement_just_past_each_limit():

@@ -12,8 +12,8 @@ from odeline.layout import geom
 from odeline.models import inductor
 from odeline.primitives.spiral import (NO_FILL_LAYERS, SpiralError, plan_spiral, spiral_inductor, spiral_name)
 
-LG = "ind_w6_s2p1_d39p1_n2"
-CHOKE = "ind_w4_s2p1_d103p68_n4"
+LG = "ind_w6_s2p1_d39p86_n2"
+CHOKE = "ind_w4_s2p1_d108p02_n4"
 L_AGREEMENT = 0.10  # model L against the Greenhouse sum of the drawn segments
 
 

@@ -13,7 +13,7 @@ from odeline.spice import run  # noqa: E402
 from odeline.tech import KIT_NAME  # noqa: E402
 
 ROWS = ("s21_min_db", "s11_max_db", "s22_max_db", "pdc_mw", "k_min")
-LG, LINT, LD, HALF = "ind_w6_s2p1_d39p1_n2", "ind_w8_s2p1_d63p9_n2", "ind_w8_s2p1_d83p1_n2", "ind_w4_s2p1_d32p32_n2"
+LG, LINT, LD, HALF = "ind_w6_s2p1_d39p86_n2", "ind_w8_s2p1_d66_n2", "ind_w8_s2p1_d86p56_n2", "ind_w4_s2p1_d33p22_n2"
 
 
 def swap(text, instance, line):
@@ -59,7 +59,7 @@ def halves(text):
     """Half sections at every line end (Lg/2 as a one-turn spiral of its own), no centre resistor."""
     for instance, nodes in (("xlg0", "g_in gt1"), ("xlg2", "gt2 g_end")):
         text = swap(text, instance, f"x{instance[1:]} {nodes} sub! inductor2 {spiral(0.155e-9)}")
-    return drain_line_whole(text, "ind_w6_s2p1_d43p66_n2")
+    return drain_line_whole(text, "ind_w6_s2p1_d44p82_n2")
 
 
 ATTEMPTS = {

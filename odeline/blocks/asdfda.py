@@ -17,9 +17,9 @@ CORNERS = {
 }
 # line values as drawn in the schematic: inductance between taps (H) and the cells of each line
 LINE_CELLS = {
-    "lg": ("ind_w6_s2p1_d39p1_n2",),
-    "lint": ("ind_w8_s2p1_d63p9_n2",),
-    "ld": ("ind_w4_s2p1_d32p32_n2", "ind_w4_s2p1_d32p32_n2"),
+    "lg": ("ind_w6_s2p1_d39p86_n2",),
+    "lint": ("ind_w8_s2p1_d66_n2",),
+    "ld": ("ind_w4_s2p1_d33p22_n2", "ind_w4_s2p1_d33p22_n2"),
 }
 
 
