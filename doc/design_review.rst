@@ -315,17 +315,18 @@ Severity, from what each failing case states:
        are also wrong at the derived bound, since 2 S/m silicon relaxes near 3 GHz, inside
        the band.
      - blocking
-     - The extraction will write the whole shunt network (oxide C to a node of the spiral's
-       own, the substrate R and C from there, the turn C across the terminals) and take the
-       bound as its own option. The shorted-bound stage will simulate a second extraction.
-     - The split form against the full model at both bounds, to be written by *Spiral
-       model: its series L held to the filament solve, its substrate from the vendor's
-       stack*, build item 3, and for the block by *Own extractor, part 1: devices,
-       connectivity, R and C of every net from klayout.db*, build item 3. The shorted-bound
-       stage by *The AS-DFDA re-centred on the mended spiral model, at both substrate
-       bounds* (``make bounds``).
-     - Not yet covered at both bounds. The spiral extraction already writes the network at
-       the model's one assumed substrate, where the F3 tests passed at 1221113.
+     - The spiral extraction writes the whole shunt network (each terminal's oxide C to a
+       node of the spiral's own, the substrate R and C from there, the turn C across the
+       terminals) and takes the bound as its own option (``--sub-short``); the model takes it
+       as ``sub_short=1``. The block's shorted-bound stage and its own extraction are still to
+       come.
+     - ``tests/test_spiral_netlist.py::test_split_form_equals_the_full_model_in_python`` and
+       ``::test_split_form_equals_the_full_model_in_ngspice`` at both bounds. For the block,
+       to be written by *Own extractor, part 1: devices, connectivity, R and C of every net
+       from klayout.db*, build item 3, and *The AS-DFDA re-centred on the mended spiral model,
+       at both substrate bounds* (``make bounds``).
+     - Spirals passed at 7a1f607 (``make test``): the split form within 2e-5 of the full
+       model at both bounds. The block is not yet covered.
    * - G3
      - A hex digest in a ``.param`` card stops ngspice-45 ("Undefined parameter", fatal)
        unless every character happens to be a decimal digit, about 0.4 % of digests. Nearly
@@ -354,10 +355,11 @@ Severity, from what each failing case states:
        after the correction takes d of about 114-120 um at 4 turns, and a narrower trace,
        the first lever against the in-band resonance, is refused too.
      - blocking
-     - The filament solves will run over the grid the re-centring may use (w 3-8 um,
-       s 2.1-3 um, d 30-130 um, 2-5 turns), and the fit's validity check will refuse sizes
-       outside it. The larger choke's longer trace lowers its grounded-bound resonance to
-       about 10.3 GHz, which the re-centring must answer.
-     - The fit and its validity check, to be written by *Spiral model: its series L held to
-       the filament solve, its substrate from the vendor's stack*, build item 1.
-     - Not yet covered.
+     - The correction is fitted to filament solves over a grid of w 3-8 um, s 2.1-3 um,
+       d 30-130 um and 2-5 turns (``models/spiral_l_grid.csv``, 97 drawable sizes solved), and
+       the model refuses sizes outside it. With the fit the choke holds 3.5 nH at d 108.02 um.
+     - ``tests/test_l_fit.py``: the table against fresh solves, the series L of every drawn
+       spiral within 5 % of the filament solve at 1, 5, 10 and 20 GHz, a size just outside
+       the range refused in each of w, s, d and turns.
+     - Passed at 7a1f607 (``make test``). The low-frequency L stands 1.6 to 3.7 % over the
+       filament solve, a listed miss (``miss:model_low_frequency_l``).

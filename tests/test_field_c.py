@@ -58,6 +58,28 @@ def test_pair_matrix_symmetric_and_below_single():
     assert pair.mutual_f_per_m > 0
 
 
+def test_turns_side_by_side_share_the_ground_c():
+    # Drive four traces together: each stores less C to ground than a pair's, a pair's less than one alone
+    section = Section(10.0, 3.0, ((0.0, 500.0, 4.0),))
+    alone = solve(section, 6.0, None, CELLS)
+    pair = solve(section, 6.0, 2.0, CELLS)
+    four = solve(section, 6.0, 2.0, CELLS, turns=4)
+    report("four", four)
+    print(f"together per trace: alone {alone.together_f_per_m * 1e12:.2f}, pair {pair.together_f_per_m * 1e12:.2f}, "
+          f"four {four.together_f_per_m * 1e12:.2f} pF/m")
+    assert solve(section, 6.0, 2.0, CELLS, turns=2).maxwell_f_per_m == pytest.approx(pair.maxwell_f_per_m, rel=1e-9)
+    assert four.maxwell_f_per_m == pytest.approx(four.maxwell_f_per_m.T, rel=1e-9)
+    assert four.ground_f_per_m[0] == pytest.approx(four.ground_f_per_m[3], rel=1e-3)
+    assert 0 < four.together_f_per_m < pair.together_f_per_m < alone.together_f_per_m
+
+
+@pytest.mark.parametrize("s_um, turns", [(2.0, 1), (2.0, 0), (2.0, 2.5), (2.0, True), (None, 3)])
+def test_bad_trace_count_fails(s_um, turns):
+    section = Section(10.0, 3.0, ((0.0, 500.0, 4.0),))
+    with pytest.raises(FieldError, match="trace count"):
+        solve(section, 6.0, s_um, CELLS, turns)
+
+
 def test_mutual_falls_with_spacing():
     section = Section(10.0, 3.0, ((0.0, 500.0, 4.0),))
     near, far = (solve(section, 6.0, s_um, CELLS).mutual_f_per_m for s_um in (2.0, 8.0))

@@ -135,6 +135,11 @@ class Result:
         return self.maxwell_f_per_m.sum(axis=1)
 
     @property
+    def together_f_per_m(self):
+        """C of each trace to ground with every trace driven together: the Maxwell matrix's sum over the count."""
+        return float(self.maxwell_f_per_m.sum()) / len(self.maxwell_f_per_m)
+
+    @property
     def mutual_f_per_m(self):
         """C between trace 0 and trace 1 (zero for one trace)."""
         if len(self.maxwell_f_per_m) < 2:
@@ -185,8 +190,8 @@ def _graded_axis(start_um, stop_um, breaks_um, features_um, core_um, cells):
     return np.array(nodes)
 
 
-def solve(section, w_um, s_um=None, cells=DEFAULT_CELLS):
-    """Per-length C of one trace of width w (or two at spacing s) over the ground plane."""
+def solve(section, w_um, s_um=None, cells=DEFAULT_CELLS, turns=None):
+    """Per-length C of one trace of width w, or of `turns` (two unless given) at spacing s, over the ground plane."""
     if isinstance(cells, bool) or not isinstance(cells, (int, np.integer)) or cells < 1:
         raise FieldError(f"mesh count {cells!r} is not a whole number of 1 or more")
     for label, value in (("width", w_um), ("spacing", s_um)):
@@ -194,6 +199,9 @@ def solve(section, w_um, s_um=None, cells=DEFAULT_CELLS):
             continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise FieldError(f"trace {label} {value!r} um is not a positive number")
+    if turns is not None and (isinstance(turns, bool) or not isinstance(turns, (int, np.integer)) or turns < 2
+                              or s_um is None):
+        raise FieldError(f"trace count {turns!r} is not a whole number of 2 or more with a spacing")
     started = time.perf_counter()
     bottom_um, top_um = section.z_um, section.z_um + section.t_um
     # Centre the traces on x = 0
@@ -201,7 +209,9 @@ def solve(section, w_um, s_um=None, cells=DEFAULT_CELLS):
         traces = [(-w_um / 2, w_um / 2)]
         core_um = CORE_SHARE * min(w_um, section.t_um, bottom_um)
     else:
-        traces = [(-s_um / 2 - w_um, -s_um / 2), (s_um / 2, s_um / 2 + w_um)]
+        count, pitch_um = (2 if turns is None else int(turns)), w_um + s_um
+        first_um = -(count * pitch_um - s_um) / 2
+        traces = [(first_um + k * pitch_um, first_um + k * pitch_um + w_um) for k in range(count)]
         core_um = CORE_SHARE * min(w_um, s_um, section.t_um, bottom_um)
     edges_um = [x for trace in traces for x in trace]
     margin_um = BOX_MARGIN_HEIGHTS * top_um
