@@ -136,3 +136,34 @@ the analysis sums the two devices' currents, while in the block the dual-feed dr
 joined ends and its centre resistor share the output between the devices. signoff words each
 miss as its row failing without the fault too, because the row's item on the extracted layout
 is open until the layout exists.
+
+## On the mended spiral model
+
+The spiral model was mended after the runs above: its series L is fitted to filament solves, its
+substrate network is derived from a field solve of the vendor's stack, and every spiral of the
+block was drawn again to its line's inductance with the mended model (`docs/primitives.md`,
+"Spiral inductors"). The block was not tuned. Run: `signoff run signoff/asdfda.toml` on the tree
+committed as 7a1f607, at the derived substrate network.
+
+| row | limit | worst on the schematic | where |
+|---|---|---|---|
+| least S21, 3-15 GHz | at least 8 dB | 8.81 dB | slow MOS, fast passives |
+| greatest S11, 3-15 GHz | at most -8 dB | -9.81 dB | fast MOS, slow passives |
+| greatest S22, 3-15 GHz | at most -6 dB | -8.90 dB | fast MOS, slow passives |
+| DC power | at most 45 mW | 38.47 mW | fast |
+| least K, 0.1-40 GHz | at least 1 | 4.05 | fast MOS, slow passives |
+| amplitude imbalance, mean + 3 sigma | at most 0.5 dB | 0.063 dB | typical, 40 samples |
+| phase imbalance, mean + 3 sigma | at most 5 deg | 0.69 deg | typical, 40 samples |
+| least S21 over 40 samples | at least 8 dB | 9.73 dB | typical |
+| greatest S11 over 40 samples | at most -8 dB | -10.83 dB | typical |
+| greatest S22 over 40 samples | at most -6 dB | -9.43 dB | typical |
+| DC power over 40 samples | at most 45 mW | 39.08 mW | typical |
+| least K over 40 samples | at least 1 | 4.37 | typical |
+
+The least S21 fell from 9.77 to 8.81 dB. The stretch rows at the same run: S21 to 22 GHz 6.14 dB
+(10 asked), noise figure 6.82 dB (met), P1dB 3.64 dBm (5 asked), group delay ripple 83.7 ps (20
+asked), S21 at 125 C 6.80 dB (8 asked), mu 1.005 (met).
+
+The faults of the same run: cc_shorted_s21 still misses (least S21 rises to 10.66 dB),
+cc_shorted_power catches (54.0 to 71.7 mW), lint_scaled_amp catches (0.86 dB), lint_scaled_phase
+misses (2.94 deg), df_halved_s21 misses (least S21 8.11 dB, over the 8 dB row by 0.11 dB).

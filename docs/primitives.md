@@ -24,10 +24,11 @@ mos_ft_ratio_min to six digits.
 
 drc passes on all twenty cells (the kit's KLayout deck, main and extra rules; density and
 antenna rules not run, as signoff notes), lvs on the nineteen cells that hold a device, pex on
-all. The figures of the first twelve cells are from 835b0ae; the four spirals' are from
-f2f5ed2 and a56821e, and the four cells that the amplifier added (nmos_f2_w1p25_l0p13_m1,
-rppd_w6_l3p2, ind_w4_s2p1_d32p32_n2, ind_w6_s2p1_d43p66_n2) from 413ce26, each run
-`CI=true HOME=$(mktemp -d) bash .ci/run`; values.csv is the same at all of them as at 835b0ae. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
+all. The figures of the first twelve cells are from 835b0ae and the two cells that the
+amplifier added (nmos_f2_w1p25_l0p13_m1, rppd_w6_l3p2) from 413ce26, each run
+`CI=true HOME=$(mktemp -d) bash .ci/run`; values.csv is the same at all of them as at 835b0ae.
+The six spirals, resized with the mended model, are from `signoff run signoff/primitives.toml`
+on the tree committed as 7a1f607. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
 device); `make check-ring` stands in and passes.
 
 | cell | area, um2 | parasitics extracted |
@@ -45,16 +46,16 @@ device); `make check-ring` stands in and passes.
 | rppd_w6_l2p275 | 29.3 | R and C |
 | rppd_w2_l38p42 | 97.7 | R and C |
 | rppd_w6_l3p2 | 35.2 | R and C |
-| ind_w6_s2p1_d39p1_n2 | 16332.6 | own netlist, 39.5 fF |
-| ind_w8_s2p1_d63p9_n2 | 25792.1 | own netlist, 70.1 fF |
-| ind_w8_s2p1_d83p1_n2 | 32327.8 | own netlist, 85.0 fF |
-| ind_w4_s2p1_d103p68_n4 | 43588.8 | own netlist, 143.4 fF |
-| ind_w4_s2p1_d32p32_n2 | 12773.3 | own netlist, 25.8 fF |
-| ind_w6_s2p1_d43p66_n2 | 17518.9 | own netlist, 42.6 fF |
+| ind_w6_s2p1_d39p86_n2 | 16527 | own netlist, 44.0 fF |
+| ind_w8_s2p1_d66_n2 | 26471 | own netlist, 72.5 fF |
+| ind_w8_s2p1_d86p56_n2 | 33584 | own netlist, 88.7 fF |
+| ind_w4_s2p1_d108p02_n4 | 45420 | own netlist, 113.1 fF |
+| ind_w4_s2p1_d33p22_n2 | 12978 | own netlist, 32.2 fF |
+| ind_w6_s2p1_d44p82_n2 | 17827 | own netlist, 47.6 fF |
 | guard_ring_17p88x3p89_r0p36 | 87.1 | C |
 
-The spirals' wiring C is the pex figure of their own extracted netlists, from `signoff run
-signoff/primitives.toml` at a56821e.
+The spirals' wiring C is the pex figure of their own extracted netlists (the leads' plate C and
+the oxide C of the shunt network), from the same run.
 
 You get wire, contact and via resistance only where a cell's entry in
 `signoff/primitives.toml` sets `parasitics = "rc"`: the pair's and the mirrors' figures are DC
@@ -144,72 +145,86 @@ schematics with the drawn body's w and l, within 2 %.
 
 The kit's KLayout deck extracts each spiral for LVS, and matches it against the schematic with
 the drawn w, s, d and turns; signoff simulates the project's own extracted netlist (`make
-extract`): the `inductor2` instance with the measured size and `shunt=0`, the model's shunt C
-beside it as elements, and the two leads' R and C. signoff's match accepted the extra `shunt=0`
-on the instance, and the R elements of the leads and of the substrate network.
+extract`): the `inductor2` instance with the measured size and `shunt=0`, the model's whole
+shunt network beside it as elements (each terminal's oxide C to a node of its own, the substrate
+R and C from there to `sub!`, the underpass C across the terminals), and the two leads' R and C.
+`python3 -m odeline.extract.spiral_netlist --sub-short` writes the grounded-top bound instead.
 
-Bench `benches/ind.sp` (no row judges it): LA driven with 1 V AC, LB and the substrate at ground,
-Z = 1/Y11, swept from 1 to 100 GHz in 1 GHz steps. L = Im(Z)/omega and Q = Im(Z)/Re(Z); the
-self-resonance is where Im(Y) turns positive. The model has no process corners (it takes the
-typical stack), so the three corners print the same figures. Run: commit a56821e, CI stage
-"datasheet ind" (`signoff sim signoff/primitives.toml ind`); the last two rows at 413ce26, the same stage.
+Each spiral is sized by the model's `diameter_for` to its line's inductance at low frequency:
+
+| cell | use | inductance, nH | w, um | d, um | turns |
+|---|---|---|---|---|---|
+| ind_w6_s2p1_d39p86_n2 | Lg | 0.31 | 6 | 39.86 | 2 |
+| ind_w8_s2p1_d66_n2 | Lint | 0.52 | 8 | 66.00 | 2 |
+| ind_w8_s2p1_d86p56_n2 | Ld | 0.70 | 8 | 86.56 | 2 |
+| ind_w4_s2p1_d108p02_n4 | supply choke | 3.5 | 4 | 108.02 | 4 |
+| ind_w4_s2p1_d33p22_n2 | half section | 0.26 | 4 | 33.22 | 2 |
+| ind_w6_s2p1_d44p82_n2 | dual-feed drain line end | 0.35 | 6 | 44.82 | 2 |
+
+All have s 2.1 um.
+
+Bench `benches/tb_ind.sch` (no row judges it): LA driven with 1 V AC, LB and the substrate at
+ground, Z = 1/Y11, swept from 1 to 100 GHz in 1 GHz steps. L = Im(Z)/omega and Q = Im(Z)/Re(Z);
+the self-resonance is where Im(Y) turns positive. The model has no process corners, so every
+corner prints the same figures. Run: `signoff sim signoff/primitives.toml ind --corner typical`
+at 91fd9f0, at the derived substrate network.
 
 | cell | use | L, nH at 1 / 5 / 10 / 20 GHz | Q at 1 / 5 / 10 / 20 GHz | self-resonance, GHz |
 |---|---|---|---|---|
-| ind_w6_s2p1_d39p1_n2 | Lg | 0.342 / 0.323 / 0.320 / 0.325 | 1.7 / 6.1 / 10.8 / 17.7 | above 100 |
-| ind_w8_s2p1_d63p9_n2 | Lint | 0.566 / 0.539 / 0.542 / 0.583 | 2.9 / 9.8 / 16.4 / 22.9 | 64.2 |
-| ind_w8_s2p1_d83p1_n2 | Ld | 0.757 / 0.726 / 0.739 / 0.832 | 3.4 / 10.9 / 17.4 / 21.4 | 51.6 |
-| ind_w4_s2p1_d103p68_n4 | supply choke | 3.71 / 3.82 / 4.57 / past resonance | 3.1 / 8.7 / 8.3 / 0.8 | 21.0 |
-| ind_w4_s2p1_d32p32_n2 | half section | 0.287 / 0.274 / 0.269 / 0.269 | 0.9 / 3.7 / 6.6 / 11.4 | above 100 |
-| ind_w6_s2p1_d43p66_n2 | dual-feed drain line end | 0.385 / 0.365 / 0.362 / 0.369 | 1.8 / 6.5 / 11.4 / 18.4 | above 100 |
+| ind_w6_s2p1_d39p86_n2 | Lg | 0.307 / 0.288 / 0.284 / 0.289 | 1.5 / 5.4 / 9.5 / 15.6 | above 100 |
+| ind_w8_s2p1_d66_n2 | Lint | 0.513 / 0.485 / 0.487 / 0.521 | 2.6 / 8.7 / 14.6 / 21.1 | 65.3 |
+| ind_w8_s2p1_d86p56_n2 | Ld | 0.691 / 0.658 / 0.668 / 0.750 | 3.0 / 9.7 / 15.7 / 20.2 | 52.0 |
+| ind_w4_s2p1_d108p02_n4 | supply choke | 3.49 / 3.58 / 4.26 / 17.2 | 2.9 / 8.7 / 9.1 / 1.4 | 21.5 |
+| ind_w4_s2p1_d33p22_n2 | half section | 0.258 / 0.244 / 0.239 / 0.239 | 0.8 / 3.3 / 5.8 / 9.9 | above 100 |
+| ind_w6_s2p1_d44p82_n2 | dual-feed drain line end | 0.346 / 0.326 / 0.322 / 0.329 | 1.6 / 5.8 / 10.0 / 16.3 | 99.5 |
 
 The five line inductors stay inductive from 3 to 22 GHz. The choke does not: the model puts its
-resonance at 21.0 GHz, above the 3-15 GHz band but inside 3-22 GHz, and the two solves below put
-it at 11.6 GHz, inside the band, if the substrate's top is held at ground. Its DC resistance is
-7.1 ohm. A choke that stays inductive to 22 GHz needs another form, such as a narrower trace at
-more DC resistance; none of the sizes scanned with the model at 3.5 nH (w 4 to 10 um, 1 to 4
-turns, a scratch run at f2f5ed2, not kept as a script) resonated higher.
+resonance at 21.5 GHz on the derived substrate, and the reference network below at 19.4 GHz, or
+14.6 GHz if the substrate's top is held at ground, inside the 3-15 GHz band.
 
-### The model against three calculations of its own
+### The model against calculations of its own
 
 L: a Greenhouse partial-inductance sum over the straight segments read from each drawn GDS
-(`odeline/extract/greenhouse.py`) against the model's series L at low frequency, the fitted L
-(`tests/test_spiral.py`): 0.305 against 0.304 nH (Lg, 0.3 %), 0.502 against 0.502 (Lint,
-0.1 %), 0.665 against 0.669 (Ld, 0.7 %), 3.254 against 3.343 (choke, 2.8 %), within the 10 % the
-test holds. The choke drawn with one turn more misses by 49 %. The uncorrected Wheeler L stands
-1.6 to 7.6 % over the Greenhouse sum on the same four.
+(`tests/test_spiral.py`, 10 % allowed) against the model's series L at low frequency: within 0.2
+to 2.7 % on the six drawn spirals at 7a1f607 (`make test`). A filament solve of each drawn spiral
+(`tests/test_l_fit.py`, 5 % allowed at 1, 5, 10 and 20 GHz) puts the filament L at 0.972 to
+1.037 times the model's; at 1 MHz the model stands 1.6 to 3.7 % over the filament L, a listed
+miss (`miss:model_low_frequency_l`).
 
-R, C, Q and self-resonance at 10 GHz: a filament solve of the drawn spiral from LA to LB
-(`odeline/models/filament.py`, 8 x 4 filaments a segment) and a 2-D field solve of a lone
-TopMetal2 trace over the kit's stack with the substrate's top at ground
-(`odeline/models/field_c.py`, 120 x 120 mesh). Each side takes what it lacks from the other: the
-filaments get the model's via R, the model gets the extracted leads' R. The solves' Q and
-self-resonance put half the trace's field-solved C at the driven port, as the model's pi does.
-Run: commit a56821e, `python3 -m pytest -q -s tests/test_model_second_calculations.py`.
+R, Q and self-resonance: the model against a reference network built from the filament solve's
+series R and L of the drawn spiral (`odeline/models/filament.py`), the shunt of a 2-D field solve
+of the spiral's turns side by side (`odeline/models/field_c.py`: over the derived substrate,
+sigma + j omega eps in both silicon layers, or with the substrate's top at ground), half at each
+terminal, and the field-solved C between neighbouring turns across the terminals. Run: commit
+91fd9f0, `python3 -m pytest -q -s tests/test_model_second_calculations.py` (10 x 5 filaments a
+segment for R, 120 x 120 mesh, within 1.5 % of the solvers' default counts).
 
-| cell | series R, model / solve, ohm | C per length, model / field, pF/m | Q, model / solves | self-resonance, model / solves, GHz |
-|---|---|---|---|---|
-| ind_w6_s2p1_d39p1_n2 | 2.069 / 1.914 | 68.71 / 79.80 | 9.50 / 9.26 | 125.1 / 80.8 |
-| ind_w8_s2p1_d63p9_n2 | 2.082 / 1.901 | 75.01 / 86.97 | 14.99 / 15.01 | 70.3 / 48.2 |
-| ind_w8_s2p1_d83p1_n2 | 2.450 / 2.202 | 75.01 / 86.97 | 16.28 / 16.80 | 55.9 / 37.5 |
-| ind_w4_s2p1_d103p68_n4 | 12.016 / 9.975 | 62.36 / 72.34 | 8.31 / 5.09 | 21.8 / 11.6 |
+| cell | L at 10 GHz, model / filament, nH | series R at 10 GHz, model / filament, ohm | Q at 10 GHz, model / reference, derived | self-resonance, model / reference, derived, GHz | self-resonance, model / reference, grounded top, GHz |
+|---|---|---|---|---|---|
+| ind_w6_s2p1_d39p86_n2 | 0.2817 / 0.2919 | 1.834 / 1.465 | 9.51 / 10.58 | 120.4 / 104.4 | 91.5 / 84.0 |
+| ind_w8_s2p1_d66_n2 | 0.4751 / 0.4911 | 1.920 / 1.702 | 14.69 / 16.26 | 71.0 / 62.1 | 52.9 / 48.9 |
+| ind_w8_s2p1_d86p56_n2 | 0.6435 / 0.6635 | 2.313 / 2.033 | 15.80 / 17.51 | 55.9 / 47.4 | 41.2 / 37.4 |
+| ind_w4_s2p1_d108p02_n4 | 3.3365 / 3.3428 | 11.871 / 8.151 | 9.31 / 9.71 | 22.2 / 19.4 | 15.7 / 14.6 |
+| ind_w4_s2p1_d33p22_n2 | 0.2382 / 0.2443 | 2.577 / 1.601 | 5.77 / 6.47 | 159.6 / 131.0 | 122.2 / 108.1 |
+| ind_w6_s2p1_d44p82_n2 | 0.3190 / 0.3294 | 1.955 / 1.565 | 10.06 / 11.23 | 109.2 / 93.6 | 82.7 / 75.3 |
 
-R holds within 25 % (8 to 20 %), C within 20 % (14 % under: the formula leaves out the
-passivation over the trace), Q within 25 % on the three line inductors. The self-resonance does
-not hold on any size, nor the choke's Q: the model's substrate (an assumed 50 ohm cm, 20 um deep)
-sits in series with the oxide C, where the field solve grounds the substrate's top; with the
-substrate shorted the model gives 82.1, 48.9, 37.9 and 11.8 GHz, within 2 % of the solves. The
-kit's files here give no substrate resistivity, so both stand as listed misses in
-`signoff/pending`. The model's C between its terminals holds the underpass overlaps only, 1.40 to
-2.49 fF, where the field-solved C between neighbouring turns gives 3.38 to 6.91 fF; that too is a
-listed miss. A model without its loss ladder misses the filament R on Lint and Ld (31.5 and
-32.9 %), so the comparison sees the ladder.
+The series R here leaves out the leads and the vias on both sides. With them, R holds within
+25 % of the filament solve (7 to 19 % over). Q holds within 15 % at both bounds (the model 4 to
+11 % under, from its higher R). The self-resonance misses the 10 % allowed on all six at the
+derived substrate (14 to 22 % over) and on Ld and the half section with the top grounded (10.3
+and 13.0 %): the model's C between its terminals holds the underpass overlaps only (1.40 to
+2.49 fF) where the field gives 2.74 to 7.17 fF between neighbouring turns, and with that C in its
+place the model falls within 0.8 % of the reference. Both are listed misses in `signoff/pending`.
+The model's oxide C per length agrees with the field solve of the band it stands for within
+0.4 %. A model without its loss ladder misses the filament R by 13.5 to 34.6 %, so the comparison
+sees the ladder.
 
-Before a56821e the model took skin on two faces only, crowding on every turn, and its oxide C in
-the oxide's permittivity alone. At 4b7ca14 (same test file) its R stood 58 to 96 % and its C 22
-to 26 % over the solves. The causes were mended in the model's form, not at this point: skin on
-all four faces, crowding only in the turns that lie inside another turn, the microstrip
-effective permittivity for the field above the trace.
+The substrate network per length is derived from the stack of IHP Open PDK, openEMS example for
+SG13G2 (stack of the 2 nH octagon test case): 3.75 um of 20 ohm cm over 280 um of 50 ohm cm,
+back side at ground, fitted over 1 to 40 GHz (`models/substrate_network.csv`, `make substrate`).
+On the block's schematic at the derived network the least S21 over 3-15 GHz is 8.81 dB, at the
+slow MOS, fast passives corner (`signoff run signoff/asdfda.toml` on the tree committed as
+7a1f607); the block's re-centring at both bounds is for the next step of the design.
 
 ## MOS cells: fT after extraction (bench mos)
 
@@ -252,4 +267,6 @@ bare devices (ratio 1 within 1e-6) and by their finger-by-finger devices (wiring
 ## Not run
 
 Mismatch (no primitive row asks for it; the block's Monte Carlo does), density and antenna
-rules, and any field solve or measurement of the spirals: their model is lumped.
+rules, a 3-D field solve of the spirals and any measurement: their model is lumped, and its
+substrate network comes from a 2-D solve that leaves out the silicon shared with the far side of
+the octagon.
