@@ -29,7 +29,7 @@ BENCH_DECKS := $(patsubst benches/tb_%.sch,build/benches/%.sp,$(TESTBENCHES))
 
 # remove a half-written deck or netlist when its recipe fails
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists benches layouts extract models substrate analysis test acceptance check-ring signoff clean
+.PHONY: all setup netlists benches layouts extract models substrate analysis test acceptance bounds check-ring signoff clean
 all: setup netlists benches layouts extract signoff
 
 # install the package into the build's own environment; the stamp keeps later runs from reinstalling
@@ -89,6 +89,11 @@ test: setup check-ring
 # compare the block's S-parameters from two .ac runs' port waves with its .sp bench, typical corner
 acceptance: setup netlists
 	$(PYTHON) -m odeline.rf.acceptance
+
+# print the block's sp and split figures at both substrate bounds (build/bounds/table.md); fail on a
+# shorted-bound miss that signoff/pending does not list
+bounds: setup netlists benches
+	$(PYTHON) -m odeline.blocks.bounds
 
 signoff: benches
 	signoff run signoff/primitives.toml

@@ -23,13 +23,13 @@ N 60 330 40 330 {lab=0}
 C {devices/vsource.sym} -360 -220 0 0 {name=VSUB value="DC 0"}
 C {devices/lab_pin.sym} -360 -250 0 0 {name=l1 lab=sub!}
 C {devices/gnd.sym} -360 -190 0 0 {name=l2 lab=0}
-C {ind_w6_s2p1_d39p86_n2.sym} -280 0 0 0 {name=XLG}
+C {ind_w6_s2p1_d43p7_n2.sym} -280 0 0 0 {name=XLG}
 C {devices/lab_pin.sym} -360 -10 0 0 {name=l3 lab=la_lg}
 C {devices/gnd.sym} -360 10 0 0 {name=l4 lab=0}
 C {devices/vsource.sym} -140 0 0 0 {name=VLG value="DC 0 AC 1"}
 C {devices/lab_pin.sym} -140 -30 0 0 {name=l5 lab=la_lg}
 C {devices/gnd.sym} -140 30 0 0 {name=l6 lab=0}
-C {ind_w8_s2p1_d66_n2.sym} 120 0 0 0 {name=XLINT}
+C {ind_w8_s2p1_d72p08_n2.sym} 120 0 0 0 {name=XLINT}
 C {devices/lab_pin.sym} 40 -10 0 0 {name=l7 lab=la_lint}
 C {devices/gnd.sym} 40 10 0 0 {name=l8 lab=0}
 C {devices/vsource.sym} 260 0 0 0 {name=VLINT value="DC 0 AC 1"}
@@ -41,19 +41,19 @@ C {devices/gnd.sym} -360 170 0 0 {name=l12 lab=0}
 C {devices/vsource.sym} -140 160 0 0 {name=VLD value="DC 0 AC 1"}
 C {devices/lab_pin.sym} -140 130 0 0 {name=l13 lab=la_ld}
 C {devices/gnd.sym} -140 190 0 0 {name=l14 lab=0}
-C {ind_w4_s2p1_d108p02_n4.sym} 120 160 0 0 {name=XCHOKE}
+C {ind_w4_s2p1_d94_n4.sym} 120 160 0 0 {name=XCHOKE}
 C {devices/lab_pin.sym} 40 150 0 0 {name=l15 lab=la_choke}
 C {devices/gnd.sym} 40 170 0 0 {name=l16 lab=0}
 C {devices/vsource.sym} 260 160 0 0 {name=VCHOKE value="DC 0 AC 1"}
 C {devices/lab_pin.sym} 260 130 0 0 {name=l17 lab=la_choke}
 C {devices/gnd.sym} 260 190 0 0 {name=l18 lab=0}
-C {ind_w4_s2p1_d33p22_n2.sym} -280 320 0 0 {name=XHALF}
+C {ind_w4_s2p1_d36p34_n2.sym} -280 320 0 0 {name=XHALF}
 C {devices/lab_pin.sym} -360 310 0 0 {name=l19 lab=la_half}
 C {devices/gnd.sym} -360 330 0 0 {name=l20 lab=0}
 C {devices/vsource.sym} -140 320 0 0 {name=VHALF value="DC 0 AC 1"}
 C {devices/lab_pin.sym} -140 290 0 0 {name=l21 lab=la_half}
 C {devices/gnd.sym} -140 350 0 0 {name=l22 lab=0}
-C {ind_w6_s2p1_d44p82_n2.sym} 120 320 0 0 {name=XLDEND}
+C {ind_w6_s2p1_d49p04_n2.sym} 120 320 0 0 {name=XLDEND}
 C {devices/lab_pin.sym} 40 310 0 0 {name=l23 lab=la_ldend}
 C {devices/gnd.sym} 40 330 0 0 {name=l24 lab=0}
 C {devices/vsource.sym} 260 320 0 0 {name=VLDEND value="DC 0 AC 1"}

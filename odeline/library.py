@@ -57,14 +57,16 @@ RPPD_CELLS = {
 RPPD_PLATE_UM = 1.0   # Metal1 plate over each head, along the current
 
 # TopMetal2 spirals: (w_um, s_um, d_um, turns); d is the inner diameter across flats, from the
-# model's diameter_for at each inductance (the Wheeler L corrected by the filament fit)
+# model's diameter_for (the Wheeler L corrected by the filament fit) at the inductance given.
+# Draw the line spirals 10 % over the lines' inductance: it holds their impedance with the
+# spirals' own C and their L falling towards the band (docs/asdfda-design.md, re-centring)
 SPIRAL_CELLS = {
-    spiral_name(6, 2.1, 39.86, 2): (6.0, 2.1, 39.86, 2),      # Lg 0.31 nH
-    spiral_name(8, 2.1, 66.0, 2): (8.0, 2.1, 66.0, 2),        # Lint 0.52 nH
-    spiral_name(8, 2.1, 86.56, 2): (8.0, 2.1, 86.56, 2),      # Ld 0.70 nH
-    spiral_name(4, 2.1, 108.02, 4): (4.0, 2.1, 108.02, 4),    # supply choke 3.5 nH
-    spiral_name(4, 2.1, 33.22, 2): (4.0, 2.1, 33.22, 2),      # half section, 0.26 nH
-    spiral_name(6, 2.1, 44.82, 2): (6.0, 2.1, 44.82, 2),      # dual-feed drain line end, 0.35 nH
+    spiral_name(6, 2.1, 43.7, 2): (6.0, 2.1, 43.7, 2),        # Lg, 0.341 nH
+    spiral_name(8, 2.1, 72.08, 2): (8.0, 2.1, 72.08, 2),      # Lint, 0.572 nH
+    spiral_name(8, 2.1, 86.56, 2): (8.0, 2.1, 86.56, 2),      # Ld 0.70 nH, whole dual-feed drain section
+    spiral_name(4, 2.1, 94.0, 4): (4.0, 2.1, 94.0, 4),        # supply choke, 3.0 nH
+    spiral_name(4, 2.1, 36.34, 2): (4.0, 2.1, 36.34, 2),      # half section, 0.286 nH
+    spiral_name(6, 2.1, 49.04, 2): (6.0, 2.1, 49.04, 2),      # dual-feed drain line end, 0.385 nH
 }
 
 # the ring of the active-split device, standing alone for DRC (its LVS: signoff/pending)

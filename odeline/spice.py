@@ -11,6 +11,9 @@ from odeline.tech import kit_root
 TIMEOUT_S = 120
 # Catch ngspice's own failure lines: it can exit 0 after them
 FAILURE = re.compile(r"\berror\b|^\s*fatal\b|simulation\(s\) aborted|singular matrix|timestep too small", re.I)
+SINGULAR = re.compile(r"singular matrix", re.I)
+# Accept a singular matrix that a later gmin or source stepping got past: the operating point converged
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -19,6 +22,14 @@ class SpiceError(RuntimeError):
 
 def _tail(text, lines=6):
     return " | ".join(line.strip() for line in text.strip().splitlines()[-lines:])
+
+
+def failure_lines(log):
+    """ngspice's failure lines of log, less singular-matrix warnings that a later stepping recovered."""
+    lines = log.splitlines()
+    last_recovery = max((index for index, line in enumerate(lines) if RECOVERED.search(line)), default=-1)
+    return [line.strip() for index, line in enumerate(lines)
+            if FAILURE.search(line) and not (SINGULAR.search(line) and index < last_recovery)]
 
 
 def run(deck, kit=None, read=None, timeout_s=TIMEOUT_S):
@@ -50,7 +61,7 @@ def run(deck, kit=None, read=None, timeout_s=TIMEOUT_S):
         log = done.stdout + done.stderr
         if done.returncode != 0:
             raise SpiceError(f"ngspice failed: exited with {done.returncode}: {_tail(log)}")
-        failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+        failures = failure_lines(log)
         if failures:
             raise SpiceError(f"ngspice failed: reported {' | '.join(failures[:3])}")
         return log, (read(Path(folder)) if read is not None else None)

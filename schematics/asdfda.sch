@@ -24,13 +24,13 @@ C {devices/iopin.sym} -400 -200 0 1 {name=p6 lab=IBIAS_DF}
 C {cmim_w28p8_l28p8_r2_c2.sym} 200 -200 0 0 {name=xcin}
 C {devices/lab_pin.sym} 140 -210 0 0 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 140 -190 0 0 {name=l2 lab=g_in}
-C {ind_w4_s2p1_d33p22_n2.sym} 600 -200 0 0 {name=xlg0}
+C {ind_w4_s2p1_d36p34_n2.sym} 600 -200 0 0 {name=xlg0}
 C {devices/lab_pin.sym} 540 -210 0 0 {name=l3 lab=g_in}
 C {devices/lab_pin.sym} 540 -190 0 0 {name=l4 lab=gt1}
-C {ind_w6_s2p1_d39p86_n2.sym} 1000 -200 0 0 {name=xlg1}
+C {ind_w6_s2p1_d43p7_n2.sym} 1000 -200 0 0 {name=xlg1}
 C {devices/lab_pin.sym} 940 -210 0 0 {name=l5 lab=gt1}
 C {devices/lab_pin.sym} 940 -190 0 0 {name=l6 lab=gt2}
-C {ind_w4_s2p1_d33p22_n2.sym} 1400 -200 0 0 {name=xlg2}
+C {ind_w4_s2p1_d36p34_n2.sym} 1400 -200 0 0 {name=xlg2}
 C {devices/lab_pin.sym} 1340 -210 0 0 {name=l7 lab=gt2}
 C {devices/lab_pin.sym} 1340 -190 0 0 {name=l8 lab=g_end}
 C {rppd_w12_l2p04.sym} 1800 -200 0 0 {name=xrg}
@@ -56,28 +56,28 @@ C {devices/lab_pin.sym} 540 130 0 0 {name=l24 lab=VSS}
 C {cmim_w40p8_l40p8_r2_c2.sym} 1000 100 0 0 {name=xcdas}
 C {devices/lab_pin.sym} 940 90 0 0 {name=l25 lab=IBIAS_AS}
 C {devices/lab_pin.sym} 940 110 0 0 {name=l26 lab=VSS}
-C {ind_w4_s2p1_d33p22_n2.sym} 1400 100 0 0 {name=xlil0}
+C {ind_w4_s2p1_d36p34_n2.sym} 1400 100 0 0 {name=xlil0}
 C {devices/lab_pin.sym} 1340 90 0 0 {name=l27 lab=idle_l}
 C {devices/lab_pin.sym} 1340 110 0 0 {name=l28 lab=dl1}
-C {ind_w8_s2p1_d66_n2.sym} 1800 100 0 0 {name=xlil1}
+C {ind_w8_s2p1_d72p08_n2.sym} 1800 100 0 0 {name=xlil1}
 C {devices/lab_pin.sym} 1740 90 0 0 {name=l29 lab=dl1}
 C {devices/lab_pin.sym} 1740 110 0 0 {name=l30 lab=dl2}
-C {ind_w4_s2p1_d33p22_n2.sym} 2200 100 0 0 {name=xlil2}
+C {ind_w4_s2p1_d36p34_n2.sym} 2200 100 0 0 {name=xlil2}
 C {devices/lab_pin.sym} 2140 90 0 0 {name=l31 lab=dl2}
 C {devices/lab_pin.sym} 2140 110 0 0 {name=l32 lab=ASL}
-C {ind_w4_s2p1_d33p22_n2.sym} 200 400 0 0 {name=xlir0}
+C {ind_w4_s2p1_d36p34_n2.sym} 200 400 0 0 {name=xlir0}
 C {devices/lab_pin.sym} 140 390 0 0 {name=l33 lab=idle_r}
 C {devices/lab_pin.sym} 140 410 0 0 {name=l34 lab=dr1}
-C {ind_w8_s2p1_d66_n2.sym} 600 400 0 0 {name=xlir1}
+C {ind_w8_s2p1_d72p08_n2.sym} 600 400 0 0 {name=xlir1}
 C {devices/lab_pin.sym} 540 390 0 0 {name=l35 lab=dr1}
 C {devices/lab_pin.sym} 540 410 0 0 {name=l36 lab=dr2}
-C {ind_w4_s2p1_d33p22_n2.sym} 1000 400 0 0 {name=xlir2}
+C {ind_w4_s2p1_d36p34_n2.sym} 1000 400 0 0 {name=xlir2}
 C {devices/lab_pin.sym} 940 390 0 0 {name=l37 lab=dr2}
 C {devices/lab_pin.sym} 940 410 0 0 {name=l38 lab=ASR}
-C {ind_w4_s2p1_d108p02_n4.sym} 1400 400 0 0 {name=xlcl}
+C {ind_w4_s2p1_d94_n4.sym} 1400 400 0 0 {name=xlcl}
 C {devices/lab_pin.sym} 1340 390 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1340 410 0 0 {name=l40 lab=idle_l}
-C {ind_w4_s2p1_d108p02_n4.sym} 1800 400 0 0 {name=xlcr}
+C {ind_w4_s2p1_d94_n4.sym} 1800 400 0 0 {name=xlcr}
 C {devices/lab_pin.sym} 1740 390 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1740 410 0 0 {name=l42 lab=idle_r}
 C {rppd_w6_l2p275.sym} 2200 400 0 0 {name=xril}
@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 540 710 0 0 {name=l48 lab=ti_r}
 C {cmim_w28p8_l28p8_r2_c2.sym} 1000 700 0 0 {name=xcir}
 C {devices/lab_pin.sym} 940 690 0 0 {name=l49 lab=ti_r}
 C {devices/lab_pin.sym} 940 710 0 0 {name=l50 lab=VSS}
-C {ind_w4_s2p1_d33p22_n2.sym} 1400 700 0 0 {name=xlf0}
+C {ind_w4_s2p1_d36p34_n2.sym} 1400 700 0 0 {name=xlf0}
 C {devices/lab_pin.sym} 1340 690 0 0 {name=l51 lab=ASL}
 C {devices/lab_pin.sym} 1340 710 0 0 {name=l52 lab=fg1}
-C {ind_w8_s2p1_d66_n2.sym} 1800 700 0 0 {name=xlf1}
+C {ind_w8_s2p1_d72p08_n2.sym} 1800 700 0 0 {name=xlf1}
 C {devices/lab_pin.sym} 1740 690 0 0 {name=l53 lab=fg1}
 C {devices/lab_pin.sym} 1740 710 0 0 {name=l54 lab=fg2}
-C {ind_w4_s2p1_d33p22_n2.sym} 2200 700 0 0 {name=xlf2}
+C {ind_w4_s2p1_d36p34_n2.sym} 2200 700 0 0 {name=xlf2}
 C {devices/lab_pin.sym} 2140 690 0 0 {name=l55 lab=fg2}
 C {devices/lab_pin.sym} 2140 710 0 0 {name=l56 lab=ASR}
 C {cmim_w18p2_l18p2_r1_c1.sym} 200 1000 0 0 {name=xcc1}
@@ -131,22 +131,22 @@ C {devices/lab_pin.sym} 540 1270 0 0 {name=l75 lab=DFD_R}
 C {devices/lab_pin.sym} 540 1290 0 0 {name=l76 lab=DFG_R}
 C {devices/lab_pin.sym} 540 1310 0 0 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 540 1330 0 0 {name=l78 lab=VSS}
-C {ind_w6_s2p1_d44p82_n2.sym} 1000 1300 0 0 {name=xld0}
+C {ind_w6_s2p1_d49p04_n2.sym} 1000 1300 0 0 {name=xld0}
 C {devices/lab_pin.sym} 940 1290 0 0 {name=l79 lab=comb}
 C {devices/lab_pin.sym} 940 1310 0 0 {name=l80 lab=DFD_L}
-C {ind_w4_s2p1_d33p22_n2.sym} 1400 1300 0 0 {name=xld1}
+C {ind_w4_s2p1_d36p34_n2.sym} 1400 1300 0 0 {name=xld1}
 C {devices/lab_pin.sym} 1340 1290 0 0 {name=l81 lab=DFD_L}
 C {devices/lab_pin.sym} 1340 1310 0 0 {name=l82 lab=dfc}
-C {ind_w4_s2p1_d33p22_n2.sym} 1800 1300 0 0 {name=xld2}
+C {ind_w4_s2p1_d36p34_n2.sym} 1800 1300 0 0 {name=xld2}
 C {devices/lab_pin.sym} 1740 1290 0 0 {name=l83 lab=dfc}
 C {devices/lab_pin.sym} 1740 1310 0 0 {name=l84 lab=DFD_R}
-C {ind_w6_s2p1_d44p82_n2.sym} 2200 1300 0 0 {name=xld3}
+C {ind_w6_s2p1_d49p04_n2.sym} 2200 1300 0 0 {name=xld3}
 C {devices/lab_pin.sym} 2140 1290 0 0 {name=l85 lab=DFD_R}
 C {devices/lab_pin.sym} 2140 1310 0 0 {name=l86 lab=comb}
 C {rppd_w6_l3p2.sym} 200 1600 0 0 {name=xrc}
 C {devices/lab_pin.sym} 140 1590 0 0 {name=l87 lab=dfc}
 C {devices/lab_pin.sym} 140 1610 0 0 {name=l88 lab=VDD}
-C {ind_w4_s2p1_d108p02_n4.sym} 600 1600 0 0 {name=xlcd}
+C {ind_w4_s2p1_d94_n4.sym} 600 1600 0 0 {name=xlcd}
 C {devices/lab_pin.sym} 540 1590 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 540 1610 0 0 {name=l90 lab=comb}
 C {cmim_w28p8_l28p8_r2_c2.sym} 1000 1600 0 0 {name=xcout}

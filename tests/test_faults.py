@@ -54,5 +54,5 @@ def test_lint_patch_changes_the_right_hand_instance_only(tmp_path):
     changed = sorted(name for name in instance_lines if faulty_instances.get(name) != instance_lines[name])
     print(f"lint_scaled changes the instances {changed}")
     assert changed == ["xlir1"]
-    assert faulty_instances["xlir1"].split()[-1] == "ind_w8_s2p1_d95p32_n2"
+    assert faulty_instances["xlir1"].split()[-1] == "ind_w8_s2p1_d103p72_n2"
     assert faulty_instances["xlil1"] == instance_lines["xlil1"]

@@ -31,7 +31,7 @@ Q_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_choke_q_o
 TURN_C_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_turn_c in signoff/pending")
 # Sizes (w, s, d um, turns) whose self-resonance misses at the grounded-top bound; at the derived
 # substrate every drawn size misses
-GROUNDED_SRF_MISSES = {(8.0, 2.1, 86.56, 2), (4.0, 2.1, 33.22, 2)}
+GROUNDED_SRF_MISSES = {(8.0, 2.1, 86.56, 2), (4.0, 2.1, 36.34, 2), (6.0, 2.1, 49.04, 2)}
 
 
 def choke_name(cells):

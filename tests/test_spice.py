@@ -44,3 +44,20 @@ def test_time_out_fails():
 def test_unknown_kit_fails():
     with pytest.raises(KitError, match="nokit"):
         spice.run(GOOD, kit="nokit")
+
+
+# hold a singular matrix to a failure unless gmin or source stepping recovered it later
+def test_singular_matrix_recovered_by_stepping_passes():
+    log = "Warning: singular matrix:  check node n1\nNote: Starting dynamic gmin stepping\n" \
+          "Note: Dynamic gmin stepping completed\n"
+    assert spice.failure_lines(log) == []
+
+
+def test_singular_matrix_without_recovery_fails():
+    log = "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node n1\n"
+    assert spice.failure_lines(log) == ["Warning: singular matrix:  check node n1"]
+
+
+def test_recovery_does_not_excuse_other_failures():
+    log = "Error: unknown subckt: x1\nWarning: singular matrix\nNote: Dynamic gmin stepping completed\n"
+    assert spice.failure_lines(log) == ["Error: unknown subckt: x1"]

@@ -12,8 +12,8 @@ from odeline.layout import geom
 from odeline.models import inductor
 from odeline.primitives.spiral import (NO_FILL_LAYERS, SpiralError, plan_spiral, spiral_inductor, spiral_name)
 
-LG = "ind_w6_s2p1_d39p86_n2"
-CHOKE = "ind_w4_s2p1_d108p02_n4"
+LG = "ind_w6_s2p1_d43p7_n2"
+CHOKE = "ind_w4_s2p1_d94_n4"
 L_AGREEMENT = 0.10  # model L against the Greenhouse sum of the drawn segments
 
 
@@ -175,12 +175,16 @@ def test_every_size_against_the_model(name):
     assert l_difference(drawn_h, model_h) <= L_AGREEMENT
 
 
+WIDE_D_UM = 108.02
+
+
 @pytest.mark.parametrize("wrong", ["one turn more", pytest.param("width doubled", marks=pytest.mark.xfail(
     strict=True, raises=SegmentError, reason="listed miss miss:spiral_walk_wide_choke in signoff/pending"))])
 def test_a_wrongly_drawn_choke_misses_the_agreement(wrong):
     # draw the choke wrong, as a faulty drawing would, and hold it to the model of the intended size
     w_um, s_um, d_um, turns = library.SPIRAL_CELLS[CHOKE]
-    drawn = (w_um, s_um, d_um, turns + 1) if wrong == "one turn more" else (2 * w_um, s_um, d_um, turns)
+    # draw twice the width at a larger d: the cell refuses it at the choke's own d
+    drawn = (w_um, s_um, d_um, turns + 1) if wrong == "one turn more" else (2 * w_um, s_um, WIDE_D_UM, turns)
     layout = geom.new_layout()
     drawn_h = inductance_h(spiral_segments(spiral_inductor(layout, *drawn)))
     model_h = inductor.Spiral(w_um, s_um, d_um, turns).series_l_h()

@@ -35,8 +35,8 @@ def test_extraction_writes_what_is_drawn(tmp_path):
 
 
 def test_lead_against_a_hand_calculation():
-    w_um, s_um, d_um, turns = library.SPIRAL_CELLS["ind_w8_s2p1_d66_n2"]
-    layout, top = library.build_spiral("ind_w8_s2p1_d66_n2")
+    w_um, s_um, d_um, turns = library.SPIRAL_CELLS["ind_w8_s2p1_d72p08_n2"]
+    layout, top = library.build_spiral("ind_w8_s2p1_d72p08_n2")
     lead_a, lead_b = leads(top)
     plan = spiral.plan_spiral(w_um, s_um, d_um, turns)
     # run the lead from its pin end to the centre line of the inner turn's bottom flat
@@ -54,13 +54,13 @@ def test_lead_against_a_hand_calculation():
 
 
 def test_netlist_drops_the_model_shunt_and_carries_it_as_elements(tmp_path):
-    name = "ind_w4_s2p1_d108p02_n4"
+    name = "ind_w4_s2p1_d94_n4"
     layout, top = library.build_spiral(name)
     path = tmp_path / f"{name}.gds"
     top.write(str(path))
     text = extract(path, tmp_path).read_text()
     assert text.splitlines()[1] == f".subckt {name} LA LB"
-    assert "inductor2 w=4e-6 s=2.1e-6 d=108.02e-6 nr_r=4 shunt=0" in text
+    assert "inductor2 w=4e-6 s=2.1e-6 d=94e-6 nr_r=4 shunt=0" in text
     for element, node_a, node_b, value in inductor.shunt_elements(measure(top), "la", "lb", spiral_netlist.SUBSTRATE):
         assert f"{element} {node_a} {node_b} {value:.6g}" in text
 
@@ -75,7 +75,7 @@ def test_cell_without_marker_or_file_fails(tmp_path):
         extract(tmp_path / "missing.gds", tmp_path)
 
 
-SPLIT_SIZES = ["ind_w4_s2p1_d108p02_n4", "ind_w8_s2p1_d86p56_n2"]
+SPLIT_SIZES = ["ind_w4_s2p1_d94_n4", "ind_w8_s2p1_d86p56_n2"]
 SPLIT_F_HZ = (1e9, 5e9, 10e9, 20e9, 40e9)
 SPLIT_AGREEMENT = 1e-4  # the written values carry six digits
 SHUNT_PREFIXES = ("Cpm_", "Cox_", "Rsub_", "Csub_")

@@ -292,7 +292,7 @@ def test_model_network_is_the_band_along_half_the_mean_turn():
 def test_turns_as_one_band_against_the_turns_side_by_side_and_a_trace_alone(monkeypatch):
     # Solve the choke's four turns at their pitch together, divided by four, against the model's band
     # and against one trace alone
-    name = "ind_w4_s2p1_d108p02_n4"
+    name = "ind_w4_s2p1_d94_n4"
     w_um, s_um, d_um, turns = library.SPIRAL_CELLS[name]
     spiral = inductor.Spiral(w_um, s_um, d_um, turns)
     together, error, real_error, seconds = substrate.solve_width(w_um, turns=turns, s_um=s_um)
@@ -320,7 +320,7 @@ def test_turns_as_one_band_against_the_turns_side_by_side_and_a_trace_alone(monk
 
 def test_library_matches_python_at_both_bounds():
     # Drive p with m and sub grounded on two sizes, each bound, and hold ngspice's Y11 and Y21 to Python's
-    sizes = [library.SPIRAL_CELLS["ind_w4_s2p1_d108p02_n4"], library.SPIRAL_CELLS["ind_w8_s2p1_d86p56_n2"]]
+    sizes = [library.SPIRAL_CELLS["ind_w4_s2p1_d94_n4"], library.SPIRAL_CELLS["ind_w8_s2p1_d86p56_n2"]]
     f_hz = (1e9, 10e9, 30e9)
     cases = [(size, bound) for size in sizes for bound in (False, True)]
     lines = []

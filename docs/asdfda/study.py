@@ -1,85 +1,77 @@
-"""AS-DFDA design study: the recorded attempts"""
+"""AS-DFDA design study: the re-centring attempts at both substrate bounds"""
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from odeline import library  # noqa: E402
-from odeline.blocks import asdfda  # noqa: E402
+from odeline import spice  # noqa: E402
+from odeline.blocks import asdfda, bounds  # noqa: E402
 from odeline.models import inductor  # noqa: E402
 from odeline.rf import sparams  # noqa: E402
-from odeline.spice import run  # noqa: E402
 from odeline.tech import KIT_NAME  # noqa: E402
 
 ROWS = ("s21_min_db", "s11_max_db", "s22_max_db", "pdc_mw", "k_min")
-LG, LINT, LD, HALF = "ind_w6_s2p1_d39p86_n2", "ind_w8_s2p1_d66_n2", "ind_w8_s2p1_d86p56_n2", "ind_w4_s2p1_d33p22_n2"
+WORST = {"s21_min_db": min, "s11_max_db": max, "s22_max_db": max, "pdc_mw": max, "k_min": min}
+OUT = ROOT / "build" / "study"
+# spiral instances of each line: inductance (H), trace width (um), turns; spacing 2.1 um
+LINES = {
+    "lg": (("xlg1",), 0.31e-9, 6.0, 2),
+    "lint": (("xlil1", "xlir1", "xlf1"), 0.52e-9, 8.0, 2),
+    "half": (("xlg0", "xlg2", "xlil0", "xlil2", "xlir0", "xlir2", "xlf0", "xlf2", "xld1", "xld2"), 0.26e-9, 4.0, 2),
+    "ld_end": (("xld0", "xld3"), 0.35e-9, 6.0, 2),
+    "choke": (("xlcl", "xlcr", "xlcd"), 3.5e-9, 4.0, 4),
+}
+BIAS_LINE = ".param ibias_as_a=286u ibias_df_a=286u"
 
 
-def swap(text, instance, line):
-    """The netlist with one instance line of the block replaced."""
-    found = re.subn(rf"(?m)^{instance} .*$", line, text)
-    if found[1] != 1:
-        raise SystemExit(f"study: instance {instance} is not in {asdfda.NETLIST}")
-    return found[0]
-
-
-def spiral(l_h):
-    """An inductor2 instance's parameters at l_h, as the model draws it."""
-    for w_um, turns in ((8.0, 2), (6.0, 2), (4.0, 2), (8.0, 1)):
-        try:
-            d_um = inductor.diameter_for(l_h, w_um, 2.1, turns)
-        except ValueError:
-            continue
-        return f"w={w_um:g}e-6 s=2.1e-6 d={d_um:g}e-6 nr_r={turns}"
-    raise SystemExit(f"study: no drawable spiral of {l_h * 1e9:.3f} nH")
-
-
-def first(text):
-    """The analysis's proposed lines, each end section as large as a whole one, no centre resistor."""
-    for instance in ("xlg0", "xlg2"):
-        nodes = {"xlg0": "g_in gt1", "xlg2": "gt2 g_end"}[instance]
-        text = swap(text, instance, f"{instance} {nodes} {LG}")
-    for instance, nodes in (("xlil0", "idle_l dl1"), ("xlil2", "dl2 ASL"), ("xlir0", "idle_r dr1"),
-                            ("xlir2", "dr2 ASR"), ("xlf0", "ASL fg1"), ("xlf2", "fg2 ASR")):
-        text = swap(text, instance, f"{instance} {nodes} {LINT}")
-    return drain_line_whole(text, LD)
-
-
-def drain_line_whole(text, end_cell):
-    """One Ld between the dual-feed drains in place of the two halves and their centre resistor."""
-    text = swap(text, "xld0", f"xld0 comb DFD_L {end_cell}")
-    text = swap(text, "xld3", f"xld3 DFD_R comb {end_cell}")
-    text = swap(text, "xld1", f"xld1 DFD_L DFD_R {LD}")
-    text = swap(text, "xld2", "")
-    return swap(text, "xrc", "")
-
-
-def halves(text):
-    """Half sections at every line end (Lg/2 as a one-turn spiral of its own), no centre resistor."""
-    for instance, nodes in (("xlg0", "g_in gt1"), ("xlg2", "gt2 g_end")):
-        text = swap(text, instance, f"x{instance[1:]} {nodes} sub! inductor2 {spiral(0.155e-9)}")
-    return drain_line_whole(text, "ind_w6_s2p1_d44p82_n2")
+def with_spirals(text, scale=1.0, choke_h=None):
+    """The netlist with every spiral drawn by the model at its line's inductance times scale."""
+    for line, (instances, l_h, w_um, turns) in LINES.items():
+        if line == "choke":
+            l_h = choke_h or l_h
+        else:
+            l_h *= scale
+        d_um = inductor.diameter_for(l_h, w_um, 2.1, turns)
+        for instance in instances:
+            found = re.search(rf"(?m)^{instance} (\S+) (\S+) \S+$", text)
+            if found is None:
+                raise SystemExit(f"study: instance {instance} is not in {asdfda.NETLIST}")
+            text = text.replace(found.group(0), f"{instance} {found.group(1)} {found.group(2)} sub! inductor2 "
+                                                 f"w={w_um:g}e-6 s=2.1e-6 d={d_um:g}e-6 nr_r={turns}")
+    return text
 
 
 ATTEMPTS = {
-    "1 first": first,
-    "2 half sections": halves,
-    "3 centre resistor (the schematic)": lambda text: text,
+    # (netlist change, bias current A)
+    "0 each spiral at its line's inductance": (lambda text: with_spirals(text), 286e-6),
+    "1 bias up 8 %": (lambda text: with_spirals(text), 309e-6),
+    "2 line spirals x1.1": (lambda text: with_spirals(text, 1.1), 286e-6),
+    "3 line spirals x1.1, chokes 3.0 nH": (lambda text: with_spirals(text, 1.1, 3.0e-9), 286e-6),
+    "the schematic": (lambda text: text, 286e-6),
 }
 
 
 def main():
-    if set(library.SPIRAL_CELLS) < {LG, LINT, LD, HALF}:
-        raise SystemExit("study: a spiral cell of the attempts is not in the library")
+    OUT.mkdir(parents=True, exist_ok=True)
+    models = {bound: bounds.model_for(bound, OUT) for bound in bounds.BOUNDS}
     text = asdfda.netlist()
-    print("attempt | corner | " + " | ".join(ROWS))
-    for name, change in ATTEMPTS.items():
+    print("attempt | bound | " + " | ".join(ROWS) + " | corner of the least S21")
+    for name, (change, bias_a) in ATTEMPTS.items():
         netlist = change(text)
-        for corner in asdfda.CORNERS:
-            _, (figures, _) = run(asdfda.deck("sp", netlist, corner), kit=KIT_NAME, read=sparams.figures)
-            values = dict(figures)
-            print(f"{name} | {corner} | " + " | ".join(f"{values[row]:.2f}" for row in ROWS), flush=True)
+        for bound in bounds.BOUNDS:
+            values = {}
+            for corner in asdfda.CORNERS:
+                deck = asdfda.deck("sp", netlist, corner, models[bound])
+                if BIAS_LINE not in deck:
+                    raise SystemExit(f"study: the sp deck no longer sets the bias as '{BIAS_LINE}'")
+                deck = deck.replace(BIAS_LINE, f".param ibias_as_a={bias_a:g} ibias_df_a={bias_a:g}")
+                _, (figures, _) = spice.run(deck, kit=KIT_NAME, read=sparams.figures)
+                values[corner] = dict(figures)
+            worst = {row: WORST[row](values[corner][row] for corner in values) for row in ROWS}
+            corner = min(values, key=lambda key: values[key]["s21_min_db"])
+            print(f"{name} | {bound} | " + " | ".join(f"{worst[row]:.2f}" for row in ROWS) + f" | {corner}",
+                  flush=True)
 
 
 if __name__ == "__main__":

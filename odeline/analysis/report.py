@@ -381,7 +381,21 @@ def section_faults(devices, proposed, choice):
             f"value, {20 * math.log10(DF_HALVED_GAIN):.2f} dB across the band, a little less where the lighter "
             "gate line's cut-off helps at the upper edge. An entry that expects S21 under 8 dB catches the fault "
             "at every corner where the clean block's least S21 stands under "
-            f"{8 - 20 * math.log10(DF_HALVED_GAIN):.2f} dB, and misses where it stands over.", ""]
+            f"{8 - 20 * math.log10(DF_HALVED_GAIN):.2f} dB, and misses where it stands over.", "",
+            "### On the block re-centred at both substrate bounds", "",
+            "Written before the faults ran on the re-centred block (line spirals drawn 10 % over the lines' "
+            "inductance, chokes at 3.0 nH), whose least S21 over the five corners is 9.37 dB on the derived "
+            "substrate network (`python3 docs/asdfda/study.py`, the schematic's row). The equations above do not "
+            "see the spirals' realisation, so their figures stand; the runs of the two earlier designs weigh "
+            "with them.", "",
+            table(["entry", "prediction", "why"],
+                  [["cc_shorted_s21", "misses", "S21 rises with the dual-feed bias; it rose in both earlier runs"],
+                   ["cc_shorted_power", "catches", "the block draws well over 45 mW"],
+                   ["lint_scaled_amp", "catches", "0.96 and 0.86 dB at mean + 3 sigma in the two earlier runs"],
+                   ["lint_scaled_phase", "misses", "2.8 and 2.94 deg in the two earlier runs, under 5 deg"],
+                   ["df_halved_s21", "misses",
+                    "the equations' -2.50 dB would catch it under 10.50 dB, but the earlier runs lost 0.6 and "
+                    "0.71 dB only; 1.37 dB of margin is more than that"]]), ""]
 
 
 def write(out_path):

@@ -17,9 +17,9 @@ CORNERS = {
 }
 # line values as drawn in the schematic: inductance between taps (H) and the cells of each line
 LINE_CELLS = {
-    "lg": ("ind_w6_s2p1_d39p86_n2",),
-    "lint": ("ind_w8_s2p1_d66_n2",),
-    "ld": ("ind_w4_s2p1_d33p22_n2", "ind_w4_s2p1_d33p22_n2"),
+    "lg": ("ind_w6_s2p1_d43p7_n2",),
+    "lint": ("ind_w8_s2p1_d72p08_n2",),
+    "ld": ("ind_w4_s2p1_d36p34_n2", "ind_w4_s2p1_d36p34_n2"),
 }
 
 
@@ -41,7 +41,7 @@ def with_cells(text):
     return "\n".join([text, *includes])
 
 
-def deck(bench, text, corner):
+def deck(bench, text, corner, model=MODEL):
     """The deck of bench (build/benches/BENCH.sp, the cells' copies dropped) with the kit's corner, the
     inductor model and the block put in, as signoff puts them in."""
     if corner not in CORNERS:
@@ -52,6 +52,6 @@ def deck(bench, text, corner):
         raise DeckError(f"bench {bench}: {error}") from None
     mos, res, cap = CORNERS[corner]
     libraries = "\n".join([f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
-                           f".include {MODEL}"])
+                           f".include {model}"])
     title, body = bench_text.split("\n", 1)
     return f"{title}\n{libraries}\n{with_cells(text)}\n{body}"

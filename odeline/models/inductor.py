@@ -607,8 +607,10 @@ def substrate_lines():
     ]
 
 
-def library_text():
-    """The .lib: every element from the instance's w, s, d, nr_r (metres, turns) at simulation time."""
+def library_text(sub_short=False):
+    """The .lib: every element from the instance's w, s, d, nr_r (metres, turns) at simulation time;
+    sub_short sets the default bound of every instance that names none."""
+    check_bound(sub_short)
     values = stack_values()
     ladder = values.skin_ladder
     columns = {name: [(w_um, pairs[row][column]) for w_um, pairs in ladder]
@@ -633,7 +635,7 @@ def library_text():
         "* w s d: trace width, spacing, inner diameter across flats (m); nr_r: turns",
         "* shunt=0 drops the oxide, substrate and between-terminal C for an extracted netlist",
         "* sub_short=1 puts each oxide C straight onto sub, the bound of a substrate whose top is at ground",
-        ".subckt inductor2 p m sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 shunt=1 sub_short=0",
+        f".subckt inductor2 p m sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 shunt=1 sub_short={int(sub_short)}",
         "* Stack values read from the kit's stack file and rules",
         f".param mu0={_number(mu0)} eps0={_number(eps0)} twopi={_number(2 * math.pi)}",
         ".param", *stack_lines,

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {ind_w6_s2p1_d39p86_n2: Lg, 0.31 nH.
-A symmetric octagonal TopMetal2 spiral, w 6 um, s 2.1 um, inner diameter d 39.86 um, 2 turns,
+T {ind_w4_s2p1_d94_n4: the supply choke, 3.0 nH.
+A symmetric octagonal TopMetal2 spiral, w 4 um, s 2.1 um, inner diameter d 94 um, 4 turns,
 as drawn in odeline/primitives/spiral.py. The third terminal is the substrate under the spiral,
 sub! as on the rppd cells: the cell draws no tap, the block's substrate ties hold it at ground.
 The .subckt port order LA LB follows the order of the pin instances in this file.} -260 140 0 0 0.25 0.25 {}
@@ -13,10 +13,10 @@ C {devices/iopin.sym} 0 -80 3 0 {name=p1 lab=LA}
 C {devices/iopin.sym} 0 80 1 0 {name=p2 lab=LB}
 C {devices/lab_pin.sym} 80 30 2 0 {name=p3 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1
-w=6e-6
+w=4e-6
 s=2.1e-6
-d=39.86e-6
-nr_r=2
+d=94e-6
+nr_r=4
 m=1
 device=inductor2
 spiceprefix=X

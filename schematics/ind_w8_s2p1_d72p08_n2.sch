@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {ind_w8_s2p1_d66_n2: Lint, 0.52 nH.
-A symmetric octagonal TopMetal2 spiral, w 8 um, s 2.1 um, inner diameter d 66 um, 2 turns,
+T {ind_w8_s2p1_d72p08_n2: Lint, 0.572 nH.
+A symmetric octagonal TopMetal2 spiral, w 8 um, s 2.1 um, inner diameter d 72.08 um, 2 turns,
 as drawn in odeline/primitives/spiral.py. The third terminal is the substrate under the spiral,
 sub! as on the rppd cells: the cell draws no tap, the block's substrate ties hold it at ground.
 The .subckt port order LA LB follows the order of the pin instances in this file.} -260 140 0 0 0.25 0.25 {}
@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 80 30 2 0 {name=p3 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1
 w=8e-6
 s=2.1e-6
-d=66e-6
+d=72.08e-6
 nr_r=2
 m=1
 device=inductor2

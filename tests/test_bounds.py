@@ -1,0 +1,152 @@
+"""The block's figures at both substrate bounds"""
+import pytest
+
+from odeline.blocks import bounds
+from odeline.blocks.bounds import BoundsError
+
+LIMITS = """
+[[spec]]
+name = "s21_min_db"
+figure = "sp.s21_min_db"
+min = 8
+
+[[spec]]
+name = "s22_max_db"
+figure = "sp.s22_max_db"
+max = -6
+
+[[spec]]
+name = "s21_min_db_mc"
+figure = "sp.s21_min_db"
+min = 8
+samples = 40
+
+[[spec]]
+name = "nf_max_db"
+figure = "noise.nf_max_db"
+max = 7
+
+[[spec]]
+name = "s21_min_22g_db"
+figure = "sp.s21_min_22g_db"
+min = 10
+stretch = true
+"""
+ROWS = bounds.binding_rows(LIMITS)
+
+
+def figures(s21_shorted=(9.0, 8.5), s22_shorted=(-7.0, -6.5)):
+    """{(bound, corner, bench): figures} at two corners, the derived bound 1 dB better than the shorted."""
+    table = {}
+    for bound in bounds.BOUNDS:
+        for index, corner in enumerate(("typical", "slow")):
+            offset = 1.0 if bound == "derived" else 0.0
+            table[(bound, corner, "sp")] = {"s21_min_db": s21_shorted[index] + offset,
+                                            "s22_max_db": s22_shorted[index] - offset}
+            table[(bound, corner, "split")] = {"amp_imbalance_db": 0.0}
+    return table
+
+
+def test_binding_rows_are_the_corner_rows_of_sp_and_split():
+    print(f"binding rows: {ROWS}")
+    assert ROWS == {"s21_min_db": ("sp", "s21_min_db", 8, None), "s22_max_db": ("sp", "s22_max_db", None, -6)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]\nname = 1", "limits"),
+    ('[[spec]]\nname = "x"\nfigure = "sp.x"\n', "neither min nor max"),
+    ('[[spec]]\nname = "x"\nfigure = "noise.x"\nmax = 1\n', "no binding row"),
+])
+def test_garbled_or_empty_limits_fail(text, message):
+    with pytest.raises(BoundsError, match=message):
+        bounds.binding_rows(text)
+
+
+@pytest.mark.parametrize("values", [{"a": 8.2, "b": 8.9}, {"b": 8.9, "a": 8.2}])
+def test_worst_of_a_least_row_is_the_least_in_either_order(values):
+    assert bounds.worst(values, 8, None) == (8.2, "a")
+
+
+@pytest.mark.parametrize("values", [{"a": -6.4, "b": -7.1}, {"b": -7.1, "a": -6.4}])
+def test_worst_of_a_greatest_row_is_the_greatest_in_either_order(values):
+    assert bounds.worst(values, None, -6) == (-6.4, "a")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(BoundsError):
+        bounds.worst({}, 8, None)
+
+
+def test_limit_just_past():
+    assert bounds.met(8.0, 8, None) and not bounds.met(7.999, 8, None)
+    assert bounds.met(-6.0, None, -6) and not bounds.met(-5.999, None, -6)
+
+
+def test_all_met_and_nothing_listed_passes():
+    judged, errors = bounds.judge(ROWS, figures(), set())
+    print("\n".join(str(line) for line in judged))
+    assert errors == []
+    assert ("s21_min_db", "shorted", 8.5, "slow", "met") in judged
+
+
+def test_shorted_miss_not_listed_fails():
+    _, errors = bounds.judge(ROWS, figures(s21_shorted=(9.0, 7.9)), set())
+    assert len(errors) == 1 and "miss:bound_s21_min_db" in errors[0]
+
+
+def test_shorted_miss_listed_passes():
+    judged, errors = bounds.judge(ROWS, figures(s22_shorted=(-5.9, -6.5)), {"s22_max_db"})
+    assert errors == []
+    assert ("s22_max_db", "shorted", -5.9, "typical", "missed, listed") in judged
+
+
+def test_listed_row_that_is_met_fails():
+    _, errors = bounds.judge(ROWS, figures(), {"s21_min_db"})
+    assert len(errors) == 1 and "remove the row" in errors[0]
+
+
+def test_derived_miss_is_printed_for_signoff_to_judge():
+    judged, errors = bounds.judge(ROWS, figures(s21_shorted=(6.5, 8.5)), {"s21_min_db"})
+    assert ("s21_min_db", "derived", 7.5, "typical", "missed (signoff judges it)") in judged
+    assert errors == []
+
+
+def test_missing_figure_fails():
+    table = figures()
+    del table[("shorted", "slow", "sp")]["s22_max_db"]
+    with pytest.raises(BoundsError, match="no figure s22_max_db"):
+        bounds.judge(ROWS, table, set())
+
+
+def test_missing_run_fails():
+    table = figures()
+    del table[("derived", "typical", "sp")]
+    with pytest.raises(BoundsError, match="typical, derived"):
+        bounds.judge(ROWS, table, set())
+
+
+def test_listed_misses_read_from_pending():
+    text = "# comment\nmiss:bound_s22_max_db  S22 -5.9 dB at the shorted bound\nmiss:other  x\nasdfda:spec:x  y\n"
+    assert bounds.listed_bound_misses(text) == {"s22_max_db"}
+
+
+def test_table_holds_every_figure_and_verdict():
+    table = figures()
+    judged, _ = bounds.judge(ROWS, table, set())
+    text = bounds.table_text(ROWS, table, judged)
+    print(text)
+    assert "| shorted | slow | 8.5 | -6.5 |" in text
+    assert "| s21_min_db | at least 8 | shorted | 8.5 | slow | met |" in text
+
+
+def test_shorted_model_sets_the_bound_by_default(tmp_path):
+    path = bounds.model_for("shorted", tmp_path)
+    text = path.read_text()
+    assert "sub_short=1\n" in text.split(".subckt inductor2", 1)[1].split("\n", 1)[0] + "\n"
+    assert bounds.model_for("derived", tmp_path) == bounds.asdfda.MODEL
+
+
+@pytest.mark.parametrize("bound", [1, "1", None])
+def test_model_bound_must_be_true_or_false(bound):
+    with pytest.raises(ValueError):
+        bounds.inductor.library_text(sub_short=bound)

@@ -108,12 +108,12 @@ kit's `.spiceinit` (`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`), with `
 | `rppd_w12_l2p04` | 50 ohm input gate-line termination | PLUS MINUS |
 | `rppd_w6_l2p275` | 110 ohm idle drain-line termination | PLUS MINUS |
 | `rppd_w2_l38p42` | 5 kohm gate-bias resistor of the dual-feed gates | PLUS MINUS |
-| `ind_w6_s2p1_d39p86_n2` | Lg, 0.31 nH: TopMetal2 spiral, w 6 um, s 2.1 um, inner diameter 39.86 um, 2 turns | LA LB |
-| `ind_w8_s2p1_d66_n2` | Lint, 0.52 nH: w 8 um, d 66 um, 2 turns | LA LB |
+| `ind_w6_s2p1_d43p7_n2` | Lg, 0.341 nH: TopMetal2 spiral, w 6 um, s 2.1 um, inner diameter 43.7 um, 2 turns | LA LB |
+| `ind_w8_s2p1_d72p08_n2` | Lint, 0.572 nH: w 8 um, d 72.08 um, 2 turns | LA LB |
 | `ind_w8_s2p1_d86p56_n2` | Ld, 0.70 nH: w 8 um, d 86.56 um, 2 turns | LA LB |
-| `ind_w4_s2p1_d108p02_n4` | supply choke, 3.5 nH: w 4 um, d 108.02 um, 4 turns | LA LB |
-| `ind_w4_s2p1_d33p22_n2` | half section, 0.26 nH: w 4 um, d 33.22 um, 2 turns | LA LB |
-| `ind_w6_s2p1_d44p82_n2` | dual-feed drain line end, 0.35 nH: w 6 um, d 44.82 um, 2 turns | LA LB |
+| `ind_w4_s2p1_d94_n4` | supply choke, 3.0 nH: w 4 um, d 94 um, 4 turns | LA LB |
+| `ind_w4_s2p1_d36p34_n2` | half section, 0.286 nH: w 4 um, d 36.34 um, 2 turns | LA LB |
+| `ind_w6_s2p1_d49p04_n2` | dual-feed drain line end, 0.385 nH: w 6 um, d 49.04 um, 2 turns | LA LB |
 | `nmos_f2_w1p25_l0p13_m1` | bias reference: 2 fingers x 1.25 um, L 0.13 um, diode-connected in the amplifier | D G S B |
 | `rppd_w6_l3p2` | 150 ohm resistor at the centre of the dual-feed drain line | PLUS MINUS |
 | `guard_ring_17p88x3p89_r0p36` | the active-split device's substrate ring standing alone (DRC; its LVS is a 'tool:' row, `make check-ring` stands in) | VSS |
