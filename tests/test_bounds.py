@@ -150,3 +150,23 @@ def test_shorted_model_sets_the_bound_by_default(tmp_path):
 def test_model_bound_must_be_true_or_false(bound):
     with pytest.raises(ValueError):
         bounds.inductor.library_text(sub_short=bound)
+
+
+@pytest.mark.parametrize("order", [("typical", "slow"), ("slow", "typical")])
+def test_stretch_table_takes_the_worst_in_either_order(order):
+    figures = {}
+    for bound in bounds.BOUNDS:
+        for corner in order:
+            low = corner == "slow"
+            for bench, figure, temp, _ in bounds.STRETCH.values():
+                figures.setdefault((bound, corner, bench, temp), {})[figure] = 1.0 if low else 2.0
+    text = bounds.stretch_text(figures, list(order))
+    print(text)
+    assert "| nf_max_db | shorted | 2 | typical |" in text
+    assert "| op1db_min_dbm | derived | 1 | slow |" in text
+    assert "| s21_min_db at 125 C | shorted | 1 | slow |" in text
+
+
+def test_stretch_table_without_a_run_fails():
+    with pytest.raises(KeyError):
+        bounds.stretch_text({}, ["typical"])

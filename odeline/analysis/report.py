@@ -435,8 +435,8 @@ def write(out_path):
     tail = ["## What was run and what was not", "",
             f"Run: `{COMMAND}` at commit {commit}, ngspice with the kit's typical, slow and fast MOS corners (the "
             "power split also at the two crossed ones), 27 C, one thread per run. Not run here: mismatch, the "
-            "schematic of the amplifier, the spiral model, any layout. The comparison of the equations with the "
-            "schematic's S21 waits for the schematic and stays open in `signoff/pending` (analysis:tracking).", ""]
+            "schematic of the amplifier, the spiral model, any layout. `tests/test_block_tracking.py` compares the "
+            "equations with the schematic's S21; its miss stays open in `signoff/pending` (analysis:tracking).", ""]
     out_path.write_text("\n".join(head + body + tail))
     progress(f"wrote {out_path}")
 

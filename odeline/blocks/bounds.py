@@ -10,7 +10,7 @@ from pathlib import Path
 from odeline import spice
 from odeline.blocks import asdfda
 from odeline.models import inductor
-from odeline.rf import sparams, split
+from odeline.rf import noise, p1db, sparams, split
 from odeline.tech import KIT_NAME, KitError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,6 +20,17 @@ OUT = ROOT / "build" / "bounds"
 # spiral substrate: the network derived from the stack, or its top held at ground
 BOUNDS = {"derived": False, "shorted": True}
 BENCHES = {"sp": sparams.figures, "split": split.figures}
+# stretch figures, printed only: (bench, figure, temperature C or None, least is worst)
+STRETCH = {
+    "s21_min_22g_db": ("sp", "s21_min_22g_db", None, True),
+    "nf_max_db": ("noise", "nf_max_db", None, False),
+    "op1db_min_dbm": ("p1db", "op1db_min_dbm", None, True),
+    "gd_ripple_ps": ("sp", "gd_ripple_ps", None, False),
+    "mu_min": ("sp", "mu_min", None, True),
+    "s21_min_db at -40 C": ("sp", "s21_min_db", -40, True),
+    "s21_min_db at 125 C": ("sp", "s21_min_db", 125, True),
+}
+STRETCH_BENCHES = {"sp": sparams.figures, "noise": noise.figures, "p1db": p1db.figures}
 SHORTED_MODEL = "inductor2_shorted.lib"
 MISS_PREFIX = "miss:bound_"
 
@@ -151,6 +162,40 @@ def run_all(netlist, corners, models, jobs, progress=print):
         return dict(pool.map(one, tasks))
 
 
+def run_stretch(netlist, corners, models, jobs, progress=print):
+    """{(bound, corner, bench, temperature): {figure: value}} of the stretch rows' runs."""
+    tasks = sorted({(bound, corner, bench, temp) for bound in BOUNDS for corner in corners
+                    for bench, _, temp, _ in STRETCH.values()}, key=str)
+
+    def one(task):
+        bound, corner, bench, temp = task
+        started = time.monotonic()
+        deck = asdfda.deck(bench, netlist, corner, models[bound])
+        if temp is not None:
+            title, body = deck.split("\n", 1)
+            deck = f"{title}\n.temp {temp}\n{body}"
+        _, (printed, _) = spice.run(deck, kit=KIT_NAME, read=STRETCH_BENCHES[bench], timeout_s=900)
+        progress(f"bounds: {bench} at {corner}, {temp if temp is not None else 27} C, {bound} bound, "
+                 f"{time.monotonic() - started:.1f} s")
+        return task, dict(printed)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, tasks))
+
+
+def stretch_text(figures, corners):
+    """Markdown: the worst of each stretch row over the corners at each bound."""
+    parts = ["# AS-DFDA stretch rows at both substrate bounds (printed only)", "",
+             "| row | bound | worst | where |", "|---|---|---|---|"]
+    for row, (bench, figure, temp, least_is_worst) in STRETCH.items():
+        for bound in BOUNDS:
+            values = {corner: figures[(bound, corner, bench, temp)][figure] for corner in corners}
+            pick = min if least_is_worst else max
+            corner = pick(values, key=values.get)
+            parts.append(f"| {row} | {bound} | {values[corner]:.4g} | {corner} |")
+    return "\n".join(parts) + "\n"
+
+
 def cores():
     return len(os.sched_getaffinity(0))
 
@@ -160,6 +205,8 @@ def main(argv=None):
                                      description="The block's sp and split figures at both substrate bounds.")
     parser.add_argument("--out", type=Path, default=OUT, help=f"folder of the table (default {OUT})")
     parser.add_argument("--jobs", type=int, default=cores(), help="ngspice runs at a time (default: the cores)")
+    parser.add_argument("--stretch", action="store_true",
+                        help="also run the stretch rows (noise, P1dB, -40 and 125 C) into stretch.md")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")
@@ -181,6 +228,15 @@ def main(argv=None):
     if errors:
         return 1
     print(f"bounds: wrote {arguments.out / 'table.md'}; every shorted-bound miss is listed in signoff/pending")
+    if arguments.stretch:
+        try:
+            stretch = run_stretch(asdfda.netlist(), list(asdfda.CORNERS), models, arguments.jobs)
+        except (asdfda.DeckError, spice.SpiceError, KitError, OSError, ValueError) as error:
+            print(f"bounds FAIL: stretch rows: {error}", flush=True)
+            return 1
+        text = stretch_text(stretch, list(asdfda.CORNERS))
+        (arguments.out / "stretch.md").write_text(text)
+        print(text, end="")
     return 0
 
 

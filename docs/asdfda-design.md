@@ -167,3 +167,88 @@ asked), S21 at 125 C 6.80 dB (8 asked), mu 1.005 (met).
 The faults of the same run: cc_shorted_s21 still misses (least S21 rises to 10.66 dB),
 cc_shorted_power catches (54.0 to 71.7 mW), lint_scaled_amp catches (0.86 dB), lint_scaled_phase
 misses (2.94 deg), df_halved_s21 misses (least S21 8.11 dB, over the 8 dB row by 0.11 dB).
+
+## Re-centring at both substrate bounds
+
+The spirals' substrate lies between two bounds: the network derived from the vendor's stack
+(the model's default, which signoff's rows use) and the substrate's top held at ground (the
+model's `sub_short=1`). `make bounds` runs the `sp` and `split` benches at the five corners at
+both bounds and writes `build/bounds/table.md`; CI runs it as its own stage. It fails when a
+binding row misses at the shorted bound and `signoff/pending` has no `miss:bound_ROW` row for it.
+
+### Attempts
+
+Each attempt is a variant of the schematic's netlist, simulated with the `sp` bench at the five
+corners at both bounds: `python3 docs/asdfda/study.py` at commit c3bd8bb. The figures are the
+worst over the five corners; the least S21 falls at the slow MOS, fast passives corner in every
+attempt.
+
+| attempt | what changed and why | bound | S21 min, dB | S11 max, dB | S22 max, dB | Pdc, mW | K min |
+|---|---|---|---|---|---|---|---|
+| 0 | each spiral drawn at its line's inductance by the mended model | derived | 8.81 | -9.81 | -8.90 | 38.47 | 4.05 |
+| | | shorted | 8.08 | -9.52 | -7.20 | 38.47 | 4.55 |
+| 1 | both bias currents up 8 %, to 309 uA: more gm | derived | 9.11 | -9.68 | -8.71 | 41.29 | 3.93 |
+| | | shorted | 8.40 | -9.40 | -7.08 | 41.29 | 4.41 |
+| 2 | every line spiral drawn 10 % over its line's inductance: the spiral's L falls 5 to 9 % towards the band and its own C loads the line | derived | 9.30 | -10.15 | -8.58 | 38.47 | 3.85 |
+| | | shorted | 8.61 | -9.80 | -6.95 | 38.47 | 4.36 |
+| 3 | attempt 2 with the chokes at 3.0 nH in place of 3.5 nH: less turn length, a self-resonance above the band at both bounds | derived | 9.37 | -9.91 | -8.90 | 38.51 | 3.83 |
+| | | shorted | 8.69 | -9.57 | -7.29 | 38.51 | 4.32 |
+
+Attempt 1 was set aside: it gains less than attempts 2 and 3 at both bounds and spends 2.8 mW
+more, which leaves the power row 8 % under its limit at the fast corner where attempt 3 leaves
+14 %. Attempt 3 is the schematic: the line spirals Lg 0.341, Lint 0.572, half
+section 0.286 and dual-feed drain end 0.385 nH, the chokes 3.0 nH (`docs/primitives.md`,
+"Spiral inductors"); the study's row "the schematic" prints the same figures as attempt 3.
+Topology, Table 1's device sizes at L 0.13 um and the bias are unchanged.
+
+### Results of the re-centred block
+
+Binding rows on the schematic. Derived bound: `signoff run signoff/asdfda.toml` at d3389c9 (the
+corner rows and the 40 mismatch samples at the typical corner). Shorted bound: `make bounds` at
+c3bd8bb (the five corners; mismatch is not run at this bound).
+
+| row | limit | derived, worst | where | shorted, worst | where |
+|---|---|---|---|---|---|
+| least S21, 3-15 GHz | at least 8 dB | 9.37 dB | slow MOS, fast passives | 8.69 dB | slow MOS, fast passives |
+| greatest S11, 3-15 GHz | at most -8 dB | -9.91 dB | fast MOS, slow passives | -9.57 dB | fast MOS, slow passives |
+| greatest S22, 3-15 GHz | at most -6 dB | -8.90 dB | fast MOS, slow passives | -7.29 dB | fast MOS, slow passives |
+| DC power | at most 45 mW | 38.51 mW | fast | 38.51 mW | fast |
+| least K, 0.1-40 GHz | at least 1 | 3.83 | fast MOS, slow passives | 4.32 | fast MOS, slow passives |
+| amplitude imbalance, mean + 3 sigma | at most 0.5 dB | 0.070 dB | typical, 40 samples | | |
+| phase imbalance, mean + 3 sigma | at most 5 deg | 0.79 deg | typical, 40 samples | | |
+| least S21 over 40 samples | at least 8 dB | 10.28 dB | typical | | |
+| greatest S11 over 40 samples | at most -8 dB | -11.06 dB | typical | | |
+| greatest S22 over 40 samples | at most -6 dB | -9.48 dB | typical | | |
+| DC power over 40 samples | at most 45 mW | 39.12 mW | typical | | |
+| least K over 40 samples | at least 1 | 4.13 | typical | | |
+
+Every binding row holds at both bounds. At the derived bound the margins are 1.37 dB on S21,
+1.91 dB on S11 and 2.90 dB on S22; at the shorted bound 0.69, 1.57 and 1.29 dB. No
+`miss:bound_` row is listed.
+
+Stretch rows, printed only: `python3 -m odeline.blocks.bounds --stretch` at c3bd8bb (the
+project's own decks; at the derived bound they print the same worst figures as signoff's run).
+
+| stretch row | asked | derived, worst | shorted, worst |
+|---|---|---|---|
+| least S21, 3-22 GHz | at least 10 dB | 6.14 dB | 4.91 dB |
+| greatest noise figure, 3-15 GHz | at most 7 dB | 6.87 dB | 6.77 dB |
+| least output P1dB at 3, 9, 15 GHz | at least 5 dBm | 3.37 dBm | 3.61 dBm |
+| group delay ripple, 3-15 GHz | at most 20 ps | 80.5 ps | 95.0 ps |
+| least mu, 0.1-40 GHz | at least 1 | 1.005 | 1.005 |
+| least S21 at -40 C | at least 8 dB | 10.45 dB | 9.81 dB |
+| least S21 at 125 C | at least 8 dB | 7.35 dB | 6.60 dB |
+
+### Faults on the re-centred block
+
+Predicted in `docs/analysis.md` ("On the block re-centred at both substrate bounds", at
+d3389c9, before the run); run by `signoff run signoff/asdfda.toml` at d3389c9. Every entry fell
+as predicted.
+
+| entry | predicted | result |
+|---|---|---|
+| cc_shorted_s21 | misses | missed: least S21 rises to 11.08 dB (clean 9.37) |
+| cc_shorted_power | catches | caught: 54.4 to 72.4 mW |
+| lint_scaled_amp | catches | caught: 1.04 dB at mean + 3 sigma |
+| lint_scaled_phase | misses | missed: 2.84 deg at mean + 3 sigma |
+| df_halved_s21 | misses | missed: least S21 8.76 dB, down 0.61 dB |

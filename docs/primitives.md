@@ -27,8 +27,8 @@ antenna rules not run, as signoff notes), lvs on the nineteen cells that hold a 
 all. The figures of the first twelve cells are from 835b0ae and the two cells that the
 amplifier added (nmos_f2_w1p25_l0p13_m1, rppd_w6_l3p2) from 413ce26, each run
 `CI=true HOME=$(mktemp -d) bash .ci/run`; values.csv is the same at all of them as at 835b0ae.
-The six spirals, resized with the mended model, are from `signoff run signoff/primitives.toml`
-on the tree committed as 7a1f607. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
+The six spirals, resized with the mended model and re-centred, are from `signoff run
+signoff/primitives.toml` at d3389c9. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
 device); `make check-ring` stands in and passes.
 
 | cell | area, um2 | parasitics extracted |
@@ -46,12 +46,12 @@ device); `make check-ring` stands in and passes.
 | rppd_w6_l2p275 | 29.3 | R and C |
 | rppd_w2_l38p42 | 97.7 | R and C |
 | rppd_w6_l3p2 | 35.2 | R and C |
-| ind_w6_s2p1_d39p86_n2 | 16527 | own netlist, 44.0 fF |
-| ind_w8_s2p1_d66_n2 | 26471 | own netlist, 72.5 fF |
+| ind_w6_s2p1_d43p7_n2 | 17530 | own netlist, 46.8 fF |
+| ind_w8_s2p1_d72p08_n2 | 28486 | own netlist, 77.3 fF |
 | ind_w8_s2p1_d86p56_n2 | 33584 | own netlist, 88.7 fF |
-| ind_w4_s2p1_d108p02_n4 | 45420 | own netlist, 113.1 fF |
-| ind_w4_s2p1_d33p22_n2 | 12978 | own netlist, 32.2 fF |
-| ind_w6_s2p1_d44p82_n2 | 17827 | own netlist, 47.6 fF |
+| ind_w4_s2p1_d94_n4 | 39641 | own netlist, 101.4 fF |
+| ind_w4_s2p1_d36p34_n2 | 13698 | own netlist, 34.4 fF |
+| ind_w6_s2p1_d49p04_n2 | 18972 | own netlist, 50.8 fF |
 | guard_ring_17p88x3p89_r0p36 | 87.1 | C |
 
 The spirals' wiring C is the pex figure of their own extracted netlists (the leads' plate C and
@@ -150,16 +150,19 @@ shunt network beside it as elements (each terminal's oxide C to a node of its ow
 R and C from there to `sub!`, the underpass C across the terminals), and the two leads' R and C.
 `python3 -m odeline.extract.spiral_netlist --sub-short` writes the grounded-top bound instead.
 
-Each spiral is sized by the model's `diameter_for` to its line's inductance at low frequency:
+Each spiral is sized by the model's `diameter_for` at low frequency. The line spirals stand
+10 % over their lines' inductance, which holds each line's impedance with the spirals' own C and
+their L falling towards the band (`docs/asdfda-design.md`, "Re-centring at both substrate
+bounds"); Ld is the library's whole dual-feed drain section, which the block does not use.
 
-| cell | use | inductance, nH | w, um | d, um | turns |
-|---|---|---|---|---|---|
-| ind_w6_s2p1_d39p86_n2 | Lg | 0.31 | 6 | 39.86 | 2 |
-| ind_w8_s2p1_d66_n2 | Lint | 0.52 | 8 | 66.00 | 2 |
-| ind_w8_s2p1_d86p56_n2 | Ld | 0.70 | 8 | 86.56 | 2 |
-| ind_w4_s2p1_d108p02_n4 | supply choke | 3.5 | 4 | 108.02 | 4 |
-| ind_w4_s2p1_d33p22_n2 | half section | 0.26 | 4 | 33.22 | 2 |
-| ind_w6_s2p1_d44p82_n2 | dual-feed drain line end | 0.35 | 6 | 44.82 | 2 |
+| cell | use | line's inductance, nH | drawn for, nH | w, um | d, um | turns |
+|---|---|---|---|---|---|---|
+| ind_w6_s2p1_d43p7_n2 | Lg | 0.31 | 0.341 | 6 | 43.70 | 2 |
+| ind_w8_s2p1_d72p08_n2 | Lint | 0.52 | 0.572 | 8 | 72.08 | 2 |
+| ind_w8_s2p1_d86p56_n2 | Ld | 0.70 | 0.70 | 8 | 86.56 | 2 |
+| ind_w4_s2p1_d94_n4 | supply choke | | 3.0 | 4 | 94.00 | 4 |
+| ind_w4_s2p1_d36p34_n2 | half section | 0.26 | 0.286 | 4 | 36.34 | 2 |
+| ind_w6_s2p1_d49p04_n2 | dual-feed drain line end | 0.35 | 0.385 | 6 | 49.04 | 2 |
 
 All have s 2.1 um.
 
@@ -167,54 +170,54 @@ Bench `benches/tb_ind.sch` (no row judges it): LA driven with 1 V AC, LB and the
 ground, Z = 1/Y11, swept from 1 to 100 GHz in 1 GHz steps. L = Im(Z)/omega and Q = Im(Z)/Re(Z);
 the self-resonance is where Im(Y) turns positive. The model has no process corners, so every
 corner prints the same figures. Run: `signoff sim signoff/primitives.toml ind --corner typical`
-at 91fd9f0, at the derived substrate network.
+at d3389c9, at the derived substrate network.
 
 | cell | use | L, nH at 1 / 5 / 10 / 20 GHz | Q at 1 / 5 / 10 / 20 GHz | self-resonance, GHz |
 |---|---|---|---|---|
-| ind_w6_s2p1_d39p86_n2 | Lg | 0.307 / 0.288 / 0.284 / 0.289 | 1.5 / 5.4 / 9.5 / 15.6 | above 100 |
-| ind_w8_s2p1_d66_n2 | Lint | 0.513 / 0.485 / 0.487 / 0.521 | 2.6 / 8.7 / 14.6 / 21.1 | 65.3 |
+| ind_w6_s2p1_d43p7_n2 | Lg | 0.337 / 0.317 / 0.314 / 0.320 | 1.6 / 5.7 / 9.9 / 16.2 | above 100 |
+| ind_w8_s2p1_d72p08_n2 | Lint | 0.564 / 0.534 / 0.538 / 0.584 | 2.7 / 9.0 / 15.0 / 21.0 | 60.7 |
 | ind_w8_s2p1_d86p56_n2 | Ld | 0.691 / 0.658 / 0.668 / 0.750 | 3.0 / 9.7 / 15.7 / 20.2 | 52.0 |
-| ind_w4_s2p1_d108p02_n4 | supply choke | 3.49 / 3.58 / 4.26 / 17.2 | 2.9 / 8.7 / 9.1 / 1.4 | 21.5 |
-| ind_w4_s2p1_d33p22_n2 | half section | 0.258 / 0.244 / 0.239 / 0.239 | 0.8 / 3.3 / 5.8 / 9.9 | above 100 |
-| ind_w6_s2p1_d44p82_n2 | dual-feed drain line end | 0.346 / 0.326 / 0.322 / 0.329 | 1.6 / 5.8 / 10.0 / 16.3 | 99.5 |
+| ind_w4_s2p1_d94_n4 | supply choke | 2.99 / 3.03 / 3.43 / 8.31 | 2.7 / 8.5 / 10.1 / 4.1 | 24.3 |
+| ind_w4_s2p1_d36p34_n2 | half section | 0.284 / 0.269 / 0.264 / 0.265 | 0.9 / 3.5 / 6.1 / 10.4 | above 100 |
+| ind_w6_s2p1_d49p04_n2 | dual-feed drain line end | 0.381 / 0.359 / 0.356 / 0.365 | 1.7 / 6.0 / 10.5 / 16.8 | 92.6 |
 
 The five line inductors stay inductive from 3 to 22 GHz. The choke does not: the model puts its
-resonance at 21.5 GHz on the derived substrate, and the reference network below at 19.4 GHz, or
-14.6 GHz if the substrate's top is held at ground, inside the 3-15 GHz band.
+resonance at 24.3 GHz on the derived substrate, and the reference network below at 22.3 GHz, or
+16.8 GHz if the substrate's top is held at ground, above the 3-15 GHz band at both.
 
 ### The model against calculations of its own
 
 L: a Greenhouse partial-inductance sum over the straight segments read from each drawn GDS
 (`tests/test_spiral.py`, 10 % allowed) against the model's series L at low frequency: within 0.2
-to 2.7 % on the six drawn spirals at 7a1f607 (`make test`). A filament solve of each drawn spiral
-(`tests/test_l_fit.py`, 5 % allowed at 1, 5, 10 and 20 GHz) puts the filament L at 0.972 to
-1.037 times the model's; at 1 MHz the model stands 1.6 to 3.7 % over the filament L, a listed
-miss (`miss:model_low_frequency_l`).
+to 3.0 % on the six drawn spirals. A filament solve of each drawn spiral (`tests/test_l_fit.py`, 5 % allowed at 1, 5,
+10 and 20 GHz) puts the filament L at 0.969 to 1.034 times the model's at d3389c9; at 1 MHz the
+model stands 1.7 to 4.0 % over the filament L, a listed miss (`miss:model_low_frequency_l`).
 
 R, Q and self-resonance: the model against a reference network built from the filament solve's
 series R and L of the drawn spiral (`odeline/models/filament.py`), the shunt of a 2-D field solve
 of the spiral's turns side by side (`odeline/models/field_c.py`: over the derived substrate,
 sigma + j omega eps in both silicon layers, or with the substrate's top at ground), half at each
 terminal, and the field-solved C between neighbouring turns across the terminals. Run: commit
-91fd9f0, `python3 -m pytest -q -s tests/test_model_second_calculations.py` (10 x 5 filaments a
+d3389c9, `python3 -m pytest -q -s tests/test_model_second_calculations.py` (10 x 5 filaments a
 segment for R, 120 x 120 mesh, within 1.5 % of the solvers' default counts).
 
 | cell | L at 10 GHz, model / filament, nH | series R at 10 GHz, model / filament, ohm | Q at 10 GHz, model / reference, derived | self-resonance, model / reference, derived, GHz | self-resonance, model / reference, grounded top, GHz |
 |---|---|---|---|---|---|
-| ind_w6_s2p1_d39p86_n2 | 0.2817 / 0.2919 | 1.834 / 1.465 | 9.51 / 10.58 | 120.4 / 104.4 | 91.5 / 84.0 |
-| ind_w8_s2p1_d66_n2 | 0.4751 / 0.4911 | 1.920 / 1.702 | 14.69 / 16.26 | 71.0 / 62.1 | 52.9 / 48.9 |
+| ind_w6_s2p1_d43p7_n2 | 0.3105 / 0.3208 | 1.927 / 1.542 | 9.94 / 11.09 | 111.5 / 95.8 | 84.5 / 77.1 |
+| ind_w8_s2p1_d72p08_n2 | 0.5237 / 0.5408 | 2.036 / 1.798 | 15.10 / 16.74 | 65.8 / 57.0 | 48.9 / 44.8 |
 | ind_w8_s2p1_d86p56_n2 | 0.6435 / 0.6635 | 2.313 / 2.033 | 15.80 / 17.51 | 55.9 / 47.4 | 41.2 / 37.4 |
-| ind_w4_s2p1_d108p02_n4 | 3.3365 / 3.3428 | 11.871 / 8.151 | 9.31 / 9.71 | 22.2 / 19.4 | 15.7 / 14.6 |
-| ind_w4_s2p1_d33p22_n2 | 0.2382 / 0.2443 | 2.577 / 1.601 | 5.77 / 6.47 | 159.6 / 131.0 | 122.2 / 108.1 |
-| ind_w6_s2p1_d44p82_n2 | 0.3190 / 0.3294 | 1.955 / 1.565 | 10.06 / 11.23 | 109.2 / 93.6 | 82.7 / 75.3 |
+| ind_w4_s2p1_d94_n4 | 2.8548 / 2.8549 | 10.847 / 7.302 | 10.21 / 11.08 | 25.3 / 22.3 | 17.9 / 16.8 |
+| ind_w4_s2p1_d36p34_n2 | 0.2627 / 0.2683 | 2.680 / 1.684 | 6.11 / 6.85 | 147.5 / 120.2 | 112.7 / 99.3 |
+| ind_w6_s2p1_d49p04_n2 | 0.3516 / 0.3623 | 2.057 / 1.649 | 10.50 / 11.73 | 101.1 / 85.9 | 76.3 / 69.1 |
 
 The series R here leaves out the leads and the vias on both sides. With them, R holds within
 25 % of the filament solve (7 to 19 % over). Q holds within 15 % at both bounds (the model 4 to
 11 % under, from its higher R). The self-resonance misses the 10 % allowed on all six at the
-derived substrate (14 to 22 % over) and on Ld and the half section with the top grounded (10.3
-and 13.0 %): the model's C between its terminals holds the underpass overlaps only (1.40 to
-2.49 fF) where the field gives 2.74 to 7.17 fF between neighbouring turns, and with that C in its
-place the model falls within 0.8 % of the reference. Both are listed misses in `signoff/pending`.
+derived substrate (14 to 23 % over) and on Ld, the half section and the dual-feed drain end with
+the top grounded (10.3, 13.5 and 10.4 %): the model's C between its terminals holds the underpass
+overlaps only (0.62 to 2.49 fF) where the field gives 2.97 to 7.17 fF between neighbouring turns;
+with that C in its place the model fell within 0.8 % of the reference on the sizes before the
+re-centring. Both are listed misses in `signoff/pending`.
 The model's oxide C per length agrees with the field solve of the band it stands for within
 0.4 %. A model without its loss ladder misses the filament R by 13.5 to 34.6 %, so the comparison
 sees the ladder.
@@ -222,9 +225,7 @@ sees the ladder.
 The substrate network per length is derived from the stack of IHP Open PDK, openEMS example for
 SG13G2 (stack of the 2 nH octagon test case): 3.75 um of 20 ohm cm over 280 um of 50 ohm cm,
 back side at ground, fitted over 1 to 40 GHz (`models/substrate_network.csv`, `make substrate`).
-On the block's schematic at the derived network the least S21 over 3-15 GHz is 8.81 dB, at the
-slow MOS, fast passives corner (`signoff run signoff/asdfda.toml` on the tree committed as
-7a1f607); the block's re-centring at both bounds is for the next step of the design.
+The block's figures at both bounds are in `docs/asdfda-design.md`.
 
 ## MOS cells: fT after extraction (bench mos)
 
