@@ -323,10 +323,12 @@ Severity, from what each failing case states:
      - ``tests/test_spiral_netlist.py::test_split_form_equals_the_full_model_in_python`` and
        ``::test_split_form_equals_the_full_model_in_ngspice`` at both bounds. For the block,
        to be written by *Own extractor, part 1: devices, connectivity, R and C of every net
-       from klayout.db*, build item 3, and *The AS-DFDA re-centred on the mended spiral model,
-       at both substrate bounds* (``make bounds``).
+       from klayout.db*, build item 3. The block on the schematic: ``make bounds``, a stage of
+       ``.ci/run``.
      - Spirals passed at 7a1f607 (``make test``): the split form within 2e-5 of the full
-       model at both bounds. The block is not yet covered.
+       model at both bounds. The block on the schematic at c3bd8bb (``make bounds``): every
+       binding row met at both bounds, least S21 9.37 dB derived and 8.69 dB shorted. The
+       block's own extraction is not yet covered.
    * - G3
      - A hex digest in a ``.param`` card stops ngspice-45 ("Undefined parameter", fatal)
        unless every character happens to be a decimal digit, about 0.4 % of digests. Nearly

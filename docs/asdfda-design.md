@@ -226,8 +226,8 @@ Every binding row holds at both bounds. At the derived bound the margins are 1.3
 1.91 dB on S11 and 2.90 dB on S22; at the shorted bound 0.69, 1.57 and 1.29 dB. No
 `miss:bound_` row is listed.
 
-Stretch rows, printed only: `python3 -m odeline.blocks.bounds --stretch` at c3bd8bb (the
-project's own decks; at the derived bound they print the same worst figures as signoff's run).
+Stretch rows, printed only: `python3 -m odeline.blocks.bounds --stretch` on the tree committed
+as 434567f (the project's own decks; at the derived bound they print the same worst figures as signoff's run).
 
 | stretch row | asked | derived, worst | shorted, worst |
 |---|---|---|---|
