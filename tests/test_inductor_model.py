@@ -95,10 +95,10 @@ def test_module_shunt_elements_name_every_element():
     assert all(row[3] > 0 for row in rows)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="miss: one turn lies outside the L fit's range, so the model refuses the size")
-def test_one_turn_has_no_c_between_terminals():
-    assert Spiral(W_UM, S_UM, 60.0, 1).shunt_elements().c_between_f == 0.0
+def test_one_turn_lies_outside_the_model():
+    # refuse one turn: the L fit's grid starts at two, so the model no longer takes it
+    with pytest.raises(ValueError, match="turns"):
+        Spiral(W_UM, S_UM, 60.0, 1)
 
 
 def test_diameter_just_past_the_least_passes_and_just_below_fails():

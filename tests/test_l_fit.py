@@ -133,8 +133,7 @@ def test_series_l_against_the_filament_solve(name):
 # the ladder's own L falls 5.5 to 8.6 % from 1 to 20 GHz where the filament L falls 1.2 to 4.5 %,
 # so the least-squares core leaves the model over the filament at low frequency
 LOW_FREQUENCY_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                       reason="miss: the fitted L stands over the filament L at low frequency, "
-                                              "the ladder's own L falling faster than the filament's")
+                                       reason="listed miss miss:model_low_frequency_l in signoff/pending")
 LOW_FREQUENCY_HZ = 1e6
 # allow the coarse filament count its own error at low frequency
 LOW_FREQUENCY_ALLOWANCE = 0.005

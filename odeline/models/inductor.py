@@ -135,12 +135,13 @@ def skin_pairs(w_um):
     raise ValueError(f"trace width {w_um} um found no fitted interval")
 
 
-def interpolation_text(table):
-    """An ngspice .param expression of w, linear between (w_um, value) points, as skin_pairs takes them."""
+def interpolation_text(table, variable="w"):
+    """An ngspice .param expression of variable (a width in m), linear between (width_um, value) points."""
     text = _number(table[-1][1])
-    for (w_low, low), (w_high, high) in reversed(list(zip(table, table[1:]))):
-        slope = (high - low) / ((w_high - w_low) * 1e-6)
-        text = f"(w <= {_number(w_high * 1e-6)} ? {_number(low)}+{_number(slope)}*(w-{_number(w_low * 1e-6)}) : {text})"
+    for (low_um, low), (high_um, high) in reversed(list(zip(table, table[1:]))):
+        slope = (high - low) / ((high_um - low_um) * 1e-6)
+        text = (f"({variable} <= {_number(high_um * 1e-6)} ? {_number(low)}+{_number(slope)}"
+                f"*({variable}-{_number(low_um * 1e-6)}) : {text})")
     return text
 
 
@@ -576,16 +577,6 @@ def _number(value):
     return f"{value:.12g}"
 
 
-def band_interpolation_text(table):
-    """An ngspice .param expression of build, linear between (width_um, value) points, as substrate_per_m takes them."""
-    text = _number(table[-1][1])
-    for (low_um, low), (high_um, high) in reversed(list(zip(table, table[1:]))):
-        slope = (high - low) / ((high_um - low_um) * 1e-6)
-        text = (f"(build <= {_number(high_um * 1e-6)} ? {_number(low)}+{_number(slope)}"
-                f"*(build-{_number(low_um * 1e-6)}) : {text})")
-    return text
-
-
 def substrate_lines():
     """The .lib's oxide C and substrate network, per length from the substrate table."""
     table = substrate_table()
@@ -597,9 +588,9 @@ def substrate_lines():
         "* 2 nH octagon test case), back side at ground. Take the turns as one band of the build width, linear",
         "* between the solved widths, along the mean turn len/n: a trace alone counts its C to the turns beside",
         "* it as C to the substrate",
-        f".param coxl={{{band_interpolation_text(columns[0])}}}",
-        f".param rsubl={{{band_interpolation_text(columns[1])}}}",
-        f".param csubl={{{band_interpolation_text(columns[2])}}}",
+        f".param coxl={{{interpolation_text(columns[0], 'build')}}}",
+        f".param rsubl={{{interpolation_text(columns[1], 'build')}}}",
+        f".param csubl={{{interpolation_text(columns[2], 'build')}}}",
         ".param half={len/(2*n)} cox={coxl*half} rsub={rsubl/half} csub={csubl*half}",
         "* Move the oxide C onto sub for sub_short=1 rather than short the substrate R: a micro-ohm there",
         "* leaves the block's matrix singular at some corners",
