@@ -22,7 +22,7 @@ TABLE_WIDTHS_UM = (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0, 20.0, 25.0, 3
 
 
 class FitError(ValueError):
-    pass
+    """A solved admittance that no substrate network fits within the limit."""
 
 
 @dataclass(frozen=True)

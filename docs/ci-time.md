@@ -30,9 +30,27 @@ Within the test stage at 8 cores: the P1dB hand test about 47 s, the spiral mode
 Not built yet and so not measured: the block's layout, DRC, LVS and Magic capacitance, and the
 layout faults.
 
-From db8fdaf on, the install stage makes the build's own environment in `build/venv` and
-installs scipy, scikit-rf, matplotlib, scikit-fem and pytest into it, since the machine's Python
-has none of them. In the clean-clone run at db8fdaf under `taskset -c 0,1`, while another build
-ran on the other six cores, it took 28 s and CI as a whole 987 s (test 149 s, signoff
-primitives 62 s, signoff asdfda 724 s). The other rows were not measured again on an idle
-machine.
+## At 434567f
+
+Measured from a clean clone with an empty HOME at 434567f, `CI=true HOME=$(mktemp -d) bash
+.ci/run` on 8 cores, while two other processes ran on the machine; the 2-core column was not
+measured again at this commit.
+
+| stage | seconds, 8 cores |
+|---|---|
+| install (the build's own environment in `build/venv`, its Python packages from PyPI) | 30 |
+| build (xschem netlists and testbench decks, GDS of 20 cells, the spirals' own extraction) | 6 |
+| analysis | 13 |
+| test (ring check, 1080 pytest cases and 25 expected failures) | 254 |
+| acceptance | 2 |
+| bounds (`make bounds`: sp and split at five corners, both substrate bounds) | 5 |
+| signoff primitives, whole | 19 |
+| asdfda: spec on the schematic | 284 |
+| asdfda: faults (five entries on the schematic) | 37 |
+| signoff asdfda, whole | 322 |
+| datasheet ind | 4 |
+| CI whole | 655 |
+
+The test stage grew with the spiral model's solves: the filament fit's tests, the lossy field
+solve's tests and the model's reference networks (`tests/test_l_fit.py`,
+`tests/test_substrate.py`, `tests/test_model_second_calculations.py`).
