@@ -35,6 +35,7 @@ holds, and prints one line when it replaces another value.
 | `make models` | writes `models/inductor2.lib` again from the kit's stack file |
 | `make substrate` | solves the inductor model's substrate network again into `models/substrate_network.csv` (about 90 s) |
 | `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner; fails past 0.05 dB or 0.5 deg |
+| `make bounds` | the block's sp and split figures at five corners with the spirals' substrate network as derived and with its top at ground, into `build/bounds/table.md`; fails on a miss at the grounded bound that `signoff/pending` does not list |
 | `make signoff` | `signoff run signoff/primitives.toml` judges them |
 | `make analysis` | writes `docs/analysis.md` again |
 
@@ -147,8 +148,11 @@ schematics; `schematics/xschemrc` adds them to the kit's xschem set-up). Its por
 IN, OUT, VDD, VSS, IBIAS_AS, IBIAS_DF; each IBIAS pin takes 286 uA into a two-finger reference.
 `signoff run signoff/asdfda.toml` judges it with the benches `sp` (S-parameters, stability,
 DC power) and `split` (balance of the two active-split outputs) at five corners and over 40
-mismatch samples; until its layout exists every row is judged on the schematic.
-`docs/asdfda-design.md` has the design, its figures and the attempts that led to it.
+mismatch samples, and with `noise` and `p1db` for its stretch rows; until its layout exists
+every row is judged on the schematic, with the spirals' substrate network as derived.
+`make bounds` runs the same sp and split benches with the substrate's top at ground as well.
+`docs/asdfda-design.md` has the design, its figures at both bounds and the attempts that led to
+it.
 
 ## Inductor model
 
