@@ -66,9 +66,14 @@ build/benches/%.sp: benches/tb_%.sch $(SCHEMATICS) $(wildcard schematics/*.sym)
 layouts: setup
 	$(PYTHON) -m odeline.library build/gds
 
-# write the spirals' own extracted netlists: Magic can't extract an inductor
-extract: layouts
-	$(PYTHON) -m odeline.extract.spiral_netlist build/extracted build/gds/ind_*.gds
+# write the own extracted netlist of every cell that signoff takes it for (an extracted entry in its
+# configuration): the spirals, which Magic can't extract, and the cells held to the project's own RC
+OWN_EXTRACTED = $(shell $(BASE_PYTHON) -c 'import tomllib; cells = tomllib.load(open("signoff/primitives.toml", "rb")).get("cell", []); print(" ".join(cell["name"] for cell in cells if "extracted" in cell))')
+extract: layouts netlists
+	mkdir -p build/extracted
+	for cell in $(OWN_EXTRACTED); do \
+	  $(PYTHON) -m odeline.extract build/gds/$$cell.gds build/netlist/$$cell.spice build/extracted/$$cell.spice || exit 1; \
+	done
 
 # write the inductor model again from the kit's stack file (committed, held by a test)
 models: setup

@@ -180,7 +180,8 @@ def test_cells_are_listed_alike():
     assert list(cmim.CELLS) == list(library.CMIM_CELLS)
     for name, tag in cmim.CELLS.items():
         assert name in config["library"]["cells"]
-        assert {"name": name, "ports": " ".join(PORTS)} in config["cell"]
+        entries = [cell for cell in config["cell"] if cell["name"] == name]
+        assert len(entries) == 1 and entries[0]["ports"] == " ".join(PORTS)
         assert re.search(rf"(?im)^X{tag}\s+\S+\s+\S+\s+{name}\s*$", deck), f"the cmim deck has no X{tag} of {name}"
 
 

@@ -1,0 +1,3 @@
+** two wires on Metal1, for the coupling tests
+.subckt wires A B
+.ends

@@ -1,0 +1,3 @@
+.subckt chain A B
+R1 A B 0
+.ends

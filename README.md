@@ -31,7 +31,7 @@ holds, and prints one line when it replaces another value.
 | `make netlists` | xschem netlists every schematic in `schematics/` into `build/netlist/` |
 | `make benches` | xschem netlists every testbench `benches/tb_NAME.sch` into `build/benches/NAME.sp` |
 | `make layouts` | `python3 -m odeline.library build/gds` draws every cell into `build/gds/` |
-| `make extract` | writes the spirals' own extracted netlists into `build/extracted/` |
+| `make extract` | writes the own extracted netlists into `build/extracted/`, for every cell whose signoff entry names one |
 | `make models` | writes `models/inductor2.lib` again from the kit's stack file |
 | `make substrate` | solves the inductor model's substrate network again into `models/substrate_network.csv` (about 90 s) |
 | `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner; fails past 0.05 dB or 0.5 deg |
@@ -212,8 +212,28 @@ Magic can't extract an inductor, so each spiral cell is signed off on the projec
 extracted netlist (`make extract`): the `inductor2` instance with the measured w, s, d and
 turns and `shunt=0`, the model's shunt network beside it as elements (each terminal's oxide C
 to a node of the spiral's own, the substrate R and C from it to `sub!`, the C between the
-terminals), and the R and C of the two leads. `python3 -m odeline.extract.spiral_netlist
---sub-short OUT GDS...` writes the grounded-top bound instead, each oxide C straight to `sub!`.
+terminals), and the R and C of the two leads. Add `--sub-short` to the command below to write
+the grounded-top bound instead, each oxide C straight to `sub!`.
+
+## Own extraction
+
+`python3 -m odeline.extract CELL.gds SCHEMATIC.spice OUT.spice` writes a cell's extracted
+netlist with the schematic's ports in its order. `make extract` runs it for every cell whose
+entry in `signoff/primitives.toml` names an `extracted` netlist: the spirals, the two MOS
+cells with ten and fourteen fingers, the mirrored pair and the one-unit cmim.
+
+| part | what you get |
+|---|---|
+| MOS | one `sg13_lv_nmos` a gate finger, drawn w and l, ad, as, pd and ps from the diffusion beside it, `pre_layout=0`, the schematic device's other parameters (`rfmode=1`) |
+| cmim | one `cap_cmim` a MIM polygon, drawn w and l, top plate first |
+| spiral | as above, from the IND marker |
+| R | each net's wire on each layer cut into rectangles at every vertex, none longer than 20 um; R from each centre to the shared edge, each via array's R over its count; a net with several ports and no device, such as a plain line, gets a node at each port; no R on the gate poly over the channel, where the gate terminal joins the poly beside it (the kit's `rfmode=1` model holds the gate's own R) |
+| C | plate C to the nearest conductor below, else to the substrate; the fringe of each outer edge shared over bands beside it, out to 3.2 um and beyond, among what lies below there (a nearer band takes more), a neighbour on the same layer within 2 um taking what it covers and shadows; side-wall C to another net on the same layer within 2 um; none from the gate poly over the channel, which the device model holds |
+
+The substrate is the net of a p+ tap, or a node held at ground where no tap lies. A device that
+matches no schematic device, or a resistor marker, is written as found (or left out) with a
+warning; a missing or garbled file stops the command with a message. A `.param extract_digest`
+card holds a 15-digit digest of the two input files.
 
 ## Layout of the repository
 
