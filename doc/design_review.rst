@@ -221,15 +221,16 @@ Severity, from what each failing case states:
        Metal1/Metal2 crossing is 4.4 fF of gate-drain feedback lost on a dual-feed device
        whose Cgd is 28 fF, which moves K, S21 and S22.
      - major
-     - The own extractor will write overlap and fringe C between nets on different layers,
-       a lower metal shielding the substrate. One MOS cell's gate-to-drain C will be compared
-       with Magic's 1.633 fF.
-     - To be written by *Own extractor, part 1: devices, connectivity, R and C of every net
-       from klayout.db*, build items 3 (C between layers) and 6 (the MOS cell against
-       Magic). Pending row ``extract:rc:cross_layer_c`` until then.
-     - Case held at 0aa165c and again at 52eaef7
-       (``python3 docs/review2/case3_crossing_capacitance.py``), in
-       `Second design review: three cases <../docs/review2/README.md>`__. Not yet covered.
+     - The own extractor writes overlap C between nets on different layers and shares each
+       edge's fringe over bands beside it among what lies below, a nearer conductor
+       shielding a farther one and the substrate.
+     - ``tests/test_extract_second.py``: one MOS cell's gate-to-drain C against Magic's
+       (a factor of 1.5 allowed) and each net's total C of the mirrored pair against
+       Magic's (30 %).
+     - Passed at bfdf49d (``make test``): nmos_f14 gate to drain 1.83 against Magic's
+       1.63 fF; the pair's net totals 8 to 20 % over Magic's. Case held at 0aa165c and
+       52eaef7 (``python3 docs/review2/case3_crossing_capacitance.py``), in
+       `Second design review: three cases <../docs/review2/README.md>`__.
    * - F1
      - The bench step that adds the lines' L looks for the extractor's first-line comment,
        which signoff drops when it rewrites the netlist. Every run then looks like a
@@ -272,25 +273,30 @@ Severity, from what each failing case states:
        estimate, and the extraction adds the wiring C again: about 32 fF of Cgg per
        dual-feed device counted twice.
      - major
-     - The own extractor will write pre_layout=0 on every MOS and postsim=1 on every covered
-       rppd, as signoff's Magic path does.
-     - A check of every device line of the extraction, to be written by *Own extractor,
-       part 1: devices, connectivity, R and C of every net from klayout.db*, build item 1.
-     - Not yet covered.
+     - The own extractor writes ``pre_layout=0`` on every MOS line and leaves the gate poly
+       over the channel out of its R and C, which the kit's ``rfmode=1`` model holds. It does
+       not yet extract rppd, so the rppd cells stay on Magic's extraction, which writes
+       ``postsim=1``.
+     - ``tests/test_extract.py::test_extraction_runs_in_ngspice_and_every_mos_has_pre_layout_0`` and the gate-poly
+       test of the same file; the fT row ``mos_ft_ratio_min`` on the own extraction in
+       ``signoff run signoff/primitives.toml``.
+     - Passed at bfdf49d (``make test``; ``signoff run signoff/primitives.toml``:
+       mos_ft_ratio_min 0.898 to 0.907 on the own extraction against 0.933 on Magic's).
    * - F5
      - The lvs fault entries build the extraction, which stops on the patched block, so the
        catch is lost. A Lint patch to the half that is mirrored scales both sides, and the
        imbalance entries miss for the wrong reason.
      - major
-     - The lvs entries will build netlists and layouts only, and the own extractor will never
-       stop on a mismatch. The Lint patch replaces the right-hand instance ``xlir1`` only.
-     - ``tests/test_faults.py`` (each patch applies and changes the rebuilt netlist) and the
-       entry ``lint_scaled_amp``. The extractor by *Own extractor, part 1: devices,
-       connectivity, R and C of every net from klayout.db*, build item 1; the lvs entries
-       with the block's layout faults.
-     - Patch tests passed at 1221113 (``python3 -m pytest tests/test_faults.py``). At
-       957ce1d (``signoff run signoff/asdfda.toml``) the amplitude entry catches the
-       one-sided Lint, as L5. The lvs entries are not yet covered.
+     - The own extractor writes what it finds and says so on stderr when a device or net
+       matches nothing in the schematic, leaving the judgement to signoff's LVS. The Lint
+       patch replaces the right-hand instance ``xlir1`` only. The lvs fault entries wait for
+       the block's layout.
+     - ``tests/test_extract.py`` (a device the schematic does not hold still writes a
+       netlist); ``tests/test_faults.py::test_lint_patch_changes_the_right_hand_instance_only``;
+       the entry ``lint_scaled_amp``. The lvs entries with the block's layout faults.
+     - Passed at bfdf49d (``make test``). At d3389c9 (``signoff run signoff/asdfda.toml``)
+       the amplitude entry catches the one-sided Lint (1.04 dB). The lvs entries are not yet
+       covered.
    * - G1
      - The build's virtual environment is not on the PATH that signoff passes on, so each
        bench's ``post = "python3 ..."`` and each command bench import skrf from the
@@ -335,11 +341,14 @@ Severity, from what each failing case states:
        every extraction would void every corner and sample of the command benches, while
        the Python-side tests pass.
      - blocking
-     - The digest will be a decimal number of at most 15 digits.
-     - A test that runs a netlist with the digest card through ngspice, to be written by
-       *Own extractor, part 1: devices, connectivity, R and C of every net from
-       klayout.db*, build item 4.
-     - Not yet covered.
+     - The extraction's digest is a decimal number of 15 digits in a ``.param extract_digest``
+       card inside the ``.subckt``.
+     - ``tests/test_extract.py``: the digest holds at most 15 decimal digits and changes with
+       the GDS, and an extracted netlist with its card runs through ngspice with the kit's
+       ``.spiceinit``.
+     - Passed at bfdf49d (``make test``). The bench step that keys on the card waits for
+       *Own extractor, part 2: the lines' inductance and the bench step that puts it back*,
+       build item 2.
    * - G4
      - Once the layout is configured, signoff judges each row on the extraction only, and
        the twelve pending rows that say the block has no layout yet still cover them. An

@@ -33,13 +33,13 @@ device); `make check-ring` stands in and passes.
 
 | cell | area, um2 | parasitics extracted |
 |---|---|---|
-| nmos_f10_w1p25_l0p13_m3 | 85.7 | C |
-| nmos_f14_w1p25_l0p13_m3 | 114.0 | C |
+| nmos_f10_w1p25_l0p13_m3 | 85.7 | own netlist, R and C, 16.1 fF |
+| nmos_f14_w1p25_l0p13_m3 | 114.0 | own netlist, R and C, 22.1 fF |
 | nmos_f2_w1p25_l0p13_m1 | 19.9 | C |
-| pair_nmos_f10_w1p25_l0p13_m3 | 167.9 | R and C |
+| pair_nmos_f10_w1p25_l0p13_m3 | 167.9 | own netlist, R and C, 36.9 fF |
 | mirror_2to120_w1p25_l0p13 | 484.1 | R and C |
 | mirror_2to84_w1p25_l0p13 | 327.8 | R and C |
-| cmim_w18p2_l18p2_r1_c1 | 415.2 | C |
+| cmim_w18p2_l18p2_r1_c1 | 415.2 | own netlist, R and C, 10.0 fF |
 | cmim_w28p8_l28p8_r2_c2 | 3647.2 | C |
 | cmim_w40p8_l40p8_r2_c2 | 7122.4 | C |
 | rppd_w12_l2p04 | 53.8 | R and C |
@@ -56,6 +56,24 @@ device); `make check-ring` stands in and passes.
 
 The spirals' wiring C is the pex figure of their own extracted netlists (the leads' plate C and
 the oxide C of the shunt network), from the same run.
+
+From bfdf49d the two MOS cells, the mirrored pair and the C_C cmim are signed off on the
+project's own extraction (`python3 -m odeline.extract`, README "Own extraction"), as the spirals
+are. Run: `signoff run signoff/primitives.toml` at bfdf49d; the same run on Magic's extraction at
+835b0ae beside it.
+
+| row | own extraction, typical / slow / fast | Magic's, typical / slow / fast | limit |
+|---|---|---|---|
+| mos_ft_ratio_min | 0.903 / 0.907 / 0.898 | 0.934 / 0.934 / 0.933 | at least 0.8 |
+| pair_id_imbalance_pct | 0 / 0 / 0 % | 0.0077 to 0.0122 % | at most 1 % |
+| cmim_c_ratio | 1.0048 / 1.0043 / 1.0053 | 1.0034 to 1.0042 | 0.95 to 1.05 |
+
+The own extraction's fT ratio stands under Magic's because its gate-to-source C is higher; the
+pair's imbalance is nil because the extraction of a mirrored copy is itself a mirror image. Its
+second calculations (`tests/test_extract_second.py`, at bfdf49d): a 200 um x 8 um TopMetal2
+line 0.2475 ohm and 21.03 fF against a hand 0.2736 ohm and 21.80 fF; the pair's net totals
+against Magic's 8.97 / 8.26 (DL, DR), 14.48 / 12.77 (G), 24.70 / 20.87 (S), 16.76 / 13.94 fF (B);
+nmos_f14's gate-to-drain C 1.83 against Magic's 1.63 fF.
 
 You get wire, contact and via resistance only where a cell's entry in
 `signoff/primitives.toml` sets `parasitics = "rc"`: the pair's and the mirrors' figures are DC
