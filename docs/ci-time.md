@@ -54,3 +54,27 @@ measured again at this commit.
 The test stage grew with the spiral model's solves: the filament fit's tests, the lossy field
 solve's tests and the model's reference networks (`tests/test_l_fit.py`,
 `tests/test_substrate.py`, `tests/test_model_second_calculations.py`).
+
+## At c5018a9 and cab8d27, with the own extractor
+
+Measured from clean clones with an empty HOME: `CI=true HOME=$(mktemp -d) bash .ci/run` at
+c5018a9 on 8 cores, and at cab8d27 (documents only since) under `taskset -c 0,1` on 2 cores,
+with nothing else running.
+
+| stage | seconds, 8 cores | seconds, 2 cores |
+|---|---|---|
+| install | 37 | 31 |
+| build (netlists, testbench decks, 20 layouts, the own extraction of ten cells) | 36 | 31 |
+| analysis | 12 | 12 |
+| test (ring check, 1163 pytest cases and 24 expected failures) | 244 | 246 |
+| acceptance | 2 | 2 |
+| bounds | 5 | 10 |
+| primitives: drc / lvs / pex / spec | 17 / 19 / 13 / 16 | 29 / 47 / 38 / 53 |
+| signoff primitives, whole | 20 | 54 |
+| asdfda: spec on the schematic / faults | 284 / 45 | 724 / 57 |
+| signoff asdfda, whole | 330 | 783 |
+| datasheet ind | 5 | 6 |
+| CI whole | 691 | 1175 |
+
+The own extraction adds about 30 s to the build stage; the block's own extraction, DRC and LVS
+are not built yet and so not measured.
