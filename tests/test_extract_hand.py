@@ -1,8 +1,8 @@
 """Hand R and C of the TopMetal2 test line"""
-import importlib.util
 from pathlib import Path
 
 import pytest
+from extract_cases import load_line
 
 from odeline import tech
 from odeline.extract import hand
@@ -13,13 +13,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 EPS0_F_PER_UM = 8.8541878128e-18
 # the limit the extractor's line is held to
 LINE_TOLERANCE = 0.25
-
-
-def load_line():
-    spec = importlib.util.spec_from_file_location("line_tm2_200x8", CASES / "line_tm2_200x8.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_r_from_the_stack_file():

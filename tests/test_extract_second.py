@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from extract_cases import load_line
 
 from odeline import library
 from odeline.extract import hand
@@ -26,13 +27,6 @@ TOTAL_TOLERANCE = 0.30
 # factor of 2 either way still fails
 GATE_DRAIN_FACTOR = 1.5
 EXTRACT_TIMEOUT_S = 600
-
-
-def load_line():
-    spec = importlib.util.spec_from_file_location("line_tm2_200x8", CASES / "line_tm2_200x8.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def read_figures(path):

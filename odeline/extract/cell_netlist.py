@@ -10,6 +10,7 @@ import klayout.db as db
 
 from odeline import netlist, stack, tech
 from odeline.extract import spiral_netlist
+from odeline.extract.joins import Joins
 from odeline.layout import geom
 from odeline.models import inductor
 
@@ -726,25 +727,15 @@ def spice_number(text):
 
 
 def merge_nodes(resistors, ports):
-    """Join the nodes of each resistor under R_MERGE_OHM; {node: kept name}, a port's name kept."""
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
+    """Join the nodes of each resistor under R_MERGE_OHM; the find of the joined names, a port's name kept."""
+    joins = Joins()
     for one, other, r_ohm in resistors:
         if r_ohm < R_MERGE_OHM:
-            a, b = find(one), find(other)
-            if a == b:
-                continue
+            a, b = joins.find(one), joins.find(other)
             if b in ports:
                 a, b = b, a
-            parent[b] = a
-    return find
+            joins.join(a, b)
+    return joins.find
 
 
 def write(extraction, subckt, digest_value, gds_path, schematic_path):

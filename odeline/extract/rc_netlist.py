@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from odeline import netlist
+from odeline.extract.joins import Joins
 
 GROUND = "0"
 GROUND_NODES = ("0", "sub!")
@@ -107,23 +108,16 @@ class Parasitics:
 
     def _join(self):
         # Join the nodes that R elements connect
-        parent = {}
-
-        def root(node):
-            parent.setdefault(node, node)
-            while parent[node] != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
-
+        joins = Joins()
+        root = joins.find
         for _, a, b, _ in self.resistors:
-            parent[root(a)] = root(b)
+            joins.join(b, a)
         for _, a, b, _ in self.capacitors:
             root(a), root(b)
         for port in self.ports:
             root(port)
         groups = {}
-        for node in parent:
+        for node in joins.parent:
             groups.setdefault(root(node), []).append(node)
         self.net_of = {}
         for members in groups.values():
