@@ -169,14 +169,19 @@ def instance(w_um=W_UM, s_um=S_UM, d_um=D_UM, turns=TURNS):
     return f"w={w_um * 1e-6!r} s={s_um * 1e-6!r} d={d_um * 1e-6!r} nr_r={turns}"
 
 
-def test_ngspice_l_and_q_match_python():
-    frequencies_hz = (1e9, 10e9)
-    deck = "\n".join([
-        "* inductor2 input impedance", f".include {LIBRARY}",
-        f"x1 p 0 0 inductor2 {instance()}", "v1 p 0 dc 0 ac 1",
+def impedance_deck(title, parameters, frequencies_hz, printed):
+    """A deck driving p of one inductor2 instance, m and sub grounded, printing z = 1/Y11 at each frequency."""
+    return "\n".join([
+        f"* {title}", f".include {LIBRARY}",
+        f"x1 p 0 0 inductor2 {parameters}", "v1 p 0 dc 0 ac 1",
         ".control", "set num_threads=1",
         f"foreach f {' '.join(repr(f) for f in frequencies_hz)}", "ac lin 1 $f $f",
-        "let z = -1/i(v1)", "print real(z) imag(z)", "end", ".endc", ".end", ""])
+        "let z = -1/i(v1)", f"print {printed}", "end", ".endc", ".end", ""])
+
+
+def test_ngspice_l_and_q_match_python():
+    frequencies_hz = (1e9, 10e9)
+    deck = impedance_deck("inductor2 input impedance", instance(), frequencies_hz, "real(z) imag(z)")
     values = spice_values(deck, ("real(z)", "imag(z)"), len(frequencies_hz))
     spiral = Spiral(W_UM, S_UM, D_UM, TURNS)
     for index, f_hz in enumerate(frequencies_hz):
@@ -193,12 +198,7 @@ def test_ngspice_l_and_q_match_python():
 def test_ngspice_series_l_is_the_fitted_l_at_low_frequency(size):
     # drop the shunt: the series branch alone, the fitted L at low frequency with the ladder's L in it
     frequencies_hz = (1e6, 10e9)
-    deck = "\n".join([
-        "* inductor2 series branch", f".include {LIBRARY}",
-        f"x1 p 0 0 inductor2 {instance(*size)} shunt=0", "v1 p 0 dc 0 ac 1",
-        ".control", "set num_threads=1",
-        f"foreach f {' '.join(repr(f) for f in frequencies_hz)}", "ac lin 1 $f $f",
-        "let z = -1/i(v1)", "print imag(z)", "end", ".endc", ".end", ""])
+    deck = impedance_deck("inductor2 series branch", f"{instance(*size)} shunt=0", frequencies_hz, "imag(z)")
     values = spice_values(deck, ("imag(z)",), len(frequencies_hz))
     spiral = Spiral(*size)
     for index, f_hz in enumerate(frequencies_hz):
