@@ -40,14 +40,23 @@ def _benches():
 BENCHES = _benches()
 
 
+def _deck(bench):
+    """The deck a bench runs: its own, or the one the line step takes for a command bench."""
+    if "deck" in bench:
+        return bench["deck"]
+    if bench.get("command") != f"python3 benches/line_step.py {bench['name']}":
+        pytest.fail(f"bench {bench['name']} has neither a deck nor the line step as its command")
+    return f"build/benches/{bench['name']}.sp"
+
+
 # fail on a missing or stale deck: `make benches` writes them, none is committed
 def _deck_lines(bench):
-    deck = REPO / bench["deck"]
+    deck = REPO / _deck(bench)
     testbench = REPO / "benches" / f"tb_{bench['name']}.sch"
     if not deck.is_file():
-        pytest.fail(f"{bench['deck']} is missing: run `make benches`")
+        pytest.fail(f"{_deck(bench)} is missing: run `make benches`")
     if deck.stat().st_mtime < testbench.stat().st_mtime:
-        pytest.fail(f"{bench['deck']} is older than {testbench.relative_to(REPO)}: run `make benches`")
+        pytest.fail(f"{_deck(bench)} is older than {testbench.relative_to(REPO)}: run `make benches`")
     return deck.read_text().splitlines()
 
 
@@ -125,7 +134,7 @@ def test_every_bench_is_netlisted_from_its_testbench():
     assert BENCHES, "no bench in the signoff configurations"
     for parameter in BENCHES:
         _, bench = parameter.values
-        assert bench["deck"] == f"build/benches/{bench['name']}.sp"
+        assert _deck(bench) == f"build/benches/{bench['name']}.sp"
         assert (REPO / "benches" / f"tb_{bench['name']}.sch").is_file()
     print(f"{len(BENCHES)} benches, each from benches/tb_NAME.sch")
 
@@ -143,7 +152,7 @@ def test_deck_instantiates_its_cells_by_name(config, bench):
     instantiated = {line.split()[-1] for line in top if line[:1].lower() == "x"}
     missing = BENCH_CELLS[bench["name"]] - instantiated
     print(f"{bench['name']}: {len(top)} top-level lines, cells {sorted(instantiated & BENCH_CELLS[bench['name']])}")
-    assert not missing, f"{bench['deck']} does not instantiate {sorted(missing)}"
+    assert not missing, f"{_deck(bench)} does not instantiate {sorted(missing)}"
 
 
 @pytest.mark.parametrize("config, bench", BENCHES)
@@ -157,7 +166,7 @@ def test_deck_writes_only_what_its_post_script_reads(config, bench, monkeypatch)
     written = written_vectors(_deck_lines(bench))
     asked = read_by_post(bench["name"], monkeypatch)
     print(f"{bench['name']}: writes {sorted(written)}, the post script reads {sorted(asked)}")
-    assert written, f"{bench['deck']} writes no file"
+    assert written, f"{_deck(bench)} writes no file"
     assert set(written) == set(asked), f"files written {sorted(written)}, read {sorted(asked)}"
     for name, (scale, vectors) in written.items():
         asked_scale, asked_vectors = asked[name]

@@ -3,7 +3,7 @@ import argparse
 import sys
 
 from odeline import tech
-from odeline.extract import cell_netlist, spiral_netlist
+from odeline.extract import cell_netlist, lines, spiral_netlist
 from odeline.models import inductor
 
 
@@ -18,7 +18,8 @@ def main(argv):
     arguments = parser.parse_args(argv[1:])
     try:
         path = cell_netlist.extract(arguments.gds, arguments.schematic, arguments.out, arguments.sub_short)
-    except (cell_netlist.ExtractError, spiral_netlist.ExtractError, tech.KitError, inductor.TableError) as error:
+    except (cell_netlist.ExtractError, spiral_netlist.ExtractError, lines.LinesError, tech.KitError,
+            inductor.TableError) as error:
         print(f"extract: error: {error}", file=sys.stderr)
         return 1
     print(f"extract: wrote {path}")

@@ -9,8 +9,9 @@ from pathlib import Path
 import klayout.db as db
 
 from odeline import netlist, stack, tech
-from odeline.extract import spiral_netlist
+from odeline.extract import lines, spiral_netlist
 from odeline.extract.joins import Joins
+from odeline.extract.segments import Segment
 from odeline.layout import geom
 from odeline.models import inductor
 
@@ -258,6 +259,8 @@ class Extraction:
             raise ExtractError(f"the kit's stack file has no conductor {', '.join(missing)}")
         self.index = {name: layout.layer(*numbers) for name, numbers in self.layers.items()}
         self.resistors = []
+        # the straight halves that each wire R's current runs along, by the R's place in resistors
+        self.paths = {}
         self.capacitors = defaultdict(float)
         self.devices = []
 
@@ -357,7 +360,30 @@ class Extraction:
                     # join the gate terminal with no R across the channel: the kit's rfmode model holds it
                     r_ohm = sum(section_r_ohm(side, horizontal, where, rpsq_ohm)
                                 for side in (piece, other) if not side.channel)
-                    self.resistors.append((piece.node, other.node, r_ohm))
+                    halves = [self.half(side, horizontal, where, side is other)
+                              for side in (piece, other) if not side.channel]
+                    self.add_r(piece.node, other.node, r_ohm, [half for half in halves if half is not None])
+
+    def add_r(self, one, other, r_ohm, halves=None):
+        if halves:
+            self.paths[len(self.resistors)] = halves
+        self.resistors.append((one, other, r_ohm))
+
+    def half(self, piece, horizontal, edge, inward):
+        """The straight half of a section from its centre to the edge line (inward: from the edge to the
+        centre), as wide as the section across it; None when the centre lies on the edge."""
+        box = piece.box
+        centre = (box.center().x * tech.DBU_UM, box.center().y * tech.DBU_UM)
+        edge_um = edge * tech.DBU_UM
+        if horizontal:
+            target, width_um = (centre[0], edge_um), box.width() * tech.DBU_UM
+        else:
+            target, width_um = (edge_um, centre[1]), box.height() * tech.DBU_UM
+        if math.dist(centre, target) <= 0 or width_um <= 0:
+            return None
+        entry = self.conductors[piece.layer]
+        start, end = (target, centre) if inward else (centre, target)
+        return Segment(piece.layer, start, end, width_um, entry["t_um"], entry["z_um"] + entry["t_um"] / 2)
 
     def via_r(self):
         """R of each via array between two sections: the via's R over the count of cuts."""
@@ -375,7 +401,7 @@ class Extraction:
                     continue
                 arrays[(lower.node, upper.node)] += 1
             for (lower, upper), count in arrays.items():
-                self.resistors.append((lower, upper, via["rpv_ohm"] / count))
+                self.add_r(lower, upper, via["rpv_ohm"] / count)
 
     # devices
     def mos(self):
@@ -492,20 +518,19 @@ class Extraction:
                     warn(f"label {name} on {layer} lies on no wire of its net")
                     continue
                 self.port_nodes[name] = name
-                if len(under) == 1:
-                    under[0].node = name
-                    continue
-                # join a label on the edge between sections to each of them, so that neither side is favoured
+                # join the label's point to the centre of each section under it: the port sits where it is
+                # labelled, and on an edge between sections neither side is favoured
                 rpsq_ohm = self.conductors[layer]["rpsq_ohm"]
                 for piece in under:
                     centre = piece.box.center()
                     horizontal = abs(point.y - centre.y) >= abs(point.x - centre.x)
                     edge = point.y if horizontal else point.x
-                    self.resistors.append((name, piece.node, section_r_ohm(piece, horizontal, edge, rpsq_ohm)))
+                    half = self.half(piece, horizontal, edge, True)
+                    self.add_r(name, piece.node, section_r_ohm(piece, horizontal, edge, rpsq_ohm),
+                               [half] if half is not None else None)
         for name in self.ports:
             if name not in self.port_nodes:
                 warn(f"port {name} has no label on the cell's metal: written unconnected")
-        # keep device and via references valid: ports renamed before R and devices
 
     # capacitance
     def height(self, lower, upper):
@@ -660,6 +685,21 @@ class Extraction:
                         if distance_um > 0 and length_um > 0:
                             self.add_c(piece.node, other.node, coupling_f(er, t_um, length_um, distance_um))
 
+    def line_inductances(self):
+        """{place in resistors: series L in H} of every wire section, from its halves (lines.section_inductances)."""
+        terminals = set(self.port_nodes)
+        for position, (one, other, _) in enumerate(self.resistors):
+            if position not in self.paths:
+                terminals.update((one, other))
+        for device in self.devices:
+            if isinstance(device, Mos):
+                terminals.update((device.drain, device.gate, device.source, device.bulk))
+            else:
+                terminals.update((device.plus, device.minus))
+        elements = [(position, one, other, r_ohm, self.paths[position])
+                    for position, (one, other, r_ohm) in enumerate(self.resistors) if position in self.paths]
+        return lines.section_inductances(elements, terminals)
+
     def run(self):
         self.connect()
         self.build_sections()
@@ -739,26 +779,31 @@ def merge_nodes(resistors, ports):
 
 
 def write(extraction, subckt, digest_value, gds_path, schematic_path):
+    """(netlist text, [(R name, series L in H)] of the wire sections it writes)."""
     find = merge_nodes(extraction.resistors, set(subckt.ports))
-    lines = [f"* {subckt.name}: generated by {TOOL} from {gds_path} and {schematic_path}; do not edit",
+    inductance_h = extraction.line_inductances()
+    rows = []
+    text = [f"* {subckt.name}: generated by {TOOL} from {gds_path} and {schematic_path}; do not edit",
              f".subckt {subckt.name} {' '.join(subckt.ports)}",
              f".param extract_digest={digest_value}"]
     for k, device in enumerate(extraction.devices):
         extra = "".join(f" {key}={value}" for key, value in device.params.items())
         if isinstance(device, Mos):
-            lines.append(f"XM{k} {find(device.drain)} {find(device.gate)} {find(device.source)} {find(device.bulk)} "
+            text.append(f"XM{k} {find(device.drain)} {find(device.gate)} {find(device.source)} {find(device.bulk)} "
                          f"{device.model} w={device.w_um:.6g}u l={device.l_um:.6g}u ad={device.ad_um2:.6g}p "
                          f"as={device.as_um2:.6g}p pd={device.pd_um:.6g}u ps={device.ps_um:.6g}u "
                          f"pre_layout=0{extra}")
         else:
-            lines.append(f"XC{k} {find(device.plus)} {find(device.minus)} {device.model} w={device.w_um:.6g}e-6 "
+            text.append(f"XC{k} {find(device.plus)} {find(device.minus)} {device.model} w={device.w_um:.6g}e-6 "
                          f"l={device.l_um:.6g}e-6{extra}")
     count = 0
-    for one, other, r_ohm in extraction.resistors:
+    for position, (one, other, r_ohm) in enumerate(extraction.resistors):
         a, b = find(one), find(other)
         if a == b:
             continue
-        lines.append(f"R{count} {a} {b} {r_ohm:.6g}")
+        text.append(f"R{count} {a} {b} {r_ohm:.6g}")
+        if position in inductance_h:
+            rows.append((f"R{count}", inductance_h[position]))
         count += 1
     merged = defaultdict(float)
     for (one, other), value_f in extraction.capacitors.items():
@@ -768,27 +813,28 @@ def write(extraction, subckt, digest_value, gds_path, schematic_path):
     count = 0
     for (a, b), value_f in sorted(merged.items()):
         if value_f >= C_FLOOR_F:
-            lines.append(f"C{count} {a} {b} {value_f:.6g}")
+            text.append(f"C{count} {a} {b} {value_f:.6g}")
             count += 1
     if any(UNTIED_SUBSTRATE in pair for pair in merged) or any(
             isinstance(device, Mos) and device.bulk == UNTIED_SUBSTRATE for device in extraction.devices):
-        lines.append("* no tap ties the substrate: hold it at ground")
-        lines.append(f"Rsubstrate {UNTIED_SUBSTRATE} 0 1m")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+        text.append("* no tap ties the substrate: hold it at ground")
+        text.append(f"Rsubstrate {UNTIED_SUBSTRATE} 0 1m")
+    text.append(".ends")
+    return "\n".join(text) + "\n", rows
 
 
 def write_spiral(cell, subckt, digest_value, gds_path, schematic_path, sub_short):
-    """The spiral's netlist as spiral_netlist writes it, under this tool's header and digest."""
+    """(netlist, no sections) of the spiral as spiral_netlist writes it, under this tool's header and digest: the
+    model holds the spiral's own L."""
     spiral = spiral_netlist.measure(cell)
     lead_a, lead_b = spiral_netlist.leads(cell)
     shunt = inductor.shunt_elements(spiral, "la", "lb", spiral_netlist.SUBSTRATE, sub_short)
     body = spiral_netlist.netlist(cell.name, spiral, lead_a, lead_b, shunt, sub_short).splitlines()
     if list(subckt.ports) != ["LA", "LB"]:
         warn(f"the schematic's ports {' '.join(subckt.ports)} are not the spiral's LA LB")
-    lines = [f"* {subckt.name}: generated by {TOOL} from {gds_path} and {schematic_path}; do not edit",
+    text = [f"* {subckt.name}: generated by {TOOL} from {gds_path} and {schematic_path}; do not edit",
              f".subckt {subckt.name} LA LB", f".param extract_digest={digest_value}"] + body[2:]
-    return "\n".join(lines) + "\n"
+    return "\n".join(text) + "\n", []
 
 
 def extract(gds_path, schematic_path, out_path, sub_short=False):
@@ -803,14 +849,16 @@ def extract(gds_path, schematic_path, out_path, sub_short=False):
     marker = layout.find_layer(*tech.layer("IND"))
     if marker is not None and not db.Region(cell.begin_shapes_rec(marker)).is_empty():
         try:
-            text = write_spiral(cell, subckt, value, gds_path, schematic_path, sub_short)
+            text, rows = write_spiral(cell, subckt, value, gds_path, schematic_path, sub_short)
         except (spiral_netlist.ExtractError, ValueError) as error:
             raise ExtractError(f"the spiral in {gds_path} can't be measured: {error}") from None
     else:
         extraction = Extraction(layout, cell, subckt.ports, sub_short).run()
         match_devices(extraction.devices, schematic_devices, set(subckt.ports))
-        text = write(extraction, subckt, value, gds_path, schematic_path)
+        text, rows = write(extraction, subckt, value, gds_path, schematic_path)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
+    lines.write_lines(lines.lines_path(out_path), value, rows,
+                      f"{subckt.name} line sections: generated by {TOOL} from {gds_path} and {schematic_path}")
     return out_path

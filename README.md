@@ -64,8 +64,17 @@ locked copies (`signoff/*.limits.toml`) that the configurations include and neve
 
 Every bench is an xschem testbench, `benches/tb_NAME.sch`: the cell under test as its symbol,
 its sources, port terminations and bias feeds drawn, and the `.control` section in a code block
-on the sheet. `make benches` netlists each one into `build/benches/NAME.sp`, which the signoff
-configurations name as the bench's deck; `benches/figures.py` reads what the deck writes.
+on the sheet. `make benches` netlists each one into `build/benches/NAME.sp`. The primitives'
+configuration names it as the bench's deck, and `benches/figures.py` reads what the deck writes.
+
+The block's four benches (sp, split, noise, p1db) run as signoff command benches through the line
+step, `python3 benches/line_step.py BENCH`. For each corner and sample it writes a deck from
+signoff's header, signoff's netlist and the testbench's own lines, runs ngspice once and prints
+the same figures as `benches/figures.py`. When the netlist is an own extraction (it holds a
+`.param extract_digest` card) the step puts each line section that `build/extracted/CELL.lines.csv`
+lists in series with its inductance. It stops with a message when that file is missing, holds
+another digest, is garbled or names a resistor that the netlist lacks. On the schematic it adds
+nothing and says so in `command.log`.
 
 To open one, you start xschem with the project's set-up from the repository's root:
 
@@ -77,7 +86,8 @@ To run a bench by hand, you netlist it and let signoff add the models, the corne
     signoff sim signoff/asdfda.toml sp --corner typical --schematic
 
 `signoff sim` prints every figure and leaves the run's deck (`run.sp`) and log in
-`build/signoff/`. To run ngspice yourself, you start in that run folder, beside a copy of the
+`build/signoff/`; for the block's benches the step writes `run.sp`, `run.log` and the netlist it
+simulated, `cells_lines.spice`, into the same folder. To run ngspice yourself, you start in that run folder, beside a copy of the
 kit's `.spiceinit` (`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`), with `PDK=ihp-sg13g2`:
 `ngspice -b run.sp`.
 
@@ -227,13 +237,17 @@ cells with ten and fourteen fingers, the mirrored pair and the one-unit cmim.
 | MOS | one `sg13_lv_nmos` a gate finger, drawn w and l, ad, as, pd and ps from the diffusion beside it, `pre_layout=0`, the schematic device's other parameters (`rfmode=1`) |
 | cmim | one `cap_cmim` a MIM polygon, drawn w and l, top plate first |
 | spiral | as above, from the IND marker |
-| R | each net's wire on each layer cut into rectangles at every vertex, none longer than 20 um; R from each centre to the shared edge, each via array's R over its count; a net with several ports and no device, such as a plain line, gets a node at each port; no R on the gate poly over the channel, where the gate terminal joins the poly beside it (the kit's `rfmode=1` model holds the gate's own R) |
+| R | each net's wire on each layer cut into rectangles at every vertex, none longer than 20 um; R from each centre to the shared edge, each via array's R over its count; each port a node at its label, joined by R to the centre of the rectangle under it; no R on the gate poly over the channel, where the gate terminal joins the poly beside it (the kit's `rfmode=1` model holds the gate's own R) |
+| L | for each wire R, in `CELL.lines.csv` beside the netlist: the partial self-inductance of the two halves it spans plus their mutual partial inductance with every other section of the same run (joined sections of one net on one layer), each weighted by the ratio of the DC currents when the run carries 1 A between its two farthest terminals; the sections of a straight line add up to the whole line's partial L |
 | C | plate C to the nearest conductor below, else to the substrate; the fringe of each outer edge shared over bands beside it, out to 3.2 um and beyond, among what lies below there (a nearer band takes more), a neighbour on the same layer within 2 um taking what it covers and shadows; side-wall C to another net on the same layer within 2 um; none from the gate poly over the channel, which the device model holds |
 
 The substrate is the net of a p+ tap, or a node held at ground where no tap lies. A device that
 matches no schematic device, or a resistor marker, is written as found (or left out) with a
 warning; a missing or garbled file stops the command with a message. A `.param extract_digest`
-card holds a 15-digit digest of the two input files.
+card holds a 15-digit digest of the two input files, and the lines file's first line holds the
+same digest. signoff refuses an inductor in an own extracted netlist, so the L travels in the
+lines file and the block's benches put it back. Spirals list no section: their model holds their
+L. A resistor under 1 milliohm joins its two nodes and its L is dropped with it.
 
 ## Layout of the repository
 
@@ -242,7 +256,7 @@ card holds a 15-digit digest of the two input files.
 | `odeline/` | the Python package: kit facts (`tech.py`), geometry, primitives, the cell library (`library.py`), bench figures, the analysis |
 | `schematics/` | one xschem schematic per cell |
 | `models/` | the generated inductor model and its substrate table |
-| `benches/` | xschem testbenches of the sign-off benches and their post script `figures.py` |
+| `benches/` | xschem testbenches of the sign-off benches, their post script `figures.py` and the block's line step `line_step.py` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases` holds inputs the project wrote, `tests/fixtures` files from elsewhere |
 | `doc/` | the design review's table |
