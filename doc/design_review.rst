@@ -190,15 +190,21 @@ Severity, from what each failing case states:
        degenerates the gain devices unseen, so S21 and S22, with about 1 dB of margin, can
        pass at sign-off and miss on silicon.
      - blocking
-     - Each pi section will get a series L from its drawn segments, written to a lines file
-       beside the RC netlist. The block's benches will be command benches that put each
-       section's L in series with its R, so every judged figure carries it.
-     - S21 of the 200 um line against a hand RLC calculation, to be written by *Own
-       extractor, part 2: the lines' inductance and the bench step that puts it back*,
-       build item 4. Pending row ``extract:rc:line_inductance`` until then.
-     - Case held at 0aa165c and again at 52eaef7
+     - Each wire section gets a series L from its drawn halves, written to
+       ``CELL.lines.csv`` beside the RC netlist. The block's four benches are command
+       benches (``benches/line_step.py``) that put each listed section's L in series with
+       its R, so every figure judged on an extraction carries it. The block has no layout
+       yet, so today its figures are the schematic's.
+     - ``tests/test_line_s21.py``: S21 at 15 GHz of the 200 um TopMetal2 test line between
+       50 ohm ports, extracted and simulated with and without its L, against a hand ladder
+       of ten pi sections (sheet R, Greenhouse's bar L, Sakurai and Tamaru's C), within
+       0.1 dB and 1 deg; the same test shows that L doubled or halved, R and X swapped,
+       or no L each fall outside that tolerance.
+     - Passed at 3d0f938 (``make test``): -0.0698 dB, -11.59 deg with L against the hand
+       ladder's -0.0684 dB, -11.71 deg; -0.0344 dB, -2.85 deg without L against -0.0352 dB,
+       -2.95 deg. Case held at 0aa165c and again at 52eaef7
        (``python3 docs/review2/case1_line_inductance.py``), in
-       `Second design review: three cases <../docs/review2/README.md>`__. Not yet covered.
+       `Second design review: three cases <../docs/review2/README.md>`__.
    * - R2-2
      - The inductor model took R at DC and C from the trace area only. It gave Q about 37 at
        10 GHz instead of about 11, and put a 3.5 nH choke's self-resonance at 17 GHz instead
@@ -237,23 +243,33 @@ Severity, from what each failing case states:
        schematic run: no L goes in at any corner or sample, the missing-lines failure never
        fires, and tests on the raw file still pass.
      - blocking
-     - The extraction will carry a ``.param`` card with the lines file's digest inside the
-       ``.subckt``, which signoff keeps, and the step will key on that card.
-     - The step run on a netlist taken from a ``signoff sim`` run folder, to be written by
-       *Own extractor, part 2: the lines' inductance and the bench step that puts it back*,
-       build item 2.
-     - Not yet covered.
+     - The extraction carries a ``.param extract_digest`` card inside the ``.subckt``, which
+       signoff keeps, and the lines file holds the same digest in its first line. The step
+       keys on that card, never on a comment, and stops when the lines file is missing,
+       holds another digest, is garbled or names an R that is not there.
+     - ``tests/test_lines.py``: the split of ``tests/fixtures/signoff_cmim_w18p2_l18p2_r1_c1.spice``,
+       the one-unit cmim's extraction copied from a ``signoff sim`` command bench's
+       ``$SIGNOFF_NETLIST`` (signoff's comments, no generator line); a digest in a comment is
+       no card. ``tests/test_line_step.py``: the step started as signoff starts it, on the
+       block's schematic (nothing inserted, said in its output), on the block with that cmim
+       extraction in place (its two sections get their L), and with the lines file missing
+       or stale (exit 1, the file named).
+     - Passed at 3d0f938 (``make test``).
    * - F2
      - Each section gets only its partial self-L, so a line's L falls with its section
        count. A 200 um TopMetal2 line 8 um wide is 164 pH whole, 110 pH in 4 sections and
        77 pH in 10, so the drain lines lose half to three quarters of their L.
      - major
-     - Each section's L will include its mutual partial L with the other sections of its
-       run.
-     - A ten-section line against the whole line's hand calculation, to be written by *Own
-       extractor, part 2: the lines' inductance and the bench step that puts it back*,
-       build item 1.
-     - Not yet covered.
+     - Each section's L is its own partial L plus its mutual partial L with every other
+       section of its run, weighted by the ratio of their DC currents when the run carries
+       1 A between its two farthest terminals. Sections of one straight bar then add up
+       exactly to the bar's partial L.
+     - ``tests/test_lines.py``: the 200 um, 8 um TopMetal2 line in 1, 4 and 10 sections
+       against Greenhouse's bar formula (1 %), four sections taken alone against the line
+       (under 0.75 of it), and the matrix against the pairwise Greenhouse code on 24 random
+       segments. The extracted test line's eleven sections add up to 163.1 pH against the
+       bar formula's 163.5 pH over its 199 um between the labels.
+     - Passed at 3d0f938 (``make test``).
    * - F3
      - signoff counts only the C elements of an own extraction against Magic's wiring C,
        and Magic sees a spiral as wire (about 0.15 pF for a 3.5 nH choke). The extraction is

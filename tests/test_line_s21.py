@@ -74,6 +74,8 @@ def extracted(tmp_path_factory):
     assert run.returncode == 0, run.stderr
     plain = out.read_text()
     split_text, _ = lines.split(plain, folder)
+    _, table = lines.read_lines(lines.lines_path(out))
+    print(f"line s21: {len(table)} sections, {sum(table.values()) * 1e12:.1f} pH in all")
     return plain, split_text
 
 
