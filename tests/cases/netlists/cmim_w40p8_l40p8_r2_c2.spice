@@ -1,0 +1,5 @@
+* reference netlist of schematics/cmim_w40p8_l40p8_r2_c2.sch: xschem's netlist at 3e86b92 (make netlists), its sch_path and sym_path lines dropped
+.subckt cmim_w40p8_l40p8_r2_c2 PLUS MINUS
+*.PININFO PLUS:B MINUS:B
+XC1 PLUS MINUS cap_cmim w=40.8e-6 l=40.8e-6 m=4
+.ends

@@ -1,0 +1,7 @@
+* reference netlist of schematics/nmos_f2_w1p25_l0p13_m1.sch: xschem's netlist at 3e86b92 (make netlists), its sch_path and sym_path lines dropped
+.subckt nmos_f2_w1p25_l0p13_m1 D G S B
+*.PININFO D:B G:I S:B B:B
+XM1 D G S B sg13_lv_nmos w=2.5u l=0.13u ng=2 m=1 rfmode=1
+XMD1 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+XMD2 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+.ends

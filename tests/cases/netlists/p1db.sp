@@ -1,0 +1,283 @@
+* reference deck of benches/tb_p1db.sch: xschem's netlist at 3e86b92 (make benches), its sch_path and sym_path lines dropped
+**.subckt tb_p1db
+Xdut in out vdd 0 ibias_as ibias_df asdfda
+VSUB sub! 0 DC 0
+VVDD vdd 0 DC {vdd}
+IAS 0 feed_as DC {ibias_as_a}
+VSENSE_AS feed_as ibias_as DC 0
+IDF 0 feed_df DC {ibias_df_a}
+VSENSE_DF feed_df ibias_df DC 0
+VIN source 0 DC 0 SIN(0 {sqrt(8*50*1m*pwr(10, pin_dbm/10))} {freq_hz})
+RIN source in 50
+ROUT out 0 50
+**** begin user architecture code
+
+* defaults for a run by hand; signoff's own .param vdd comes later and wins
+.param vdd=1.2
+.param ibias_as_a=286u ibias_df_a=286u
+* drive: available power of the 50 ohm source and its frequency, set by the search below
+.param pin_dbm=-30 freq_hz=3g
+* join sub! of every cell into the one net that VSUB ties to ground
+.global sub!
+.control
+set num_threads=1
+* keep the output port alone: the gain needs nothing else
+save v(out)
+compose frequencies_hz values 3e9 9e9 15e9
+* measure the small-signal gain at -30 dBm, then halve -24 to +8 dBm five times: 6 transients
+* a frequency, ending in a 1 dB bracket of input power that the post script interpolates
+let reference_dbm = -30
+let search_low_dbm = -24
+let search_high_dbm = 8
+let halvings = 5
+* settle 20 ns before measuring: twice the slowest bias time constant, the 10 pF IBIAS_AS and
+* IBIAS_DF decoupling against the reference's 1/gm (about 0.7 kohm, 7 ns; 10 ns on IBIAS_AS with
+* the 5 pF input DC block behind it), where large drive shifts the bias; the dual-feed gates'
+* 5 kohm against C_C and the gate is 3 ns
+let settle_s = 20e-9
+* take the fundamental from 10 whole periods at 64 points a period
+let periods = 10
+let points = 64
+echo freq_hz pin_dbm pout_dbm > p1db_steps.txt
+let index = 0
+while index < length(frequencies_hz)
+  let freq = frequencies_hz[index]
+  let low = search_low_dbm
+  let high = search_high_dbm
+  let step = 0
+  while step <= halvings
+    if step = 0
+      let pin = reference_dbm
+    else
+      let pin = (low + high) / 2
+    end
+    alterparam freq_hz = $&freq
+    alterparam pin_dbm = $&pin
+    reset
+    let tstep = 1 / freq / points
+    let tstop = settle_s + periods / freq
+    * store nothing before the settling time
+    tran $&tstep $&tstop $&settle_s $&tstep
+    set run = $curplot
+    * resample on the exact grid and drop the end point: the mean over whole periods is then the
+    * Fourier coefficient
+    linearize v(out)
+    set grid = $curplot
+    let last = length(time) - 2
+    let times = time[0,last]
+    let samples = v(out)[0,last]
+    let cosine_part = 2 * mean(samples * cos(2 * pi * freq * times))
+    let sine_part = 2 * mean(samples * sin(2 * pi * freq * times))
+    let pout_now = 10 * log10((cosine_part ^ 2 + sine_part ^ 2) / (2 * 50) / 1e-3)
+    * carry the result out in a variable: the step's plots go
+    set pout_text = $&pout_now
+    setplot const
+    destroy $run $grid
+    let pout = $pout_text
+    echo $&freq $&pin $&pout >> p1db_steps.txt
+    if step = 0
+      let gain_reference = pout - pin
+    else
+      if gain_reference - (pout - pin) >= 1
+        let high = pin
+      else
+        let low = pin
+      end
+    end
+    let step = step + 1
+  end
+  let index = index + 1
+end
+.endc
+
+
+**** end user architecture code
+**.ends
+
+* expanding   symbol:  asdfda.sym # of pins=6
+.subckt asdfda IN OUT VDD VSS IBIAS_AS IBIAS_DF
+*.iopin IN
+*.iopin OUT
+*.iopin VDD
+*.iopin VSS
+*.iopin IBIAS_AS
+*.iopin IBIAS_DF
+xcin IN g_in cmim_w28p8_l28p8_r2_c2
+xlg0 g_in gt1 ind_w4_s2p1_d36p34_n2
+xlg1 gt1 gt2 ind_w6_s2p1_d43p7_n2
+xlg2 gt2 g_end ind_w4_s2p1_d36p34_n2
+xrg g_end IBIAS_AS rppd_w12_l2p04
+xp1 dl1 dr1 gt1 VSS VSS pair_nmos_f10_w1p25_l0p13_m3
+xp2 dl2 dr2 gt2 VSS VSS pair_nmos_f10_w1p25_l0p13_m3
+xrefas IBIAS_AS IBIAS_AS VSS VSS nmos_f2_w1p25_l0p13_m1
+xcdas IBIAS_AS VSS cmim_w40p8_l40p8_r2_c2
+xlil0 idle_l dl1 ind_w4_s2p1_d36p34_n2
+xlil1 dl1 dl2 ind_w8_s2p1_d72p08_n2
+xlil2 dl2 ASL ind_w4_s2p1_d36p34_n2
+xlir0 idle_r dr1 ind_w4_s2p1_d36p34_n2
+xlir1 dr1 dr2 ind_w8_s2p1_d72p08_n2
+xlir2 dr2 ASR ind_w4_s2p1_d36p34_n2
+xlcl VDD idle_l ind_w4_s2p1_d94_n4
+xlcr VDD idle_r ind_w4_s2p1_d94_n4
+xril idle_l ti_l rppd_w6_l2p275
+xcil ti_l VSS cmim_w28p8_l28p8_r2_c2
+xrir idle_r ti_r rppd_w6_l2p275
+xcir ti_r VSS cmim_w28p8_l28p8_r2_c2
+xlf0 ASL fg1 ind_w4_s2p1_d36p34_n2
+xlf1 fg1 fg2 ind_w8_s2p1_d72p08_n2
+xlf2 fg2 ASR ind_w4_s2p1_d36p34_n2
+xcc1 fg1 DFG_L cmim_w18p2_l18p2_r1_c1
+xcc2 fg2 DFG_R cmim_w18p2_l18p2_r1_c1
+xrb1 DFG_L IBIAS_DF rppd_w2_l38p42
+xrb2 DFG_R IBIAS_DF rppd_w2_l38p42
+xrefdf IBIAS_DF IBIAS_DF VSS VSS nmos_f2_w1p25_l0p13_m1
+xcddf IBIAS_DF VSS cmim_w40p8_l40p8_r2_c2
+xm5 DFD_L DFG_L VSS VSS nmos_f14_w1p25_l0p13_m3
+xm6 DFD_R DFG_R VSS VSS nmos_f14_w1p25_l0p13_m3
+xld0 comb DFD_L ind_w6_s2p1_d49p04_n2
+xld1 DFD_L dfc ind_w4_s2p1_d36p34_n2
+xld2 dfc DFD_R ind_w4_s2p1_d36p34_n2
+xld3 DFD_R comb ind_w6_s2p1_d49p04_n2
+xrc dfc VDD rppd_w6_l3p2
+xlcd VDD comb ind_w4_s2p1_d94_n4
+xcout comb OUT cmim_w28p8_l28p8_r2_c2
+xcdv VDD VSS cmim_w40p8_l40p8_r2_c2
+.ends
+
+
+* expanding   symbol:  cmim_w28p8_l28p8_r2_c2.sym # of pins=2
+.subckt cmim_w28p8_l28p8_r2_c2 PLUS MINUS
+*.iopin PLUS
+*.iopin MINUS
+XC1 PLUS MINUS cap_cmim w=28.8e-6 l=28.8e-6 m=4
+.ends
+
+
+* expanding   symbol:  ind_w4_s2p1_d36p34_n2.sym # of pins=2
+.subckt ind_w4_s2p1_d36p34_n2 LA LB
+*.iopin LA
+*.iopin LB
+XL1 LA LB sub! inductor2 w=4e-6 s=2.1e-6 d=36.34e-6 nr_r=2 m=1
+.ends
+
+
+* expanding   symbol:  ind_w6_s2p1_d43p7_n2.sym # of pins=2
+.subckt ind_w6_s2p1_d43p7_n2 LA LB
+*.iopin LA
+*.iopin LB
+XL1 LA LB sub! inductor2 w=6e-6 s=2.1e-6 d=43.7e-6 nr_r=2 m=1
+.ends
+
+
+* expanding   symbol:  rppd_w12_l2p04.sym # of pins=2
+.subckt rppd_w12_l2p04 PLUS MINUS
+*.iopin PLUS
+*.iopin MINUS
+XR1 PLUS MINUS sub! rppd w=12e-6 l=2.04e-6 m=1 b=0
+.ends
+
+
+* expanding   symbol:  pair_nmos_f10_w1p25_l0p13_m3.sym # of pins=5
+.subckt pair_nmos_f10_w1p25_l0p13_m3 DL DR G S B
+*.iopin DL
+*.iopin DR
+*.ipin G
+*.iopin S
+*.iopin B
+XML DL G S B sg13_lv_nmos w=12.5u l=0.13u ng=10 m=3 rfmode=1
+XMR DR G S B sg13_lv_nmos w=12.5u l=0.13u ng=10 m=3 rfmode=1
+XMD1 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+XMD2 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+XMD3 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+XMD4 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+.ends
+
+
+* expanding   symbol:  nmos_f2_w1p25_l0p13_m1.sym # of pins=4
+.subckt nmos_f2_w1p25_l0p13_m1 D G S B
+*.iopin D
+*.ipin G
+*.iopin S
+*.iopin B
+XM1 D G S B sg13_lv_nmos w=2.5u l=0.13u ng=2 m=1 rfmode=1
+XMD1 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+XMD2 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+.ends
+
+
+* expanding   symbol:  cmim_w40p8_l40p8_r2_c2.sym # of pins=2
+.subckt cmim_w40p8_l40p8_r2_c2 PLUS MINUS
+*.iopin PLUS
+*.iopin MINUS
+XC1 PLUS MINUS cap_cmim w=40.8e-6 l=40.8e-6 m=4
+.ends
+
+
+* expanding   symbol:  ind_w8_s2p1_d72p08_n2.sym # of pins=2
+.subckt ind_w8_s2p1_d72p08_n2 LA LB
+*.iopin LA
+*.iopin LB
+XL1 LA LB sub! inductor2 w=8e-6 s=2.1e-6 d=72.08e-6 nr_r=2 m=1
+.ends
+
+
+* expanding   symbol:  ind_w4_s2p1_d94_n4.sym # of pins=2
+.subckt ind_w4_s2p1_d94_n4 LA LB
+*.iopin LA
+*.iopin LB
+XL1 LA LB sub! inductor2 w=4e-6 s=2.1e-6 d=94e-6 nr_r=4 m=1
+.ends
+
+
+* expanding   symbol:  rppd_w6_l2p275.sym # of pins=2
+.subckt rppd_w6_l2p275 PLUS MINUS
+*.iopin PLUS
+*.iopin MINUS
+XR1 PLUS MINUS sub! rppd w=6e-6 l=2.275e-6 m=1 b=0
+.ends
+
+
+* expanding   symbol:  cmim_w18p2_l18p2_r1_c1.sym # of pins=2
+.subckt cmim_w18p2_l18p2_r1_c1 PLUS MINUS
+*.iopin PLUS
+*.iopin MINUS
+XC1 PLUS MINUS cap_cmim w=18.2e-6 l=18.2e-6 m=1
+.ends
+
+
+* expanding   symbol:  rppd_w2_l38p42.sym # of pins=2
+.subckt rppd_w2_l38p42 PLUS MINUS
+*.iopin PLUS
+*.iopin MINUS
+XR1 PLUS MINUS sub! rppd w=2e-6 l=38.42e-6 m=1 b=0
+.ends
+
+
+* expanding   symbol:  nmos_f14_w1p25_l0p13_m3.sym # of pins=4
+.subckt nmos_f14_w1p25_l0p13_m3 D G S B
+*.iopin D
+*.ipin G
+*.iopin S
+*.iopin B
+XM1 D G S B sg13_lv_nmos w=17.5u l=0.13u ng=14 m=3 rfmode=1
+XMD1 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+XMD2 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
+.ends
+
+
+* expanding   symbol:  ind_w6_s2p1_d49p04_n2.sym # of pins=2
+.subckt ind_w6_s2p1_d49p04_n2 LA LB
+*.iopin LA
+*.iopin LB
+XL1 LA LB sub! inductor2 w=6e-6 s=2.1e-6 d=49.04e-6 nr_r=2 m=1
+.ends
+
+
+* expanding   symbol:  rppd_w6_l3p2.sym # of pins=2
+.subckt rppd_w6_l3p2 PLUS MINUS
+*.iopin PLUS
+*.iopin MINUS
+XR1 PLUS MINUS sub! rppd w=6e-6 l=3.2e-6 m=1 b=0
+.ends
+
+.end

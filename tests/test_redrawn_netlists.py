@@ -1,0 +1,165 @@
+"""Redrawn schematics netlist as before"""
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE = ROOT / "tests" / "cases" / "netlists"
+# let xschem's own names of unlabelled nets differ: net1, net2, ...
+UNLABELLED = "net"
+ROUNDS = 8
+
+
+class NetlistFormError(ValueError):
+    """A netlist that can't be read into subcircuits and element lines."""
+
+
+def logical_lines(text):
+    """Lines with continuations joined, comments and blank lines dropped."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise NetlistFormError("a continuation line with nothing before it")
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def parts(text):
+    """{subckt header or '': ([element words], [other lines in order])}; elements keep nodes and values."""
+    found = {"": ([], [])}
+    current = ""
+    in_control = False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".control":
+            in_control = True
+        if in_control:
+            found[current][1].append(line)
+            if head == ".endc":
+                in_control = False
+            continue
+        if head == ".subckt":
+            if current:
+                raise NetlistFormError(f"{line}: a .subckt inside {current}")
+            current = " ".join(words[:2]).lower() + " " + " ".join(words[2:])
+            if current in found:
+                raise NetlistFormError(f"{current} twice")
+            found[current] = ([], [])
+        elif head == ".ends":
+            if not current:
+                raise NetlistFormError(".ends with no .subckt")
+            current = ""
+        elif head[0].isalpha():
+            found[current][0].append(words)
+        else:
+            found[current][1].append(line)
+    if current:
+        raise NetlistFormError(f"{current} has no .ends")
+    return found
+
+
+def node_count(words):
+    """The element's nodes: every word after the name up to its model or first parameter."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        nodes = [word for word in words[1:] if "=" not in word]
+        return len(nodes) - 1
+    fixed = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "e": 4, "g": 4, "f": 2, "h": 2, "m": 4, "d": 2, "q": 3}
+    if kind not in fixed:
+        raise NetlistFormError(f"element {words[0]} of a kind this comparison does not read")
+    return fixed[kind]
+
+
+def canonical(elements):
+    """Element lines, names aside, with each unlabelled net replaced by a colour that its connections give it."""
+    shapes = []
+    for words in elements:
+        count = node_count(words)
+        shapes.append((words[0][0].lower(), [word.lower() for word in words[1:1 + count]],
+                       " ".join(words[1 + count:]).lower()))
+    nets = {net for _, nodes, _ in shapes for net in nodes}
+    colour = {net: (net if not net.startswith(UNLABELLED) else "?") for net in nets}
+    for _ in range(ROUNDS):
+        seen = {net: [] for net in nets}
+        for kind, nodes, rest in shapes:
+            for pin, net in enumerate(nodes):
+                seen[net].append((kind, rest, pin, tuple(colour[other] for other in nodes)))
+        colour = {net: (net if not net.startswith(UNLABELLED) else repr(sorted(seen[net]))) for net in nets}
+    return Counter((kind, tuple(colour[net] for net in nodes), rest) for kind, nodes, rest in shapes)
+
+
+def built_for(reference):
+    if reference.suffix == ".sp":
+        return ROOT / "build" / "benches" / reference.name
+    return ROOT / "build" / "netlist" / reference.name
+
+
+REFERENCES = sorted(REFERENCE.glob("*.sp*"))
+
+
+def test_every_schematic_has_a_reference():
+    names = {path.stem for path in REFERENCES}
+    schematics = {path.stem for path in (ROOT / "schematics").glob("*.sch")}
+    benches = {path.stem.removeprefix("tb_") for path in (ROOT / "benches").glob("tb_*.sch")}
+    print(f"redrawn: {len(names)} references for {len(schematics)} schematics and {len(benches)} testbenches")
+    assert schematics | benches == names
+
+
+@pytest.mark.parametrize("reference", REFERENCES, ids=[path.name for path in REFERENCES])
+def test_netlist_equals_its_reference(reference):
+    built = built_for(reference)
+    if not built.is_file():
+        pytest.fail(f"{built.relative_to(ROOT)} is missing: run make netlists benches")
+    expected, found = parts(reference.read_text()), parts(built.read_text())
+    assert sorted(found) == sorted(expected), f"subcircuits differ in {built.name}"
+    for subckt, (elements, others) in expected.items():
+        new_elements, new_others = found[subckt]
+        difference = canonical(new_elements)
+        difference.subtract(canonical(elements))
+        changed = {key: value for key, value in difference.items() if value}
+        assert not changed, f"{built.name} {subckt or 'top level'}: elements differ: {list(changed)[:3]}"
+        assert new_others == others, f"{built.name} {subckt or 'top level'}: cards or control lines differ"
+    print(f"redrawn: {built.name} holds the reference's elements")
+
+
+# the comparison itself
+BLOCK = """.subckt top A B
+R1 A net1 10
+C1 net1 0 1p
+R2 net1 B 20
+.ends
+"""
+
+
+def test_renamed_instances_and_nets_are_equal():
+    renamed = BLOCK.replace("R1 A net1", "R7 A net5").replace("C1 net1", "C3 net5").replace("R2 net1", "R9 net5")
+    assert canonical(parts(renamed)[".subckt top A B"][0]) == canonical(parts(BLOCK)[".subckt top A B"][0])
+
+
+@pytest.mark.parametrize("change", [("R2 net1 B 20", "R2 net1 B 21"), ("R2 net1 B", "R2 B net1"),
+                                    ("C1 net1 0", "C1 A 0"), ("R2 net1 B 20\n", "")])
+def test_changed_elements_differ(change):
+    changed = BLOCK.replace(*change)
+    assert canonical(parts(changed)[".subckt top A B"][0]) != canonical(parts(BLOCK)[".subckt top A B"][0])
+
+
+def test_a_swap_of_values_between_two_branches_differs():
+    """Two unlabelled nets whose elements trade values: a colour that ignored values would miss it."""
+    one = ".subckt t A\nR1 A net1 1\nC1 net1 0 1p\nR2 A net2 2\nC2 net2 0 2p\n.ends\n"
+    other = ".subckt t A\nR1 A net1 1\nC1 net1 0 2p\nR2 A net2 2\nC2 net2 0 1p\n.ends\n"
+    assert canonical(parts(one)[".subckt t A"][0]) != canonical(parts(other)[".subckt t A"][0])
+
+
+@pytest.mark.parametrize("text", [".subckt a X\nR1 X 0 1\n", ".ends\n", "+ R1 a b 1\n",
+                                  ".subckt a X\n.subckt b Y\n.ends\n.ends\n", "Z1 a b 1\n"])
+def test_garbled_netlist_fails(text):
+    with pytest.raises(NetlistFormError):
+        canonical(parts(text)[""][0])
