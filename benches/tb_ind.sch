@@ -5,61 +5,35 @@ V {}
 S {}
 E {}
 T {ind bench: inductance, Q and self-resonance of the spiral cells from the model on the extracted netlists
-By hand: signoff sim signoff/primitives.toml ind --corner typical} -400 -420 0 0 0.3 0.3 {}
-T {VSUB holds the cells' substrate node sub! (global, in the code block) at ground.} -400 -330 0 0 0.25 0.25 {}
-T {Drive LA with 1 V AC, LB at ground: Z = 1 / Y11 with the far end shorted, as a choke sits.} -400 -120 0 0 0.25 0.25 {}
-N -340 -10 -360 -10 {lab=la_lg}
-N -340 10 -360 10 {lab=0}
-N 60 -10 40 -10 {lab=la_lint}
-N 60 10 40 10 {lab=0}
-N -340 150 -360 150 {lab=la_ld}
-N -340 170 -360 170 {lab=0}
-N 60 150 40 150 {lab=la_choke}
-N 60 170 40 170 {lab=0}
-N -340 310 -360 310 {lab=la_half}
-N -340 330 -360 330 {lab=0}
-N 60 310 40 310 {lab=la_ldend}
-N 60 330 40 330 {lab=0}
-C {devices/vsource.sym} -360 -220 0 0 {name=VSUB value="DC 0"}
-C {devices/lab_pin.sym} -360 -250 0 0 {name=l1 lab=sub!}
-C {devices/gnd.sym} -360 -190 0 0 {name=l2 lab=0}
-C {ind_w6_s2p1_d43p7_n2.sym} -280 0 0 0 {name=XLG}
-C {devices/lab_pin.sym} -360 -10 0 0 {name=l3 lab=la_lg}
-C {devices/gnd.sym} -360 10 0 0 {name=l4 lab=0}
-C {devices/vsource.sym} -140 0 0 0 {name=VLG value="DC 0 AC 1"}
-C {devices/lab_pin.sym} -140 -30 0 0 {name=l5 lab=la_lg}
-C {devices/gnd.sym} -140 30 0 0 {name=l6 lab=0}
-C {ind_w8_s2p1_d72p08_n2.sym} 120 0 0 0 {name=XLINT}
-C {devices/lab_pin.sym} 40 -10 0 0 {name=l7 lab=la_lint}
-C {devices/gnd.sym} 40 10 0 0 {name=l8 lab=0}
-C {devices/vsource.sym} 260 0 0 0 {name=VLINT value="DC 0 AC 1"}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l9 lab=la_lint}
-C {devices/gnd.sym} 260 30 0 0 {name=l10 lab=0}
-C {ind_w8_s2p1_d86p56_n2.sym} -280 160 0 0 {name=XLD}
-C {devices/lab_pin.sym} -360 150 0 0 {name=l11 lab=la_ld}
-C {devices/gnd.sym} -360 170 0 0 {name=l12 lab=0}
-C {devices/vsource.sym} -140 160 0 0 {name=VLD value="DC 0 AC 1"}
-C {devices/lab_pin.sym} -140 130 0 0 {name=l13 lab=la_ld}
-C {devices/gnd.sym} -140 190 0 0 {name=l14 lab=0}
-C {ind_w4_s2p1_d94_n4.sym} 120 160 0 0 {name=XCHOKE}
-C {devices/lab_pin.sym} 40 150 0 0 {name=l15 lab=la_choke}
-C {devices/gnd.sym} 40 170 0 0 {name=l16 lab=0}
-C {devices/vsource.sym} 260 160 0 0 {name=VCHOKE value="DC 0 AC 1"}
-C {devices/lab_pin.sym} 260 130 0 0 {name=l17 lab=la_choke}
-C {devices/gnd.sym} 260 190 0 0 {name=l18 lab=0}
-C {ind_w4_s2p1_d36p34_n2.sym} -280 320 0 0 {name=XHALF}
-C {devices/lab_pin.sym} -360 310 0 0 {name=l19 lab=la_half}
-C {devices/gnd.sym} -360 330 0 0 {name=l20 lab=0}
-C {devices/vsource.sym} -140 320 0 0 {name=VHALF value="DC 0 AC 1"}
-C {devices/lab_pin.sym} -140 290 0 0 {name=l21 lab=la_half}
-C {devices/gnd.sym} -140 350 0 0 {name=l22 lab=0}
-C {ind_w6_s2p1_d49p04_n2.sym} 120 320 0 0 {name=XLDEND}
-C {devices/lab_pin.sym} 40 310 0 0 {name=l23 lab=la_ldend}
-C {devices/gnd.sym} 40 330 0 0 {name=l24 lab=0}
-C {devices/vsource.sym} 260 320 0 0 {name=VLDEND value="DC 0 AC 1"}
-C {devices/lab_pin.sym} 260 290 0 0 {name=l25 lab=la_ldend}
-C {devices/gnd.sym} 260 350 0 0 {name=l26 lab=0}
-C {devices/code_shown.sym} -400 440 0 0 {name=control only_toplevel=true
+By hand: signoff sim signoff/primitives.toml ind --corner typical} -420 -400 0 0 0.3 0.3 {}
+T {VSUB holds the cells' substrate node sub! (global, in the code block) at ground.} -420 -320 0 0 0.25 0.25 {}
+T {Drive LA with 1 V AC, LB at ground: Z = 1 / Y11 with the far end shorted, as a choke sits.} -420 -100 0 0 0.25 0.25 {}
+N -400 -10 -220 -10 {}
+N -240 10 -220 10 {}
+N 100 -10 280 -10 {}
+N 260 10 280 10 {}
+N -400 150 -220 150 {}
+N -240 170 -220 170 {}
+N 100 150 280 150 {}
+N 260 170 280 170 {}
+N -400 310 -220 310 {}
+N -240 330 -220 330 {}
+N 100 310 280 310 {}
+N 260 330 280 330 {}
+C {devices/vsource.sym} -380 -200 0 0 {name=VSUB value="DC 0"}
+C {ind_w6_s2p1_d43p7_n2.sym} -160 0 0 0 {name=XLG}
+C {devices/vsource.sym} -400 20 0 0 {name=VLG value="DC 0 AC 1"}
+C {ind_w8_s2p1_d72p08_n2.sym} 340 0 0 0 {name=XLINT}
+C {devices/vsource.sym} 100 20 0 0 {name=VLINT value="DC 0 AC 1"}
+C {ind_w8_s2p1_d86p56_n2.sym} -160 160 0 0 {name=XLD}
+C {devices/vsource.sym} -400 180 0 0 {name=VLD value="DC 0 AC 1"}
+C {ind_w4_s2p1_d94_n4.sym} 340 160 0 0 {name=XCHOKE}
+C {devices/vsource.sym} 100 180 0 0 {name=VCHOKE value="DC 0 AC 1"}
+C {ind_w4_s2p1_d36p34_n2.sym} -160 320 0 0 {name=XHALF}
+C {devices/vsource.sym} -400 340 0 0 {name=VHALF value="DC 0 AC 1"}
+C {ind_w6_s2p1_d49p04_n2.sym} 340 320 0 0 {name=XLDEND}
+C {devices/vsource.sym} 100 340 0 0 {name=VLDEND value="DC 0 AC 1"}
+C {devices/code_shown.sym} -420 480 0 0 {name=control only_toplevel=true
 value="* defaults for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
 * tie the cells' substrate node to ground: the block's substrate rings hold it there
@@ -73,3 +47,23 @@ set wr_vecnames
 wrdata ind_ac.txt i(vlg) i(vlint) i(vld) i(vchoke) i(vhalf) i(vldend)
 .endc
 "}
+C {devices/lab_pin.sym} -380 -230 0 0 {name=l1 lab=sub!}
+C {devices/gnd.sym} -380 -170 0 0 {name=l2 lab=0}
+C {devices/lab_wire.sym} -290 -10 0 0 {name=l3 lab=la_lg}
+C {devices/gnd.sym} -400 50 0 0 {name=l4 lab=0}
+C {devices/gnd.sym} -240 10 0 0 {name=l6 lab=0}
+C {devices/lab_wire.sym} 210 -10 0 0 {name=l7 lab=la_lint}
+C {devices/gnd.sym} 100 50 0 0 {name=l8 lab=0}
+C {devices/gnd.sym} 260 10 0 0 {name=l10 lab=0}
+C {devices/lab_wire.sym} -290 150 0 0 {name=l11 lab=la_ld}
+C {devices/gnd.sym} -400 210 0 0 {name=l12 lab=0}
+C {devices/gnd.sym} -240 170 0 0 {name=l14 lab=0}
+C {devices/lab_wire.sym} 210 150 0 0 {name=l15 lab=la_choke}
+C {devices/gnd.sym} 100 210 0 0 {name=l16 lab=0}
+C {devices/gnd.sym} 260 170 0 0 {name=l18 lab=0}
+C {devices/lab_wire.sym} -290 310 0 0 {name=l19 lab=la_half}
+C {devices/gnd.sym} -400 370 0 0 {name=l20 lab=0}
+C {devices/gnd.sym} -240 330 0 0 {name=l22 lab=0}
+C {devices/lab_wire.sym} 210 310 0 0 {name=l23 lab=la_ldend}
+C {devices/gnd.sym} 100 370 0 0 {name=l24 lab=0}
+C {devices/gnd.sym} 260 330 0 0 {name=l26 lab=0}

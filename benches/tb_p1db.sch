@@ -5,47 +5,39 @@ V {}
 S {}
 E {}
 T {p1db bench: output 1-dB compression point of the AS-DFDA at 3, 9 and 15 GHz
-By hand: signoff sim signoff/asdfda.toml p1db --corner typical} -900 -400 0 0 0.3 0.3 {}
-C {asdfda.sym} 0 0 0 0 {name=Xdut}
-C {devices/lab_pin.sym} -100 0 0 0 {name=l1 lab=in}
-C {devices/lab_pin.sym} 100 0 0 1 {name=l2 lab=out}
-C {devices/lab_pin.sym} 0 -80 1 0 {name=l3 lab=vdd}
-C {devices/gnd.sym} 0 80 0 0 {name=l4 lab=0}
-C {devices/lab_pin.sym} -50 80 3 0 {name=l5 lab=ibias_as}
-C {devices/lab_pin.sym} 50 80 3 0 {name=l6 lab=ibias_df}
+By hand: signoff sim signoff/asdfda.toml p1db --corner typical} -700 -420 0 0 0.3 0.3 {}
 T {tie the spirals' and resistors' substrate terminal
-to ground, as the block's rings will} -900 -240 0 0 0.2 0.2 {}
-C {devices/vsource.sym} -860 -150 0 0 {name=VSUB value="DC 0"}
-C {devices/lab_pin.sym} -860 -180 0 0 {name=l7 lab=sub!}
-C {devices/gnd.sym} -860 -120 0 0 {name=l8 lab=0}
-C {devices/vsource.sym} -700 -150 0 0 {name=VVDD value="DC \{vdd\}"}
-C {devices/lab_pin.sym} -700 -180 0 0 {name=l9 lab=vdd}
-C {devices/gnd.sym} -700 -120 0 0 {name=l10 lab=0}
-T {bias as in the sp bench} -900 300 0 0 0.2 0.2 {}
-C {devices/isource.sym} -860 400 2 0 {name=IAS value="DC \{ibias_as_a\}"}
-C {devices/gnd.sym} -860 430 0 0 {name=l11 lab=0}
-C {devices/lab_pin.sym} -860 370 0 0 {name=l12 lab=feed_as}
-C {devices/vsource.sym} -660 400 0 0 {name=VSENSE_AS value="DC 0"}
-C {devices/lab_pin.sym} -660 370 0 0 {name=l13 lab=feed_as}
-C {devices/lab_pin.sym} -660 430 0 0 {name=l14 lab=ibias_as}
-C {devices/isource.sym} -460 400 2 0 {name=IDF value="DC \{ibias_df_a\}"}
-C {devices/gnd.sym} -460 430 0 0 {name=l15 lab=0}
-C {devices/lab_pin.sym} -460 370 0 0 {name=l16 lab=feed_df}
-C {devices/vsource.sym} -260 400 0 0 {name=VSENSE_DF value="DC 0"}
-C {devices/lab_pin.sym} -260 370 0 0 {name=l17 lab=feed_df}
-C {devices/lab_pin.sym} -260 430 0 0 {name=l18 lab=ibias_df}
-T {drive IN with a sine through 50 ohm, amplitude sqrt(8 Rs P) for P available; load OUT with 50 ohm} -580 -240 0 0 0.2 0.2 {}
-C {devices/vsource.sym} -580 -150 0 0 {name=VIN value="DC 0 SIN(0 \{sqrt(8*50*1m*pwr(10, pin_dbm/10))\} \{freq_hz\})"}
-C {devices/lab_pin.sym} -580 -180 0 0 {name=l19 lab=source}
-C {devices/gnd.sym} -580 -120 0 0 {name=l20 lab=0}
-C {devices/res.sym} -200 -150 0 0 {name=RIN value="50" format="@name @pinlist @value"}
-C {devices/lab_pin.sym} -200 -180 0 0 {name=l21 lab=source}
-C {devices/lab_pin.sym} -200 -120 0 0 {name=l22 lab=in}
-T {RIN and ROUT leave out res.sym's m=1: the deck's tests read their lines as written} 200 -60 0 0 0.2 0.2 {}
-C {devices/res.sym} 300 -150 0 0 {name=ROUT value="50" format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 300 -180 0 0 {name=l23 lab=out}
-C {devices/gnd.sym} 300 -120 0 0 {name=l24 lab=0}
-C {devices/code_shown.sym} -900 560 0 0 {name=control only_toplevel=true
+to ground, as the block's rings will} 440 -250 0 0 0.2 0.2 {}
+T {drive IN with a sine through 50 ohm, amplitude sqrt(8 Rs P) for P available; load OUT with 50 ohm} -700 -150 0 0 0.2 0.2 {}
+T {RIN and ROUT leave out res.sym's m=1: the deck's tests read their lines as written} 300 130 0 0 0.2 0.2 {}
+T {bias as in the sp bench} -700 170 0 0 0.2 0.2 {}
+N 0 -190 0 -80 {}
+N 0 -190 250 -190 {}
+N 250 -190 250 -160 {}
+N -500 0 -500 30 {}
+N -500 0 -360 0 {}
+N -300 0 -100 0 {}
+N 100 0 400 0 {}
+N 400 0 400 30 {}
+N -50 80 -50 120 {}
+N -200 120 -50 120 {}
+N -200 120 -200 160 {}
+N -200 220 -200 280 {}
+N 50 80 50 120 {}
+N 50 120 200 120 {}
+N 200 120 200 160 {}
+N 200 220 200 280 {}
+C {asdfda.sym} 0 0 0 0 {name=Xdut}
+C {devices/vsource.sym} 500 -130 0 0 {name=VSUB value="DC 0"}
+C {devices/vsource.sym} 250 -130 0 0 {name=VVDD value="DC \{vdd\}"}
+C {devices/isource.sym} -200 310 2 0 {name=IAS value="DC \{ibias_as_a\}"}
+C {devices/vsource.sym} -200 190 2 0 {name=VSENSE_AS value="DC 0"}
+C {devices/isource.sym} 200 310 2 1 {name=IDF value="DC \{ibias_df_a\}"}
+C {devices/vsource.sym} 200 190 2 1 {name=VSENSE_DF value="DC 0"}
+C {devices/vsource.sym} -500 60 0 0 {name=VIN value="DC 0 SIN(0 \{sqrt(8*50*1m*pwr(10, pin_dbm/10))\} \{freq_hz\})"}
+C {devices/res.sym} -330 0 3 0 {name=RIN value="50" format="@name @pinlist @value"}
+C {devices/res.sym} 400 60 0 0 {name=ROUT value="50" format="@name @pinlist @value"}
+C {devices/code_shown.sym} 900 -420 0 0 {name=control only_toplevel=true
 value="* defaults for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
 .param ibias_as_a=286u ibias_df_a=286u
@@ -124,3 +116,19 @@ while index < length(frequencies_hz)
 end
 .endc
 "}
+C {devices/lab_wire.sym} 120 -190 0 0 {name=l3 lab=vdd}
+C {devices/gnd.sym} 250 -100 0 0 {name=l4 lab=0}
+C {devices/gnd.sym} 0 80 0 0 {name=l8 lab=0}
+C {devices/lab_pin.sym} 500 -160 0 0 {name=l7 lab=sub!}
+C {devices/gnd.sym} 500 -100 0 0 {name=l10 lab=0}
+C {devices/lab_wire.sym} -430 0 0 0 {name=l19 lab=source}
+C {devices/gnd.sym} -500 90 0 0 {name=l11 lab=0}
+C {devices/lab_wire.sym} -200 0 0 0 {name=l1 lab=in}
+C {devices/lab_wire.sym} 250 0 0 0 {name=l2 lab=out}
+C {devices/gnd.sym} 400 90 0 0 {name=l15 lab=0}
+C {devices/lab_wire.sym} -120 120 0 0 {name=l5 lab=ibias_as}
+C {devices/lab_pin.sym} -200 250 0 1 {name=l12 lab=feed_as}
+C {devices/gnd.sym} -200 340 0 0 {name=l20 lab=0}
+C {devices/lab_wire.sym} 120 120 0 0 {name=l6 lab=ibias_df}
+C {devices/lab_pin.sym} 200 250 0 0 {name=l16 lab=feed_df}
+C {devices/gnd.sym} 200 340 0 0 {name=l24 lab=0}

@@ -41,7 +41,7 @@ def subckt(text):
     """The netlist's single uncommented .subckt as Subckt(name, ports).
 
     Fails on: no .subckt at all, a .subckt only in a comment (xschem without
-    top_is_subckt writes '**.subckt', design review finding O2), two or more .subckt
+    top_is_subckt writes '**.subckt'), two or more .subckt
     lines, a .subckt with no name, or no .ends after it.
     """
     lines = _lines(text)
@@ -51,7 +51,7 @@ def subckt(text):
         if commented:
             raise NetlistError(
                 f"the .subckt line is commented out (line {commented[0]}): netlist with "
-                "top_is_subckt set (design review finding O2)")
+                "top_is_subckt set")
         raise NetlistError("no .subckt line: the file is empty or not a subcircuit netlist")
     if len(found) > 1:
         numbers = ", ".join(str(n) for n, _ in found)
@@ -113,8 +113,8 @@ def _number(value):
 
 def rfmode_missing(text):
     """Names of the sg13_lv_nmos devices that have their gate apart from their source but
-    do not carry rfmode=1 (design review finding L1: without it the model has no gate
-    resistance and less gate capacitance).
+    do not carry rfmode=1 (without it the model has no gate resistance and less gate
+    capacitance).
 
     A device with gate tied to source (the dummies) is off and is not held to it.
     """

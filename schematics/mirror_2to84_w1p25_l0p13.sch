@@ -9,12 +9,41 @@ MREF is two fingers of 1.25 um, L 0.13 um, diode-connected on IREF. MREF and MOU
 MOUT holds the output fingers, as many as the gain devices it copies, 14 x 1.25 um, m 6.
 Drawn as 3 rows of two-finger groups with MREF the middle group of the middle row.
 MD are the 6 dummies at the row ends, tied to S (d, g, s) as drawn in odeline/primitives/mos.py.
-The .subckt port order IREF OUT S B follows the order of the pin instances in this file.} -300 180 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -300 -200 0 1 {name=p1 lab=IREF}
-C {devices/iopin.sym} 300 -200 0 0 {name=p2 lab=OUT}
-C {devices/iopin.sym} -300 -80 0 1 {name=p3 lab=S}
-C {devices/iopin.sym} -300 -40 0 1 {name=p4 lab=B}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -100 0 0 0 {name=MREF
+The .subckt port order IREF OUT S B follows the order of the pin instances in this file.} -300 200 0 0 0.25 0.25 {}
+N -20 -110 -20 -60 {}
+N -20 -60 -20 -30 {}
+N -20 -60 100 -60 {}
+N 100 -60 100 0 {}
+N 20 0 100 0 {}
+N 100 0 180 0 {}
+N 220 -110 220 -30 {}
+N -20 30 -20 60 {}
+N -60 0 -20 0 {}
+N -60 -200 -60 0 {}
+N 220 30 220 60 {}
+N 220 0 260 0 {}
+N 260 -200 260 0 {}
+N 420 -50 420 -30 {}
+N 360 -50 420 -50 {}
+N 360 -50 360 0 {}
+N 360 0 380 0 {}
+N 360 0 360 60 {}
+N 420 30 420 60 {}
+N 420 0 460 0 {}
+N 460 -200 460 0 {}
+N -20 60 100 60 {}
+N 100 60 220 60 {}
+N 220 60 360 60 {}
+N 360 60 420 60 {}
+N 100 60 100 140 {}
+N -60 -200 260 -200 {}
+N 260 -200 460 -200 {}
+N 460 -200 520 -200 {}
+C {devices/iopin.sym} -20 -110 3 0 {name=p1 lab=IREF}
+C {devices/iopin.sym} 220 -110 3 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} 100 140 1 0 {name=p3 lab=S}
+C {devices/iopin.sym} 520 -200 0 0 {name=p4 lab=B}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 1 {name=MREF
 l=0.13u
 w=2.5u
 ng=2
@@ -24,7 +53,7 @@ model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 0 0 0 {name=MOUT
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 0 0 0 {name=MOUT
 l=0.13u
 w=17.5u
 ng=14
@@ -34,7 +63,7 @@ model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MD
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MD
 l=0.13u
 w=1.25u
 ng=1
@@ -42,15 +71,3 @@ m=6
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -30 0 1 {name=l1 lab=IREF}
-C {devices/lab_pin.sym} -120 0 0 0 {name=l2 lab=IREF}
-C {devices/lab_pin.sym} -80 30 0 1 {name=l3 lab=S}
-C {devices/lab_pin.sym} -80 0 0 1 {name=l4 lab=B}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l5 lab=OUT}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l6 lab=IREF}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l7 lab=S}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l8 lab=B}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l9 lab=S}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l10 lab=S}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l11 lab=S}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l12 lab=B}

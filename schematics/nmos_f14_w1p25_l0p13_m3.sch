@@ -6,7 +6,7 @@ S {}
 E {}
 T {nmos_f14_w1p25_l0p13_m3: 14 fingers x 1.25 um, L 0.13 um, m 3, one dummy per row end.
 Dummies are tied to S (d, g, s) as drawn in odeline/primitives/mos.py.
-M1 carries rfmode=1, as every gain device does (design review finding L1).
+M1 carries rfmode=1, as every gain device does.
 The .subckt port order D G S B follows the order of the pin instances in this file.} -260 140 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 20 -80 3 0 {name=p1 lab=D}
 C {devices/ipin.sym} -100 0 0 0 {name=p2 lab=G}
