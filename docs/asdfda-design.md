@@ -1,10 +1,12 @@
-# AS-DFDA: design on the schematic
+# AS-DFDA: design
+
+![The block's schematic, schematics/asdfda.sch](pictures/asdfda.svg)
 
 You have the active-split dual-feed distributed amplifier as `schematics/asdfda.sch`, made only of
-the library's cells, and it meets every binding row of its specification on the schematic at
-all five corners and over 40 mismatch samples, with at least 1.77 dB of margin on S21, S11 and
-S22. Its layout is not drawn yet, so signoff keeps each row open until the extracted block is
-judged.
+the library's cells. On the schematic it meets every binding row of its specification at all
+five corners and over 40 mismatch samples, at both bounds of the spirals' substrate: the
+network derived from the vendor's stack and the substrate's top held at ground. Its layout is
+not drawn yet, so signoff keeps each row open until the extracted block is judged.
 
 ## The block
 
@@ -20,19 +22,126 @@ judged.
 Labelled inner nets: ASL, ASR (the two active-split outputs), DFG_L, DFG_R (dual-feed gates),
 DFD_L, DFD_R (dual-feed drains).
 
-| line | sections | cells |
+| line | sections, nH | cells |
 |---|---|---|
-| active-split gate line | 0.26 / 0.31 / 0.26 nH, taps at the two mirrored pairs, 50 ohm into the IBIAS_AS reference | ind_w4_s2p1_d32p32_n2, ind_w6_s2p1_d39p1_n2, rppd_w12_l2p04 |
-| split drain lines, left and right | 0.26 / 0.52 / 0.26 nH, idle end 110 ohm behind a 5 pF DC block, 3.5 nH choke from VDD | ind_w4_s2p1_d32p32_n2, ind_w8_s2p1_d63p9_n2, rppd_w6_l2p275, ind_w4_s2p1_d103p68_n4 |
-| dual-feed gate line | 0.26 / 0.52 / 0.26 nH from ASL to ASR, taps through C_C = 0.5 pF, 5 kohm bias from IBIAS_DF | cmim_w18p2_l18p2_r1_c1, rppd_w2_l38p42 |
-| dual-feed drain line | 0.35 / 0.26 / 0.26 / 0.35 nH, both ends joined at the output node, 150 ohm from its centre to VDD, 3.5 nH choke from VDD at the output node | ind_w6_s2p1_d43p66_n2, rppd_w6_l3p2 |
+| active-split gate line | 0.286 / 0.341 / 0.286, taps at the two mirrored pairs, 50 ohm into the IBIAS_AS reference | ind_w4_s2p1_d36p34_n2, ind_w6_s2p1_d43p7_n2, rppd_w12_l2p04 |
+| split drain lines, left and right | 0.286 / 0.572 / 0.286, idle end 110 ohm behind a 5 pF DC block, 3.0 nH choke from VDD | ind_w4_s2p1_d36p34_n2, ind_w8_s2p1_d72p08_n2, rppd_w6_l2p275, cmim_w28p8_l28p8_r2_c2, ind_w4_s2p1_d94_n4 |
+| dual-feed gate line | 0.286 / 0.572 / 0.286 from ASL to ASR, taps through C_C = 0.5 pF, 5 kohm bias from IBIAS_DF | ind_w4_s2p1_d36p34_n2, ind_w8_s2p1_d72p08_n2, cmim_w18p2_l18p2_r1_c1, rppd_w2_l38p42 |
+| dual-feed drain line | 0.385 / 0.286 / 0.286 / 0.385, both ends joined at the output node, 150 ohm from its centre to VDD, 3.0 nH choke from VDD at the output node | ind_w6_s2p1_d49p04_n2, ind_w4_s2p1_d36p34_n2, rppd_w6_l3p2, ind_w4_s2p1_d94_n4 |
 
-The devices are Table 1's at L 0.13 um: two `pair_nmos_f10_w1p25_l0p13_m3` (10 fingers x 1.25 um,
-m 3 each side) and two `nmos_f14_w1p25_l0p13_m3`; the references are `nmos_f2_w1p25_l0p13_m1`,
-diode-connected. The spirals' and resistors' substrate terminal is the global `sub!`, which the
-benches tie to ground.
+Each line spiral is drawn 10 % over its line's inductance (0.26, 0.31, 0.52 and 0.35 nH), which
+holds each line's impedance with the spirals' own C and their L falling towards the band; the
+spirals' figures are in `docs/primitives.md`, "Spiral inductors". The devices are Table 1's at
+L 0.13 um: two `pair_nmos_f10_w1p25_l0p13_m3` (10 fingers x 1.25 um, m 3 each side) and two
+`nmos_f14_w1p25_l0p13_m3`; the references are `nmos_f2_w1p25_l0p13_m1`, diode-connected, each
+with a 10 pF `cmim_w40p8_l40p8_r2_c2`. The spirals' and resistors' substrate terminal is the
+global `sub!`, which the benches tie to ground.
 
 ## Results on the schematic
+
+Binding rows on the schematic. Derived bound: `signoff run signoff/asdfda.toml` at d3389c9 (the
+corner rows and the 40 mismatch samples at the typical corner). Shorted bound: `make bounds` at
+c3bd8bb (the five corners; mismatch is not run at this bound).
+
+| row | limit | derived, worst | where | shorted, worst | where |
+|---|---|---|---|---|---|
+| least S21, 3-15 GHz | at least 8 dB | 9.37 dB | slow MOS, fast passives | 8.69 dB | slow MOS, fast passives |
+| greatest S11, 3-15 GHz | at most -8 dB | -9.91 dB | fast MOS, slow passives | -9.57 dB | fast MOS, slow passives |
+| greatest S22, 3-15 GHz | at most -6 dB | -8.90 dB | fast MOS, slow passives | -7.29 dB | fast MOS, slow passives |
+| DC power | at most 45 mW | 38.51 mW | fast | 38.51 mW | fast |
+| least K, 0.1-40 GHz | at least 1 | 3.83 | fast MOS, slow passives | 4.32 | fast MOS, slow passives |
+| amplitude imbalance, mean + 3 sigma | at most 0.5 dB | 0.070 dB | typical, 40 samples | | |
+| phase imbalance, mean + 3 sigma | at most 5 deg | 0.79 deg | typical, 40 samples | | |
+| least S21 over 40 samples | at least 8 dB | 10.28 dB | typical | | |
+| greatest S11 over 40 samples | at most -8 dB | -11.06 dB | typical | | |
+| greatest S22 over 40 samples | at most -6 dB | -9.48 dB | typical | | |
+| DC power over 40 samples | at most 45 mW | 39.12 mW | typical | | |
+| least K over 40 samples | at least 1 | 4.13 | typical | | |
+
+Every binding row holds at both bounds. At the derived bound the margins are 1.37 dB on S21,
+1.91 dB on S11 and 2.90 dB on S22; at the shorted bound 0.69, 1.57 and 1.29 dB. No
+`miss:bound_` row is listed.
+
+Stretch rows, printed only: `python3 -m odeline.blocks.bounds --stretch` on the tree committed
+as 434567f (the project's own decks; at the derived bound they print the same worst figures as
+signoff's run).
+
+| stretch row | asked | derived, worst | shorted, worst |
+|---|---|---|---|
+| least S21, 3-22 GHz | at least 10 dB | 6.14 dB | 4.91 dB |
+| greatest noise figure, 3-15 GHz | at most 7 dB | 6.87 dB | 6.77 dB |
+| least output P1dB at 3, 9, 15 GHz | at least 5 dBm | 3.37 dBm | 3.61 dBm |
+| group delay ripple, 3-15 GHz | at most 20 ps | 80.5 ps | 95.0 ps |
+| least mu, 0.1-40 GHz | at least 1 | 1.005 | 1.005 |
+| least S21 at -40 C | at least 8 dB | 10.45 dB | 9.81 dB |
+| least S21 at 125 C | at least 8 dB | 7.35 dB | 6.60 dB |
+
+
+## Checks on the schematic
+
+- Acceptance (`make acceptance`, in CI): S-parameters from two `.ac` runs' port waves against the
+  `.sp` bench at the typical corner, 0.1-40 GHz: worst 3.6e-8 dB and 1.7e-7 deg apart (limits
+  0.05 dB and 0.5 deg), at 957ce1d.
+- Noise: the bench's figure against ngspice's `.sp` noise figure referred to 290 K, 5.9692 dB
+  from both at 9 GHz (`tests/test_noise.py`).
+- The analysis's equations against the block's S21 (`tests/test_block_tracking.py`): the shape
+  from 3 GHz misses the 1.2 dB tolerance, a listed miss (`miss:analysis_block_tracking`), whose
+  figures `signoff/pending` gives.
+
+## Planted faults
+
+Three faults act on the circuit; each is a patch in `tests/faults/` that `signoff run
+signoff/asdfda.toml` applies to a copy, rebuilds with `make netlists benches` and runs against
+its rows on the schematic. The predictions are in `docs/analysis.md` ("On the block re-centred
+at both substrate bounds", at d3389c9), written before the run; the results are from `signoff
+run signoff/asdfda.toml` at d3389c9. Every entry fell as predicted.
+
+| entry | predicted | result |
+|---|---|---|
+| cc_shorted_s21 | misses | missed: least S21 rises to 11.08 dB (clean 9.37) |
+| cc_shorted_power | catches | caught: 54.4 to 72.4 mW |
+| lint_scaled_amp | catches | caught: 1.04 dB at mean + 3 sigma |
+| lint_scaled_phase | misses | missed: 2.84 deg at mean + 3 sigma |
+| df_halved_s21 | misses | missed: least S21 8.76 dB, down 0.61 dB |
+
+The three misses stand in `signoff/pending`.
+
+## What to watch
+
+- The 3.0 nH chokes resonate at 24.3 GHz in the model and at 22.3 GHz (16.8 GHz with the
+  substrate's top at ground) in the reference network of the filament and field solves, whose
+  turn-to-turn C does not yet weight each ring pair by its place in the symmetric winding. With
+  that weighting the choke's resonance may fall inside the band; it is settled before the
+  floorplan fixes the chokes' size.
+- S21 at 125 C falls under 8 dB at the slow MOS, fast passives corner (7.35 dB, a stretch row):
+  the bias currents are fixed while the carriers' mobility falls.
+- Layout and extraction will take some of the margin; the smallest is 0.69 dB on S21 at the
+  shorted bound.
+
+## History
+
+The block reached its present form in three steps. Each attempt below is a variant of the
+schematic's netlist simulated with the `sp` bench at the five corners by `python3
+docs/asdfda/study.py` (after `make netlists benches`), the worst over the five corners given; the
+script prints each corner.
+
+### First design
+
+Attempts run at commit fb45960.
+
+| attempt | what changed and why | S21 min, dB | S11 max, dB | S22 max, dB | Pdc max, mW | K min |
+|---|---|---|---|---|---|---|
+| 1 first | the analysis's proposed line values (Lg 0.31, Lint 0.52, Ld 0.70 nH), each end section as large as a whole one, Table 1's 3.5 nH chokes, 50 and 110 ohm terminations, the power split's 286 uA | 12.79 | -8.46 | -4.74 | 38.51 | 1.79 |
+| 2 half sections | the lines as the analysis models them: half sections at every end (Lg/2 0.155 nH as a one-turn spiral, 0.26 nH on the drain lines, 0.35 nH on the dual-feed drain line), to raise the lines' cut-off | 10.93 | -9.17 | -5.56 | 38.47 | 2.79 |
+| 3 centre resistor (the schematic) | S22 stayed worst near 15 GHz, where the output node looks into the dual-feed drain line's reactive ladder with both ends joined: about 15 ohm and no match. A 150 ohm resistor from the line's centre to VDD gives that ladder a real part; the centre section splits into two 0.26 nH spirals, and the gate line's ends take the 0.26 nH spiral too, which keeps S11 clear | 9.77 | -10.37 | -8.87 | 38.49 | 3.48 |
+
+Attempt 3 became the schematic, and the study script's figures for it equalled signoff's to the
+last digit. The first attempt already met S21 with 4.8 dB to spare, because the spiral model's Q at
+10 GHz (10.8 to 17.4 on the line spirals) is higher than the pessimistic Q 11 stand-in that the
+analysis took; it missed S22 by 1.3 dB at the fast MOS, slow passives corner. The centre
+resistor costs about 1 dB of S21 for 4 dB of S22.
+
+The first design's rows, before the spiral model was mended:
 
 Run: commit fb45960, `CI=true HOME=$(mktemp -d) bash .ci/run` (stage `signoff asdfda`, which runs
 `signoff run signoff/asdfda.toml`: benches sp and split at the five corners and 40 fixed-seed
@@ -74,37 +183,7 @@ against the bench's 4.9, `tests/test_p1db.py`); at 3 GHz the 3.5 nH output choke
 the load's current too. More current in the dual-feed devices or a larger centre resistor would
 raise it, at the cost of power or of S22.
 
-## Checks on the schematic
-
-- Acceptance (`make acceptance`, in CI): S-parameters from two `.ac` runs' port waves against the
-  `.sp` bench at the typical corner, 0.1-40 GHz: worst 3.6e-8 dB and 1.7e-7 deg apart (limits
-  0.05 dB and 0.5 deg), at 957ce1d.
-- Noise: the bench's figure against ngspice's `.sp` noise figure referred to 290 K, 5.9692 dB
-  from both at 9 GHz (`tests/test_noise.py`).
-- The analysis's equations against the block's S21 (`tests/test_block_tracking.py`): the shape
-  from 3 GHz is off by +2.83 dB at 15 GHz against the 1.2 dB tolerance, and the level by 5 to
-  7.6 dB; a listed miss in `signoff/pending`.
-
-## Attempts
-
-Each attempt is a variant of the schematic's netlist, simulated with the `sp` bench at the five
-corners: `python3 docs/asdfda/study.py` after `make netlists`, at commit fb45960 (from the
-testbenches on, it needs `make netlists benches` first). The figures are
-the worst over the five corners; the script prints each corner.
-
-| attempt | what changed and why | S21 min, dB | S11 max, dB | S22 max, dB | Pdc max, mW | K min |
-|---|---|---|---|---|---|---|
-| 1 first | the analysis's proposed line values (Lg 0.31, Lint 0.52, Ld 0.70 nH), each end section as large as a whole one, Table 1's 3.5 nH chokes, 50 and 110 ohm terminations, the power split's 286 uA | 12.79 | -8.46 | -4.74 | 38.51 | 1.79 |
-| 2 half sections | the lines as the analysis models them: half sections at every end (Lg/2 0.155 nH as a one-turn spiral, 0.26 nH on the drain lines, 0.35 nH on the dual-feed drain line), to raise the lines' cut-off | 10.93 | -9.17 | -5.56 | 38.47 | 2.79 |
-| 3 centre resistor (the schematic) | S22 stayed worst near 15 GHz, where the output node looks into the dual-feed drain line's reactive ladder with both ends joined: about 15 ohm and no match. A 150 ohm resistor from the line's centre to VDD gives that ladder a real part; the centre section splits into two 0.26 nH spirals, and the gate line's ends take the 0.26 nH spiral too, which keeps S11 clear | 9.77 | -10.37 | -8.87 | 38.49 | 3.48 |
-
-Attempt 3 is the schematic, and the study script's figures for it equal signoff's to the last
-digit. The first attempt already met S21 with 4.8 dB to spare, because the spiral model's Q at
-10 GHz (10.8 to 17.4 on the line spirals) is higher than the pessimistic Q 11 stand-in that the
-analysis took; it missed S22 by 1.3 dB at the fast MOS, slow passives corner. The centre
-resistor costs about 1 dB of S21 for 4 dB of S22.
-
-## What to watch
+What was to watch then:
 
 - The 3.5 nH chokes resonate near 21 GHz in the model, so S21 above 15 GHz falls (the 3 to 22 GHz
   stretch row). A filament and field solve with the substrate's top at ground put a choke's
@@ -115,7 +194,7 @@ resistor costs about 1 dB of S21 for 4 dB of S22.
   needs the lines' cut-offs pushed up.
 - Layout and extraction will take some of the margin; the smallest is 1.77 dB on S21.
 
-## Planted faults
+The faults on the first design:
 
 Three faults act on the circuit; each is a patch in `tests/faults/` that `signoff run
 signoff/asdfda.toml` applies to a copy, rebuilds with `make netlists` and runs against its rows
@@ -137,7 +216,7 @@ joined ends and its centre resistor share the output between the devices. signof
 miss as its row failing without the fault too, because the row's item on the extracted layout
 is open until the layout exists.
 
-## On the mended spiral model
+### On the mended spiral model
 
 The spiral model was mended after the runs above: its series L is fitted to filament solves, its
 substrate network is derived from a field solve of the vendor's stack, and every spiral of the
@@ -168,20 +247,10 @@ The faults of the same run: cc_shorted_s21 still misses (least S21 rises to 10.6
 cc_shorted_power catches (54.0 to 71.7 mW), lint_scaled_amp catches (0.86 dB), lint_scaled_phase
 misses (2.94 deg), df_halved_s21 misses (least S21 8.11 dB, over the 8 dB row by 0.11 dB).
 
-## Re-centring at both substrate bounds
+### Re-centring at both substrate bounds
 
-The spirals' substrate lies between two bounds: the network derived from the vendor's stack
-(the model's default, which signoff's rows use) and the substrate's top held at ground (the
-model's `sub_short=1`). `make bounds` runs the `sp` and `split` benches at the five corners at
-both bounds and writes `build/bounds/table.md`; CI runs it as its own stage. It fails when a
-binding row misses at the shorted bound and `signoff/pending` has no `miss:bound_ROW` row for it.
-
-### Attempts
-
-Each attempt is a variant of the schematic's netlist, simulated with the `sp` bench at the five
-corners at both bounds: `python3 docs/asdfda/study.py` at commit c3bd8bb. The figures are the
-worst over the five corners; the least S21 falls at the slow MOS, fast passives corner in every
-attempt.
+Attempts run at both bounds at commit c3bd8bb; the least S21 falls at the slow MOS, fast passives
+corner in every attempt.
 
 | attempt | what changed and why | bound | S21 min, dB | S11 max, dB | S22 max, dB | Pdc, mW | K min |
 |---|---|---|---|---|---|---|---|
@@ -201,54 +270,3 @@ section 0.286 and dual-feed drain end 0.385 nH, the chokes 3.0 nH (`docs/primiti
 "Spiral inductors"); the study's row "the schematic" prints the same figures as attempt 3.
 Topology, Table 1's device sizes at L 0.13 um and the bias are unchanged.
 
-### Results of the re-centred block
-
-Binding rows on the schematic. Derived bound: `signoff run signoff/asdfda.toml` at d3389c9 (the
-corner rows and the 40 mismatch samples at the typical corner). Shorted bound: `make bounds` at
-c3bd8bb (the five corners; mismatch is not run at this bound).
-
-| row | limit | derived, worst | where | shorted, worst | where |
-|---|---|---|---|---|---|
-| least S21, 3-15 GHz | at least 8 dB | 9.37 dB | slow MOS, fast passives | 8.69 dB | slow MOS, fast passives |
-| greatest S11, 3-15 GHz | at most -8 dB | -9.91 dB | fast MOS, slow passives | -9.57 dB | fast MOS, slow passives |
-| greatest S22, 3-15 GHz | at most -6 dB | -8.90 dB | fast MOS, slow passives | -7.29 dB | fast MOS, slow passives |
-| DC power | at most 45 mW | 38.51 mW | fast | 38.51 mW | fast |
-| least K, 0.1-40 GHz | at least 1 | 3.83 | fast MOS, slow passives | 4.32 | fast MOS, slow passives |
-| amplitude imbalance, mean + 3 sigma | at most 0.5 dB | 0.070 dB | typical, 40 samples | | |
-| phase imbalance, mean + 3 sigma | at most 5 deg | 0.79 deg | typical, 40 samples | | |
-| least S21 over 40 samples | at least 8 dB | 10.28 dB | typical | | |
-| greatest S11 over 40 samples | at most -8 dB | -11.06 dB | typical | | |
-| greatest S22 over 40 samples | at most -6 dB | -9.48 dB | typical | | |
-| DC power over 40 samples | at most 45 mW | 39.12 mW | typical | | |
-| least K over 40 samples | at least 1 | 4.13 | typical | | |
-
-Every binding row holds at both bounds. At the derived bound the margins are 1.37 dB on S21,
-1.91 dB on S11 and 2.90 dB on S22; at the shorted bound 0.69, 1.57 and 1.29 dB. No
-`miss:bound_` row is listed.
-
-Stretch rows, printed only: `python3 -m odeline.blocks.bounds --stretch` on the tree committed
-as 434567f (the project's own decks; at the derived bound they print the same worst figures as signoff's run).
-
-| stretch row | asked | derived, worst | shorted, worst |
-|---|---|---|---|
-| least S21, 3-22 GHz | at least 10 dB | 6.14 dB | 4.91 dB |
-| greatest noise figure, 3-15 GHz | at most 7 dB | 6.87 dB | 6.77 dB |
-| least output P1dB at 3, 9, 15 GHz | at least 5 dBm | 3.37 dBm | 3.61 dBm |
-| group delay ripple, 3-15 GHz | at most 20 ps | 80.5 ps | 95.0 ps |
-| least mu, 0.1-40 GHz | at least 1 | 1.005 | 1.005 |
-| least S21 at -40 C | at least 8 dB | 10.45 dB | 9.81 dB |
-| least S21 at 125 C | at least 8 dB | 7.35 dB | 6.60 dB |
-
-### Faults on the re-centred block
-
-Predicted in `docs/analysis.md` ("On the block re-centred at both substrate bounds", at
-d3389c9, before the run); run by `signoff run signoff/asdfda.toml` at d3389c9. Every entry fell
-as predicted.
-
-| entry | predicted | result |
-|---|---|---|
-| cc_shorted_s21 | misses | missed: least S21 rises to 11.08 dB (clean 9.37) |
-| cc_shorted_power | catches | caught: 54.4 to 72.4 mW |
-| lint_scaled_amp | catches | caught: 1.04 dB at mean + 3 sigma |
-| lint_scaled_phase | misses | missed: 2.84 deg at mean + 3 sigma |
-| df_halved_s21 | misses | missed: least S21 8.76 dB, down 0.61 dB |

@@ -1,88 +1,89 @@
 # Primitive cells: characterisation
 
 Every primitive cell passes the kit's DRC and LVS on its own and meets its row of the
-primitives' specification at every corner. Each row holds the drawn cell after signoff's
-Magic extraction against the bare kit device or circuit of the same size in the same bench,
-so each figure is what the layout itself costs.
+primitives' specification at every corner. Each row holds the drawn cell after extraction
+against the bare kit device or circuit of the same size in the same bench, so each figure is
+what the layout itself costs.
 
-| row | limit | typical | slow | fast | worst cell |
-|---|---|---|---|---|---|
-| mos_ft_ratio_min | at least 0.8 | 0.934 | 0.934 | 0.933 | nmos_f14_w1p25_l0p13_m3 |
-| pair_id_imbalance_pct | at most 1 % | 0.0098 | 0.0077 | 0.0122 | pair_nmos_f10_w1p25_l0p13_m3 |
-| mirror_layout_error_pct | at most 2 % | 0.396 | 0.351 | 0.430 | mirror_2to84_w1p25_l0p13 |
-| cmim_c_ratio | 0.95 to 1.05 | 1.00375 | 1.00341 | 1.00417 | cmim_w18p2_l18p2_r1_c1 |
-| rterm_r_ratio | 0.95 to 1.05 | 1.0065 | 1.0060 | 1.0071 | rppd_w12_l2p04 |
+| row | limit | typical | slow | fast | cell | extraction |
+|---|---|---|---|---|---|---|
+| mos_ft_ratio_min | at least 0.8 | 0.903 | 0.907 | 0.898 | least of nmos_f10_w1p25_l0p13_m3 and nmos_f14_w1p25_l0p13_m3 | own |
+| pair_id_imbalance_pct | at most 1 % | 9.2e-6 | 6.9e-6 | 1.2e-5 | pair_nmos_f10_w1p25_l0p13_m3 | own |
+| mirror_layout_error_pct | at most 2 % | 0.396 | 0.351 | 0.430 | worst of mirror_2to120_w1p25_l0p13 and mirror_2to84_w1p25_l0p13 | Magic's |
+| cmim_c_ratio | 0.95 to 1.05 | 1.00476 | 1.00433 | 1.00529 | worst of the three cmim arrays | own for cmim_w18p2_l18p2_r1_c1, Magic's for the others |
+| rterm_r_ratio | 0.95 to 1.05 | 1.0065 | 1.0060 | 1.0071 | worst of the four rppd cells | Magic's |
 
-Run: commit 835b0ae, clean clone, empty HOME, `CI=true HOME=$(mktemp -d) bash .ci/run`, which
-runs `signoff run signoff/primitives.toml` (values from build/signoff/primitives/spec:
-values.csv and each corner's post output). Corners are the specification's: typical (tt),
-slow (ss, res and cap wcs), fast (ff, res and cap bcs), all at 1.2 V and 27 C. The MOS figures
-below are from commit 6e0736e, the same command; at 835b0ae values.csv gives the same
-mos_ft_ratio_min to six digits.
+Run: commit 3e86b92, clean clone, empty HOME, `CI=true HOME=$(mktemp -d) bash .ci/run`, which
+runs `signoff run signoff/primitives.toml` (build/signoff/primitives/spec/values.csv). Corners
+are the specification's: typical (tt), slow (ss, res and cap wcs), fast (ff, res and cap bcs),
+all at 1.2 V and 27 C.
 
 ## Layout and sign-off
 
 drc passes on all twenty cells (the kit's KLayout deck, main and extra rules; density and
 antenna rules not run, as signoff notes), lvs on the nineteen cells that hold a device, pex on
-all. The figures of the first twelve cells are from 835b0ae and the two cells that the
-amplifier added (nmos_f2_w1p25_l0p13_m1, rppd_w6_l3p2) from 413ce26, each run
-`CI=true HOME=$(mktemp -d) bash .ci/run`; values.csv is the same at all of them as at 835b0ae.
-The six spirals, resized with the mended model and re-centred, are from `signoff run
-signoff/primitives.toml` at d3389c9. The standalone ring's LVS is open as a 'tool:' row (signoff refuses a cell with no
-device); `make check-ring` stands in and passes.
+all, at 3e86b92 (the same run). The standalone ring's LVS is open as a 'tool:' row (signoff
+refuses a cell with no device); `make check-ring` stands in and passes.
 
-| cell | area, um2 | parasitics extracted |
-|---|---|---|
-| nmos_f10_w1p25_l0p13_m3 | 85.7 | own netlist, R and C, 16.1 fF |
-| nmos_f14_w1p25_l0p13_m3 | 114.0 | own netlist, R and C, 22.1 fF |
-| nmos_f2_w1p25_l0p13_m1 | 19.9 | C |
-| pair_nmos_f10_w1p25_l0p13_m3 | 167.9 | own netlist, R and C, 36.9 fF |
-| mirror_2to120_w1p25_l0p13 | 484.1 | R and C |
-| mirror_2to84_w1p25_l0p13 | 327.8 | R and C |
-| cmim_w18p2_l18p2_r1_c1 | 415.2 | own netlist, R and C, 10.0 fF |
-| cmim_w28p8_l28p8_r2_c2 | 3647.2 | C |
-| cmim_w40p8_l40p8_r2_c2 | 7122.4 | C |
-| rppd_w12_l2p04 | 53.8 | R and C |
-| rppd_w6_l2p275 | 29.3 | R and C |
-| rppd_w2_l38p42 | 97.7 | R and C |
-| rppd_w6_l3p2 | 35.2 | R and C |
-| ind_w6_s2p1_d43p7_n2 | 17530 | own netlist, 46.8 fF |
-| ind_w8_s2p1_d72p08_n2 | 28486 | own netlist, 77.3 fF |
-| ind_w8_s2p1_d86p56_n2 | 33584 | own netlist, 88.7 fF |
-| ind_w4_s2p1_d94_n4 | 39641 | own netlist, 101.4 fF |
-| ind_w4_s2p1_d36p34_n2 | 13698 | own netlist, 34.4 fF |
-| ind_w6_s2p1_d49p04_n2 | 18972 | own netlist, 50.8 fF |
-| guard_ring_17p88x3p89_r0p36 | 87.1 | C |
+signoff simulates each cell on one of two extractions. Cells whose entry in
+`signoff/primitives.toml` names an `extracted` netlist are judged on the project's own
+(`make extract`, README "Own extraction"): the spirals, which Magic can't extract, and the two
+gain-device MOS cells, the mirrored pair and the C_C cmim, held to the project's own R and C.
+Every other cell is judged on Magic's extraction, with wire, contact and via resistance where
+its entry sets `parasitics = "rc"`.
+
+| cell | area, um2 | extraction | wiring C, fF |
+|---|---|---|---|
+| nmos_f10_w1p25_l0p13_m3 | 85.7 | own, R and C | 16.1 |
+| nmos_f14_w1p25_l0p13_m3 | 114.0 | own, R and C | 22.1 |
+| nmos_f2_w1p25_l0p13_m1 | 19.9 | Magic's, C | 1.4 |
+| pair_nmos_f10_w1p25_l0p13_m3 | 167.9 | own, R and C | 36.9 |
+| mirror_2to120_w1p25_l0p13 | 484.1 | Magic's, R and C | 79.3 |
+| mirror_2to84_w1p25_l0p13 | 327.8 | Magic's, R and C | 54.4 |
+| cmim_w18p2_l18p2_r1_c1 | 415.2 | own, R and C | 10.0 |
+| cmim_w28p8_l28p8_r2_c2 | 3647.2 | Magic's, C | 48.7 |
+| cmim_w40p8_l40p8_r2_c2 | 7122.4 | Magic's, C | 84.4 |
+| rppd_w12_l2p04 | 53.8 | Magic's, R and C | 7.0 |
+| rppd_w6_l2p275 | 29.3 | Magic's, R and C | 3.9 |
+| rppd_w2_l38p42 | 97.7 | Magic's, C | 11.1 |
+| rppd_w6_l3p2 | 35.2 | Magic's, R and C | 4.4 |
+| ind_w6_s2p1_d43p7_n2 | 17530 | own | 46.8 |
+| ind_w8_s2p1_d72p08_n2 | 28486 | own | 77.3 |
+| ind_w8_s2p1_d86p56_n2 | 33584 | own | 88.7 |
+| ind_w4_s2p1_d94_n4 | 39641 | own | 101.4 |
+| ind_w4_s2p1_d36p34_n2 | 13698 | own | 34.4 |
+| ind_w6_s2p1_d49p04_n2 | 18972 | own | 50.8 |
+| guard_ring_17p88x3p89_r0p36 | 87.1 | Magic's, C | 0.0 |
 
 The spirals' wiring C is the pex figure of their own extracted netlists (the leads' plate C and
-the oxide C of the shunt network), from the same run.
+the oxide C of the shunt network). Each own extraction also writes its line sections' series L
+into `build/extracted/CELL.lines.csv`; no primitive bench reads it, since signoff simulates the
+primitives' decks as they are, and the block's benches put it back (README "Benches").
 
-From bfdf49d the two MOS cells, the mirrored pair and the C_C cmim are signed off on the
-project's own extraction (`python3 -m odeline.extract`, README "Own extraction"), as the spirals
-are. Run: `signoff run signoff/primitives.toml` at bfdf49d; the same run on Magic's extraction at
-835b0ae beside it.
+### Own extraction against Magic's
+
+From bfdf49d the two MOS cells, the mirrored pair and the C_C cmim are judged on the project's
+own extraction. The rows on both extractions, from `signoff run signoff/primitives.toml` at
+3e86b92 (own) and at 835b0ae (Magic's):
 
 | row | own extraction, typical / slow / fast | Magic's, typical / slow / fast | limit |
 |---|---|---|---|
 | mos_ft_ratio_min | 0.903 / 0.907 / 0.898 | 0.934 / 0.934 / 0.933 | at least 0.8 |
-| pair_id_imbalance_pct | 0 / 0 / 0 % | 0.0077 to 0.0122 % | at most 1 % |
+| pair_id_imbalance_pct | 9.2e-6 / 6.9e-6 / 1.2e-5 % | 0.0077 to 0.0122 % | at most 1 % |
 | cmim_c_ratio | 1.0048 / 1.0043 / 1.0053 | 1.0034 to 1.0042 | 0.95 to 1.05 |
 
 The own extraction's fT ratio stands under Magic's because its gate-to-source C is higher; the
-pair's imbalance is nil because the extraction of a mirrored copy is itself a mirror image. Its
-second calculations (`tests/test_extract_second.py`, at bfdf49d): a 200 um x 8 um TopMetal2
-line 0.2475 ohm and 21.03 fF against a hand 0.2736 ohm and 21.80 fF; the pair's net totals
-against Magic's 8.97 / 8.26 (DL, DR), 14.48 / 12.77 (G), 24.70 / 20.87 (S), 16.76 / 13.94 fF (B);
-nmos_f14's gate-to-drain C 1.83 against Magic's 1.63 fF.
-
-You get wire, contact and via resistance only where a cell's entry in
-`signoff/primitives.toml` sets `parasitics = "rc"`: the pair's and the mirrors' figures are DC
-currents and the rppd cells' a DC resistance, which capacitance alone would leave at the bare
-device's value.
+pair's imbalance is nearly nil because the extraction of a mirrored copy is itself a mirror
+image. Its second calculations (`python3 -m pytest -q -s tests/test_extract_second.py` at
+3d0f938): a 200 um x 8 um TopMetal2 line 0.2736 ohm and 21.03 fF against a hand 0.2736 ohm and
+21.80 fF (each port a node at its label since 3d0f938; before, it took the centre of the section
+under it and the R was 0.2475 ohm); the pair's net totals against Magic's 8.97 / 8.26 (DL, DR),
+14.48 / 12.77 (G), 24.70 / 20.87 (S), 16.76 / 13.94 fF (B); nmos_f14's gate-to-drain C 1.83
+against Magic's 1.63 fF.
 
 ## Mirrored pair (bench pair)
 
-Bench `benches/pair.sp`: both drains at VDS 1.2 V, the shared gate at VGS 0.8 V, no mismatch.
+Bench `benches/tb_pair.sch` (deck `build/benches/pair.sp`): both drains at VDS 1.2 V, the shared gate at VGS 0.8 V, no mismatch.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -96,7 +97,7 @@ into resistors, not the drawing.
 
 ## Current mirrors (bench mirror)
 
-Bench `benches/mirror.sp`: 286 uA into each reference (the power split's choice in
+Bench `benches/tb_mirror.sch` (deck `build/benches/mirror.sp`): 286 uA into each reference (the power split's choice in
 `docs/analysis.md`), each output at 1.2 V; beside each drawn mirror the same mirror of bare
 kit devices (the two-finger reference and the output devices, no dummies, no wiring).
 
@@ -119,7 +120,7 @@ and the power split takes 286 uA on each.
 
 ## cmim arrays (bench cmim)
 
-Bench `benches/cmim.sp`: the capacitance between the pins at 1 GHz, C = Im(I)/omega, with
+Bench `benches/tb_cmim.sch` (deck `build/benches/cmim.sp`): the capacitance between the pins at 1 GHz, C = Im(I)/omega, with
 MINUS driven and PLUS held at AC ground, beside one bare kit cap_cmim of the same total MIM
 area (units side by side). The bottom plate's shunt to substrate is printed apart and no row
 judges it.
@@ -139,7 +140,7 @@ before signoff in CI, so it does not read the extracted netlists.
 
 ## rppd terminations (bench rterm)
 
-Bench `benches/rterm.sp`: DC resistance between the pins from a small voltage sweep, beside
+Bench `benches/tb_rterm.sch` (deck `build/benches/rterm.sp`): DC resistance between the pins from a small voltage sweep, beside
 the bare kit rppd of the same w and l. The 150 ohm cell's row is from 413ce26, the others from
 835b0ae; the row's worst cell stays the 50 ohm one.
 
@@ -184,7 +185,7 @@ bounds"); Ld is the library's whole dual-feed drain section, which the block doe
 
 All have s 2.1 um.
 
-Bench `benches/tb_ind.sch` (no row judges it): LA driven with 1 V AC, LB and the substrate at
+Bench `benches/tb_ind.sch` (deck `build/benches/ind.sp`; no row judges it): LA driven with 1 V AC, LB and the substrate at
 ground, Z = 1/Y11, swept from 1 to 100 GHz in 1 GHz steps. L = Im(Z)/omega and Q = Im(Z)/Re(Z);
 the self-resonance is where Im(Y) turns positive. The model has no process corners, so every
 corner prints the same figures. Run: `signoff sim signoff/primitives.toml ind --corner typical`
@@ -247,7 +248,7 @@ The block's figures at both bounds are in `docs/asdfda-design.md`.
 
 ## MOS cells: fT after extraction (bench mos)
 
-Bench `benches/mos.sp`: VGS 0.8 V, VDS 1.2 V; fT where the short-circuit current gain
+Bench `benches/tb_mos.sch` (deck `build/benches/mos.sp`): VGS 0.8 V, VDS 1.2 V; fT where the short-circuit current gain
 h21 = i(drain)/i(gate) falls to 1. Three devices per cell:
 - drawn: the cell after signoff's Magic extraction (one device a finger, w 1.25 um, ng 1,
   rfmode 1, pre_layout 0, with Magic's wiring capacitance);
