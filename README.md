@@ -36,7 +36,9 @@ holds, and prints one line when it replaces another value.
 | `make substrate` | solves the inductor model's substrate network again into `models/substrate_network.csv` (about 90 s) |
 | `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner; fails past 0.05 dB or 0.5 deg |
 | `make bounds` | the block's sp and split figures at five corners with the spirals' substrate network as derived and with its top at ground, into `build/bounds/table.md`; fails on a miss at the grounded bound that `signoff/pending` does not list |
-| `make signoff` | `signoff run signoff/primitives.toml` judges them |
+| `make signoff` | builds what signoff judges (netlists, bench decks, layouts, own extractions), then runs both configurations: `signoff run signoff/primitives.toml` and `signoff run signoff/asdfda.toml` |
+| `make pictures` | xschem draws the block and every testbench as SVG into `build/pictures/` |
+| `make docs-pictures` | copies the block's and the sp testbench's pictures into `docs/pictures/`, each naming its commit in its first line |
 | `make analysis` | writes `docs/analysis.md` again |
 
 `.ci/run` does the same from a clean clone and prints `signoff/pending`. It also prints which
