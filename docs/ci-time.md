@@ -78,3 +78,27 @@ with nothing else running.
 
 The own extraction adds about 30 s to the build stage; the block's own extraction, DRC and LVS
 are not built yet and so not measured.
+
+## At 3e86b92, the block's benches through the line step
+
+Measured from a clean clone with an empty HOME at 3e86b92, `CI=true HOME=$(mktemp -d) bash
+.ci/run` on 8 cores, while three other builds and tests ran on the machine; the 2-core column was
+not measured at this commit.
+
+| stage | seconds, 8 cores |
+|---|---|
+| install | 43 |
+| build (netlists, testbench decks, 20 layouts, the own extraction of ten cells with their lines files) | 45 |
+| analysis | 20 |
+| test (ring check, 1207 pytest cases and 24 expected failures) | 329 |
+| acceptance | 1 |
+| bounds | 5 |
+| signoff primitives, whole | 18 |
+| asdfda: spec on the schematic (the four benches as command benches through the line step) / faults | 404 / 77 |
+| signoff asdfda, whole | 482 |
+| datasheet ind | 7 |
+| CI whole | 950 |
+
+The step adds no simulation: each run is still one ngspice run and one figure script, now in
+one Python process. The new tests (`tests/test_lines.py`, `tests/test_line_s21.py`,
+`tests/test_line_step.py`) take about 18 s together on one core.
