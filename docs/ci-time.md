@@ -100,5 +100,6 @@ not measured at this commit.
 | CI whole | 950 |
 
 The step adds no simulation: each run is still one ngspice run and one figure script, now in
-one Python process. The new tests (`tests/test_lines.py`, `tests/test_line_s21.py`,
-`tests/test_line_step.py`) take about 18 s together on one core.
+one Python process. The new tests took 3.7 s (`tests/test_lines.py`), 2.5 s
+(`tests/test_line_s21.py`) and 10.4 s (`tests/test_line_step.py`), each file run alone by pytest
+at 3d0f938.
