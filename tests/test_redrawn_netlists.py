@@ -1,4 +1,5 @@
 """Redrawn schematics netlist as before"""
+import hashlib
 from collections import Counter
 from pathlib import Path
 
@@ -6,8 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "netlists"
-# let xschem's own names of unlabelled nets differ: net1, net2, ...
-UNLABELLED = "net"
 ROUNDS = 8
 
 
@@ -78,22 +77,42 @@ def node_count(words):
     return fixed[kind]
 
 
-def canonical(elements):
-    """Element lines, names aside, with each unlabelled net replaced by a colour that its connections give it."""
+def shapes_of(elements):
     shapes = []
     for words in elements:
         count = node_count(words)
         shapes.append((words[0][0].lower(), [word.lower() for word in words[1:1 + count]],
                        " ".join(words[1 + count:]).lower()))
+    return shapes
+
+
+def net_names(elements):
+    return {net for _, nodes, _ in shapes_of(elements) for net in nodes}
+
+
+def canonical(elements, kept):
+    """Element lines, names aside, with each net whose name is not kept replaced by a colour that its
+    connections give it: xschem names a net by its label, or net1, net2, ... where it has none."""
+    shapes = shapes_of(elements)
     nets = {net for _, nodes, _ in shapes for net in nodes}
-    colour = {net: (net if not net.startswith(UNLABELLED) else "?") for net in nets}
+    colour = {net: (net if net in kept else "?") for net in nets}
     for _ in range(ROUNDS):
         seen = {net: [] for net in nets}
         for kind, nodes, rest in shapes:
             for pin, net in enumerate(nodes):
                 seen[net].append((kind, rest, pin, tuple(colour[other] for other in nodes)))
-        colour = {net: (net if not net.startswith(UNLABELLED) else repr(sorted(seen[net]))) for net in nets}
+        # hash each round's colour: a colour that holds its neighbours' grows with every round
+        colour = {net: (net if net in kept else hashlib.sha256(repr(sorted(seen[net])).encode()).hexdigest())
+                  for net in nets}
     return Counter((kind, tuple(colour[net] for net in nodes), rest) for kind, nodes, rest in shapes)
+
+
+def compare(expected_elements, found_elements):
+    """The element lines that differ, each net named in both netlists held to its name."""
+    kept = net_names(expected_elements) & net_names(found_elements)
+    difference = canonical(found_elements, kept)
+    difference.subtract(canonical(expected_elements, kept))
+    return {key: value for key, value in difference.items() if value}
 
 
 def built_for(reference):
@@ -122,9 +141,7 @@ def test_netlist_equals_its_reference(reference):
     assert sorted(found) == sorted(expected), f"subcircuits differ in {built.name}"
     for subckt, (elements, others) in expected.items():
         new_elements, new_others = found[subckt]
-        difference = canonical(new_elements)
-        difference.subtract(canonical(elements))
-        changed = {key: value for key, value in difference.items() if value}
+        changed = compare(elements, new_elements)
         assert not changed, f"{built.name} {subckt or 'top level'}: elements differ: {list(changed)[:3]}"
         assert new_others == others, f"{built.name} {subckt or 'top level'}: cards or control lines differ"
     print(f"redrawn: {built.name} holds the reference's elements")
@@ -139,27 +156,48 @@ R2 net1 B 20
 """
 
 
+def block(text):
+    return parts(text)[".subckt top A B"][0]
+
+
 def test_renamed_instances_and_nets_are_equal():
-    renamed = BLOCK.replace("R1 A net1", "R7 A net5").replace("C1 net1", "C3 net5").replace("R2 net1", "R9 net5")
-    assert canonical(parts(renamed)[".subckt top A B"][0]) == canonical(parts(BLOCK)[".subckt top A B"][0])
+    renamed = BLOCK.replace("R1 A net1", "R7 A mid").replace("C1 net1", "C3 mid").replace("R2 net1", "R9 mid")
+    assert not compare(block(BLOCK), block(renamed))
+    assert not compare(block(renamed), block(BLOCK))
 
 
 @pytest.mark.parametrize("change", [("R2 net1 B 20", "R2 net1 B 21"), ("R2 net1 B", "R2 B net1"),
                                     ("C1 net1 0", "C1 A 0"), ("R2 net1 B 20\n", "")])
 def test_changed_elements_differ(change):
     changed = BLOCK.replace(*change)
-    assert canonical(parts(changed)[".subckt top A B"][0]) != canonical(parts(BLOCK)[".subckt top A B"][0])
+    assert compare(block(BLOCK), block(changed))
+    assert compare(block(changed), block(BLOCK))
 
 
 def test_a_swap_of_values_between_two_branches_differs():
     """Two unlabelled nets whose elements trade values: a colour that ignored values would miss it."""
     one = ".subckt t A\nR1 A net1 1\nC1 net1 0 1p\nR2 A net2 2\nC2 net2 0 2p\n.ends\n"
-    other = ".subckt t A\nR1 A net1 1\nC1 net1 0 2p\nR2 A net2 2\nC2 net2 0 1p\n.ends\n"
-    assert canonical(parts(one)[".subckt t A"][0]) != canonical(parts(other)[".subckt t A"][0])
+    other = ".subckt t A\nR1 A x 1\nC1 x 0 2p\nR2 A y 2\nC2 y 0 1p\n.ends\n"
+    assert compare(parts(one)[".subckt t A"][0], parts(other)[".subckt t A"][0])
+
+
+def test_a_name_in_both_is_held():
+    """Two labelled nets that trade places differ, though the circuit's shape is the same."""
+    one = ".subckt t A\nR1 A p 1\nR2 A q 1\nC1 p 0 1p\nC2 q 0 1p\nL1 p 0 1n\n.ends\n"
+    other = ".subckt t A\nR1 A p 1\nR2 A q 1\nC1 p 0 1p\nC2 q 0 1p\nL1 q 0 1n\n.ends\n"
+    assert compare(parts(one)[".subckt t A"][0], parts(other)[".subckt t A"][0])
+
+
+def test_long_chain_stays_small():
+    """Forty unlabelled nets in a chain: the colours stay one hash each."""
+    chain = "".join(f"R{k} n{k} n{k + 1} 1\n" for k in range(40))
+    text = f".subckt t n0 n40\n{chain}.ends\n"
+    renamed = text.replace(" n", " m").replace("t m0 m40", "t n0 n40").replace(" m0 ", " n0 ").replace(" m40 ", " n40 ")
+    assert not compare(parts(text)[".subckt t n0 n40"][0], parts(renamed)[".subckt t n0 n40"][0])
 
 
 @pytest.mark.parametrize("text", [".subckt a X\nR1 X 0 1\n", ".ends\n", "+ R1 a b 1\n",
                                   ".subckt a X\n.subckt b Y\n.ends\n.ends\n", "Z1 a b 1\n"])
 def test_garbled_netlist_fails(text):
     with pytest.raises(NetlistFormError):
-        canonical(parts(text)[""][0])
+        compare(parts(text)[""][0], [])
