@@ -78,7 +78,8 @@ lists in series with its inductance. It stops with a message when that file is m
 another digest, is garbled or names a resistor that the netlist lacks. On the schematic it adds
 nothing and says so in `command.log`.
 
-To open one, you start xschem with the project's set-up from the repository's root:
+`docs/pictures/tb_sp.svg` shows the sp testbench as drawn. To open one, you start xschem with
+the project's set-up from the repository's root:
 
     PDK=ihp-sg13g2 xschem --rcfile schematics/xschemrc benches/tb_sp.sch
 
