@@ -13,46 +13,46 @@ C {devices/iopin.sym} -940 20 0 1 {name=p3 lab=VDD}
 C {devices/iopin.sym} -940 100 0 1 {name=p4 lab=VSS}
 C {devices/iopin.sym} -160 980 0 1 {name=p5 lab=IBIAS_AS}
 C {devices/iopin.sym} -940 1880 0 1 {name=p6 lab=IBIAS_DF}
-C {cmim_w40p8_l40p8_r2_c2.sym} -800 60 0 0 {name=xcdv}
 C {cmim_w28p8_l28p8_r2_c2.sym} 60 60 0 0 {name=xcin}
 C {ind_w4_s2p1_d36p34_n2.sym} 60 200 0 0 {name=xlg0}
 C {ind_w6_s2p1_d43p7_n2.sym} 60 560 0 0 {name=xlg1}
 C {ind_w4_s2p1_d36p34_n2.sym} 60 800 0 0 {name=xlg2}
 C {rppd_w12_l2p04.sym} 60 920 0 0 {name=xrg}
-C {nmos_f2_w1p25_l0p13_m1.sym} 60 1060 0 0 {name=xrefas}
-C {cmim_w40p8_l40p8_r2_c2.sym} -100 1060 0 1 {name=xcdas}
 C {pair_nmos_f10_w1p25_l0p13_m3.sym} -200 440 0 1 {name=xp1}
 C {pair_nmos_f10_w1p25_l0p13_m3.sym} -200 680 0 1 {name=xp2}
-C {ind_w4_s2p1_d94_n4.sym} -510 60 0 1 {name=xlcl}
+C {nmos_f2_w1p25_l0p13_m1.sym} 60 1060 0 0 {name=xrefas}
+C {cmim_w40p8_l40p8_r2_c2.sym} -100 1060 0 1 {name=xcdas}
 C {ind_w4_s2p1_d36p34_n2.sym} -510 200 0 1 {name=xlil0}
 C {ind_w8_s2p1_d72p08_n2.sym} -510 440 0 1 {name=xlil1}
 C {ind_w4_s2p1_d36p34_n2.sym} -510 760 0 1 {name=xlil2}
-C {rppd_w6_l2p275.sym} -270 140 0 0 {name=xril}
-C {cmim_w28p8_l28p8_r2_c2.sym} -270 260 0 0 {name=xcil}
-C {ind_w4_s2p1_d94_n4.sym} 510 60 0 0 {name=xlcr}
 C {ind_w4_s2p1_d36p34_n2.sym} 510 200 0 0 {name=xlir0}
 C {ind_w8_s2p1_d72p08_n2.sym} 510 440 0 0 {name=xlir1}
 C {ind_w4_s2p1_d36p34_n2.sym} 510 760 0 0 {name=xlir2}
+C {ind_w4_s2p1_d94_n4.sym} -510 60 0 1 {name=xlcl}
+C {ind_w4_s2p1_d94_n4.sym} 510 60 0 0 {name=xlcr}
+C {rppd_w6_l2p275.sym} -270 140 0 0 {name=xril}
+C {cmim_w28p8_l28p8_r2_c2.sym} -270 260 0 0 {name=xcil}
 C {rppd_w6_l2p275.sym} 270 140 0 1 {name=xrir}
 C {cmim_w28p8_l28p8_r2_c2.sym} 270 260 0 1 {name=xcir}
 C {ind_w4_s2p1_d36p34_n2.sym} -510 1040 0 1 {name=xlf0}
-C {cmim_w18p2_l18p2_r1_c1.sym} -510 1340 0 1 {name=xcc1}
-C {rppd_w2_l38p42.sym} -510 1840 0 1 {name=xrb1}
-C {nmos_f14_w1p25_l0p13_m3.sym} -340 1740 0 0 {name=xm5}
-C {ind_w4_s2p1_d36p34_n2.sym} 510 1040 2 1 {name=xlf2}
-C {cmim_w18p2_l18p2_r1_c1.sym} 510 1340 0 0 {name=xcc2}
-C {rppd_w2_l38p42.sym} 510 1840 0 0 {name=xrb2}
-C {nmos_f14_w1p25_l0p13_m3.sym} 340 1740 0 1 {name=xm6}
 C {ind_w8_s2p1_d72p08_n2.sym} 0 1210 0 0 {name=xlf1}
-C {rppd_w6_l3p2.sym} 60 1400 0 0 {name=xrc}
-C {ind_w4_s2p1_d36p34_n2.sym} -140 1540 2 1 {name=xld1}
-C {ind_w6_s2p1_d49p04_n2.sym} -140 1720 2 1 {name=xld0}
-C {ind_w4_s2p1_d36p34_n2.sym} 140 1540 0 1 {name=xld2}
-C {ind_w6_s2p1_d49p04_n2.sym} 140 1720 0 1 {name=xld3}
-C {ind_w4_s2p1_d94_n4.sym} -160 1880 2 0 {name=xlcd}
-C {cmim_w28p8_l28p8_r2_c2.sym} 60 1880 0 0 {name=xcout}
+C {ind_w4_s2p1_d36p34_n2.sym} 510 1040 2 1 {name=xlf2}
+C {cmim_w18p2_l18p2_r1_c1.sym} -510 1340 0 1 {name=xcc1}
+C {cmim_w18p2_l18p2_r1_c1.sym} 510 1340 0 0 {name=xcc2}
+C {rppd_w2_l38p42.sym} -510 1840 0 1 {name=xrb1}
+C {rppd_w2_l38p42.sym} 510 1840 0 0 {name=xrb2}
 C {nmos_f2_w1p25_l0p13_m1.sym} -740 1980 0 0 {name=xrefdf}
 C {cmim_w40p8_l40p8_r2_c2.sym} -900 1980 0 1 {name=xcddf}
+C {nmos_f14_w1p25_l0p13_m3.sym} -340 1740 0 0 {name=xm5}
+C {nmos_f14_w1p25_l0p13_m3.sym} 340 1740 0 1 {name=xm6}
+C {ind_w6_s2p1_d49p04_n2.sym} -140 1720 2 1 {name=xld0}
+C {ind_w4_s2p1_d36p34_n2.sym} -140 1540 2 1 {name=xld1}
+C {ind_w4_s2p1_d36p34_n2.sym} 140 1540 0 1 {name=xld2}
+C {ind_w6_s2p1_d49p04_n2.sym} 140 1720 0 1 {name=xld3}
+C {rppd_w6_l3p2.sym} 60 1400 0 0 {name=xrc}
+C {ind_w4_s2p1_d94_n4.sym} -160 1880 2 0 {name=xlcd}
+C {cmim_w28p8_l28p8_r2_c2.sym} 60 1880 0 0 {name=xcout}
+C {cmim_w40p8_l40p8_r2_c2.sym} -800 60 0 0 {name=xcdv}
 N -940 20 -900 20 {}
 N -900 20 -900 50 {}
 N -900 50 -860 50 {}

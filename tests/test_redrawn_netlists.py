@@ -115,6 +115,15 @@ def compare(expected_elements, found_elements):
     return {key: value for key, value in difference.items() if value}
 
 
+def order_differs(expected_elements, found_elements):
+    """True when the elements that both netlists name come in another order: the kit's mismatch draws
+    follow the element order, so a reordered netlist changes every Monte Carlo sample."""
+    expected = [words[0].lower() for words in expected_elements]
+    found = [words[0].lower() for words in found_elements]
+    shared = set(expected) & set(found)
+    return [name for name in expected if name in shared] != [name for name in found if name in shared]
+
+
 def built_for(reference):
     if reference.suffix == ".sp":
         return ROOT / "build" / "benches" / reference.name
@@ -143,6 +152,7 @@ def test_netlist_equals_its_reference(reference):
         new_elements, new_others = found[subckt]
         changed = compare(elements, new_elements)
         assert not changed, f"{built.name} {subckt or 'top level'}: elements differ: {list(changed)[:3]}"
+        assert not order_differs(elements, new_elements), f"{built.name} {subckt or 'top level'}: elements reordered"
         assert new_others == others, f"{built.name} {subckt or 'top level'}: cards or control lines differ"
     print(f"redrawn: {built.name} holds the reference's elements")
 
@@ -194,6 +204,13 @@ def test_long_chain_stays_small():
     text = f".subckt t n0 n40\n{chain}.ends\n"
     renamed = text.replace(" n", " m").replace("t m0 m40", "t n0 n40").replace(" m0 ", " n0 ").replace(" m40 ", " n40 ")
     assert not compare(parts(text)[".subckt t n0 n40"][0], parts(renamed)[".subckt t n0 n40"][0])
+
+
+def test_a_reordered_netlist_differs():
+    one = block(BLOCK)
+    assert not order_differs(one, one)
+    assert order_differs(one, [one[1], one[0], one[2]])
+    assert order_differs([one[1], one[0], one[2]], one)
 
 
 @pytest.mark.parametrize("text", [".subckt a X\nR1 X 0 1\n", ".ends\n", "+ R1 a b 1\n",
