@@ -41,6 +41,12 @@ C {devices/code_shown.sym} -700 420 0 0 {name=control only_toplevel=true
 value="* defaults for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
 .param ibias_as_a=286u ibias_df_a=286u
+* start both bias nets at 0.8 V: the reference is off at 0 V, and its 286 uA through a nanosiemens
+* or less throws the first Newton step to kilovolts and beyond (the rppd vmax warnings)
+.nodeset v(ibias_as)=0.8 v(ibias_df)=0.8
+* converge that direct operating point to 1e-6: the default 1e-3 leaves it up to 0.004 dB in S21
+* off the point that gmin stepping finds
+.option reltol=1e-6
 * join sub! of every cell into the one net that VSUB ties to ground
 .global sub!
 .control

@@ -41,6 +41,9 @@ C {devices/code_shown.sym} -700 420 0 0 {name=control only_toplevel=true
 value="* defaults for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
 .param ibias_as_a=286u ibias_df_a=286u
+* go straight to gmin stepping: the references are off at 0 V, and the plain Newton attempt throws
+* the bias nets to kilovolts and beyond and fails (the rppd vmax warnings)
+.option noopiter
 * join sub! of every cell into the one net that VSUB ties to ground
 .global sub!
 .control

@@ -1,4 +1,4 @@
-* reference deck of benches/tb_p1db.sch: xschem's netlist at 3e86b92 (make benches), its sch_path and sym_path lines dropped
+* reference deck of benches/tb_p1db.sch: xschem's netlist at 3e86b92 (make benches) with the operating-point cards that stop the rppd vmax warnings added, its sch_path and sym_path lines dropped
 **.subckt tb_p1db
 Xdut in out vdd 0 ibias_as ibias_df asdfda
 VSUB sub! 0 DC 0
@@ -15,6 +15,9 @@ ROUT out 0 50
 * defaults for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
 .param ibias_as_a=286u ibias_df_a=286u
+* go straight to gmin stepping: the references are off at 0 V, and the plain Newton attempt throws
+* the bias nets to kilovolts and beyond and fails (the rppd vmax warnings)
+.option noopiter
 * drive: available power of the 50 ohm source and its frequency, set by the search below
 .param pin_dbm=-30 freq_hz=3g
 * join sub! of every cell into the one net that VSUB ties to ground

@@ -1,4 +1,4 @@
-* reference deck of benches/tb_sp.sch: xschem's netlist at 3e86b92 (make benches), its sch_path and sym_path lines dropped
+* reference deck of benches/tb_sp.sch: xschem's netlist at 3e86b92 (make benches) with the operating-point cards that stop the rppd vmax warnings added, its sch_path and sym_path lines dropped
 **.subckt tb_sp
 Xdut in out vdd 0 ibias_as ibias_df asdfda
 VSUB sub! 0 DC 0
@@ -14,6 +14,12 @@ VPORT2 out 0 DC 0 AC 1 portnum 2 z0 50
 * defaults for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
 .param ibias_as_a=286u ibias_df_a=286u
+* start both bias nets at 0.8 V: the reference is off at 0 V, and its 286 uA through a nanosiemens
+* or less throws the first Newton step to kilovolts and beyond (the rppd vmax warnings)
+.nodeset v(ibias_as)=0.8 v(ibias_df)=0.8
+* converge that direct operating point to 1e-6: the default 1e-3 leaves it up to 0.004 dB in S21
+* off the point that gmin stepping finds
+.option reltol=1e-6
 * join sub! of every cell into the one net that VSUB ties to ground
 .global sub!
 .control

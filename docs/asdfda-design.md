@@ -84,6 +84,16 @@ signoff's run).
   0.05 dB and 0.5 deg), at 957ce1d.
 - Noise: the bench's figure against ngspice's `.sp` noise figure referred to 290 K, 5.9692 dB
   from both at 9 GHz (`tests/test_noise.py`).
+- Operating point: each IBIAS pin's diode-connected reference is off at ngspice's 0 V start, so
+  its 286 uA through a nanosiemens or less threw the first Newton step to kilovolts and beyond,
+  and the kit's rppd model warned that V(i1,c) passed its vmax on the resistors behind the bias
+  pins until gmin stepping took over. The sp testbench now starts both bias nets at 0.8 V with
+  its operating point converged to a reltol of 1e-6, and split, noise and p1db go straight to
+  gmin stepping (`.option noopiter`). No warning is left. Of the 530 figures that `signoff sim
+  signoff/asdfda.toml BENCH` prints for sp, split and noise over their corners and samples, 528
+  are unchanged and two moved in their sixth digit (least S21 at the slow corner 9.91129 to
+  9.9113 dB, greatest S22 at slow and 125 C -9.20459 to -9.2046 dB), run on the tree of the
+  change that added the cards, against the same runs at 3e86b92.
 - The analysis's equations against the block's S21 (`tests/test_block_tracking.py`): the shape
   from 3 GHz misses the 1.2 dB tolerance, a listed miss (`miss:analysis_block_tracking`), whose
   figures `signoff/pending` gives.
