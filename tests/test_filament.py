@@ -1,5 +1,8 @@
 """Filament R and L"""
+import ast
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +19,7 @@ COPPER_T_UM = 3.0
 # Allow for the staircase edge of a round wire cut from square filaments
 ROUND_WIRE_TOLERANCE = 0.05
 ROUND_WIRE_ACROSS = 24
+MODEL_MODULES = ("odeline.models.inductor", "odeline.models.l_fit")
 
 
 def round_wire_filaments(radius_um, length_um, across):
@@ -130,3 +134,25 @@ def test_spiral_dc_resistance_is_its_segments_in_series():
           f"{r_ohm[1]:.4f} ohm and {l_h[1] * 1e9:.4f} nH at 10 GHz")
     assert abs(r_ohm[0] / dc_ohm - 1) < 1e-3
     assert r_ohm[1] > r_ohm[0]
+
+
+def test_solver_loads_no_model():
+    # import in a fresh interpreter: this session has loaded the model already
+    code = ("import sys, odeline.models.filament; "
+            f"print(' '.join(name for name in {MODEL_MODULES!r} if name in sys.modules))")
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    loaded = done.stdout.split()
+    print(f"importing odeline.models.filament loads {', '.join(loaded) or 'no model module'}")
+    assert loaded == []
+
+
+def test_solver_source_names_no_model():
+    # read every import, those inside functions too
+    tree = ast.parse(Path(filament.__file__).read_text())
+    named = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+    named |= {f"{node.module}.{alias.name}" for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)
+              for alias in node.names}
+    named |= {alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names}
+    print(f"filament.py imports {len(named)} names")
+    assert not named & set(MODEL_MODULES)

@@ -1,8 +1,5 @@
 """Filament calculation of series R and L"""
-import argparse
 import math
-import sys
-import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -19,7 +16,6 @@ PARALLEL_SINE = 1e-6
 # Floor the distance of collinear filaments: their log terms cancel, the floor only avoids 0/0
 COLLINEAR_FLOOR_UM = 1e-6
 MU0_OVER_4PI_H_PER_UM = 1e-7 * 1e-6
-REPORT_FREQUENCIES_HZ = (1e9, 5e9, 10e9, 20e9)
 
 
 class FilamentError(ValueError):
@@ -221,45 +217,3 @@ def spiral_r_l(source, f_hz, across_width=ACROSS_WIDTH, across_thickness=ACROSS_
     """(R ohm, L H) over f_hz of a drawn spiral (a Cell or a GDS path) from its first port to its second."""
     frequencies = _frequencies(f_hz)
     return series_r_l(spiral_filaments(source, across_width, across_thickness, stack_path), frequencies)
-
-
-def compare(names, f_hz=REPORT_FREQUENCIES_HZ, across_width=ACROSS_WIDTH, across_thickness=ACROSS_THICKNESS):
-    """Print filament R and L beside the lumped model's for each library spiral."""
-    from odeline import library
-    from odeline.models.inductor import Spiral
-    print("cell | f GHz | R filament | R model | R ratio | L filament nH | L model nH | L ratio")
-    for name in names:
-        layout, top = library.build_spiral(name)
-        started = time.process_time()
-        filaments = spiral_filaments(top, across_width, across_thickness)
-        r_ohm, l_h = series_r_l(filaments, f_hz)
-        seconds = time.process_time() - started
-        model = Spiral(*library.SPIRAL_CELLS[name])
-        print(f"{name}: {len(filaments)} filaments, {len(np.unique(filaments.group))} segments, "
-              f"{seconds:.1f} s CPU, model DC {model.dc_r_ohm():.4f} ohm")
-        for f, r, l in zip(f_hz, r_ohm, l_h):
-            z_model = model.series_z_ohm(f)
-            l_model = z_model.imag / (2 * math.pi * f)
-            print(f"{name} | {f / 1e9:g} | {r:.4f} | {z_model.real:.4f} | {r / z_model.real:.3f} | "
-                  f"{l * 1e9:.4f} | {l_model * 1e9:.4f} | {l / l_model:.3f}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m odeline.models.filament",
-                                     description="Compare filament R and L of the library spirals with the model.")
-    parser.add_argument("cells", nargs="*", help="spiral cell names (all library spirals when none)")
-    parser.add_argument("--across-width", type=int, default=ACROSS_WIDTH)
-    parser.add_argument("--across-thickness", type=int, default=ACROSS_THICKNESS)
-    arguments = parser.parse_args(argv)
-    from odeline import library
-    names = arguments.cells or list(library.SPIRAL_CELLS)
-    try:
-        compare(names, across_width=arguments.across_width, across_thickness=arguments.across_thickness)
-    except (tech.KitError, ValueError) as error:
-        print(f"filament: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -20,7 +20,7 @@ GRID_W_UM = (3.0, 4.0, 6.0, 8.0)
 GRID_S_UM = (2.1, 3.0)
 GRID_D_UM = (30.0, 55.0, 80.0, 105.0, 130.0)
 GRID_TURNS = (2, 3, 4, 5)
-FREQUENCIES_HZ = filament.REPORT_FREQUENCIES_HZ
+FREQUENCIES_HZ = (1e9, 5e9, 10e9, 20e9)
 # solve on 8 x 4 filaments a segment: within 0.4 % of the default 12 x 6 from 1 to 20 GHz at w 8, d 55 um,
 # 2 turns and at w 3, d 130 um, 5 turns, in a seventh of the time
 ACROSS_WIDTH, ACROSS_THICKNESS = 8, 4

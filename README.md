@@ -200,7 +200,9 @@ over the drawn segments for L (`odeline/extract/greenhouse.py`, within 10 %), a 
 of the drawn spiral for series L (`odeline/models/filament.py`, within 5 % at 1, 5, 10 and
 20 GHz) and series R (within 25 % at 10 GHz), and a 2-D field solve of the trace over the stack
 for C per length (`odeline/models/field_c.py`, within 20 %). Cases that miss are listed in
-`signoff/pending`.
+`signoff/pending`. `python3 -m odeline.models.filament_report [CELL ...]` prints the filament R
+and L beside the model's at 1, 5, 10 and 20 GHz for the library's spirals (all of them when you
+name none).
 
 The L correction is a least-squares fit, not a published formula: the Wheeler L times
 c0 + c1 fill + c2 ln fill, where fill is (outer - inner) / (outer + inner) of the diameters,
