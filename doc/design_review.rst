@@ -390,3 +390,40 @@ Severity, from what each failing case states:
        the range refused in each of w, s, d and turns.
      - Passed at 7a1f607 (``make test``). The low-frequency L stands 1.6 to 3.7 % over the
        filament solve, a listed miss (``miss:model_low_frequency_l``).
+   * - H1
+     - A fault patch that joins two labelled nets with a wire stops xschem ("Net shorted", exit
+       10), so the build fails and signoff counts no catch.
+     - major
+     - A patch that joins nets removes or renames the second label; the shorted C_C patch wires
+       an unlabelled tap to DFG_L.
+     - ``tests/test_faults.py``: each patch applies, xschem netlists the patched block and the
+       netlist differs. The layout patches come with *The planted faults on the laid-out block*.
+     - Passed at 1ea4ede (``.ci/run``).
+   * - H2
+     - inductor2 is a symmetric winding, so neighbouring rings stand (n-j)/n of the voltage apart;
+       a turn-share weighting makes a 4-turn choke's turn C 4.7 times too small and hides a
+       resonance near 14 GHz.
+     - blocking
+     - The model, the spiral extraction and the reference network weight each ring pair by its
+       squared share of the winding's voltage, with a fitted C per length between neighbouring
+       rings. Each choke is now two 1.5 nH spirals in series.
+     - ``tests/test_turn_c.py`` (a 4-turn field solve with each ring at its winding potential,
+       20 %; the 2- and 4-turn weights; the ring order), ``tests/test_model_second_calculations.py``
+       (self-resonance within 10 % at both bounds), ``tests/test_chokes.py``.
+     - Rings at their potentials 75.98 against the model's 75.48 pF/m; every spiral's
+       self-resonance within 10 % at both bounds; the chokes at 20.3 and 15.8 GHz, under 22.5 GHz,
+       a listed miss.
+   * - H3
+     - A mended hot crossing kept as a corner joins s21_min_db and leaves the S21 faults nothing
+       to turn.
+     - major
+     - Each crossing is kept as its own project row with ``at`` for temperature and supply.
+     - To be written by *The crossings run*.
+     - Not yet covered.
+   * - H4
+     - The behavioural model's testbench set beside the schematic shows the layout's cost as
+       model error.
+     - minor
+     - The transistor side runs on the deck that the line step writes from the extraction.
+     - To be written by *Hand-over views and the datasheet*.
+     - Not yet covered.

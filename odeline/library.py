@@ -64,9 +64,10 @@ SPIRAL_CELLS = {
     spiral_name(6, 2.1, 43.7, 2): (6.0, 2.1, 43.7, 2),        # Lg, 0.341 nH
     spiral_name(8, 2.1, 72.08, 2): (8.0, 2.1, 72.08, 2),      # Lint, 0.572 nH
     spiral_name(8, 2.1, 86.56, 2): (8.0, 2.1, 86.56, 2),      # Ld 0.70 nH, whole dual-feed drain section
-    spiral_name(4, 2.1, 94.0, 4): (4.0, 2.1, 94.0, 4),        # supply choke, 3.0 nH
+    spiral_name(4, 2.1, 94.0, 4): (4.0, 2.1, 94.0, 4),        # single supply choke, 3.0 nH, unused
     spiral_name(4, 2.1, 36.34, 2): (4.0, 2.1, 36.34, 2),      # half section, 0.286 nH
     spiral_name(6, 2.1, 49.04, 2): (6.0, 2.1, 49.04, 2),      # dual-feed drain line end, 0.385 nH
+    spiral_name(3, 2.5, 80.54, 3): (3.0, 2.5, 80.54, 3),      # half a supply choke, 1.5 nH: two in series
 }
 
 # the ring of the active-split device, standing alone for DRC (its LVS: signoff/pending)

@@ -28,8 +28,10 @@ C {ind_w4_s2p1_d36p34_n2.sym} -510 760 0 1 {name=xlil2}
 C {ind_w4_s2p1_d36p34_n2.sym} 510 200 0 0 {name=xlir0}
 C {ind_w8_s2p1_d72p08_n2.sym} 510 440 0 0 {name=xlir1}
 C {ind_w4_s2p1_d36p34_n2.sym} 510 760 0 0 {name=xlir2}
-C {ind_w4_s2p1_d94_n4.sym} -510 60 0 1 {name=xlcl}
-C {ind_w4_s2p1_d94_n4.sym} 510 60 0 0 {name=xlcr}
+C {ind_w3_s2p5_d80p54_n3.sym} -510 60 0 1 {name=xlcl}
+C {ind_w3_s2p5_d80p54_n3.sym} -510 -60 0 1 {name=xlcl2}
+C {ind_w3_s2p5_d80p54_n3.sym} 510 60 0 0 {name=xlcr}
+C {ind_w3_s2p5_d80p54_n3.sym} 510 -60 0 0 {name=xlcr2}
 C {rppd_w6_l2p275.sym} -270 140 0 0 {name=xril}
 C {cmim_w28p8_l28p8_r2_c2.sym} -270 260 0 0 {name=xcil}
 C {rppd_w6_l2p275.sym} 270 140 0 1 {name=xrir}
@@ -50,7 +52,8 @@ C {ind_w4_s2p1_d36p34_n2.sym} -140 1540 2 1 {name=xld1}
 C {ind_w4_s2p1_d36p34_n2.sym} 140 1540 0 1 {name=xld2}
 C {ind_w6_s2p1_d49p04_n2.sym} 140 1720 0 1 {name=xld3}
 C {rppd_w6_l3p2.sym} 60 1400 0 0 {name=xrc}
-C {ind_w4_s2p1_d94_n4.sym} -160 1880 2 0 {name=xlcd}
+C {ind_w3_s2p5_d80p54_n3.sym} -160 1880 2 0 {name=xlcd}
+C {ind_w3_s2p5_d80p54_n3.sym} -160 1960 2 0 {name=xlcd2}
 C {cmim_w28p8_l28p8_r2_c2.sym} 60 1880 0 0 {name=xcout}
 C {cmim_w40p8_l40p8_r2_c2.sym} -800 60 0 0 {name=xcdv}
 N -940 20 -900 20 {}
@@ -92,6 +95,7 @@ N -60 660 -60 620 {}
 N -60 620 450 620 {}
 N -140 700 -140 720 {}
 N -450 70 -450 130 {}
+N -450 -50 -450 50 {}
 N -450 130 -450 190 {}
 N -450 130 -330 130 {}
 N -330 150 -330 250 {}
@@ -100,6 +104,7 @@ N -450 320 -450 430 {}
 N -450 450 -450 560 {}
 N -450 560 -450 750 {}
 N 450 70 450 130 {}
+N 450 -50 450 50 {}
 N 450 130 450 190 {}
 N 450 130 330 130 {}
 N 330 150 330 250 {}
@@ -153,6 +158,7 @@ N -200 1820 -100 1820 {}
 N -100 1820 0 1820 {}
 N 0 1820 200 1820 {}
 N -100 1820 -100 1870 {}
+N -100 1890 -100 1950 {}
 N 0 1820 0 1870 {}
 N 0 1890 0 1950 {}
 N 0 1950 160 1950 {}
@@ -166,8 +172,8 @@ N -800 2010 -800 2040 {}
 C {devices/lab_pin.sym} 0 1120 0 0 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} -140 480 0 1 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -140 720 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} -450 50 0 1 {name=l4 lab=VDD}
-C {devices/lab_pin.sym} 450 50 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} -450 -70 0 1 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 450 -70 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -330 270 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 330 270 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -450 900 0 0 {name=l8 lab=ASL}
@@ -181,5 +187,5 @@ C {devices/lab_pin.sym} 400 1820 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} -200 1630 0 1 {name=l17 lab=DFD_L}
 C {devices/lab_pin.sym} 200 1630 0 0 {name=l18 lab=DFD_R}
-C {devices/lab_pin.sym} -100 1890 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} -100 1970 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} -800 2040 0 0 {name=l20 lab=VSS}

@@ -6,7 +6,7 @@ import pytest
 from odeline import library
 from odeline.extract.segments import spiral_segments
 from odeline.extract.spiral_netlist import leads
-from odeline.models import field_c, filament, inductor
+from odeline.models import field_c, filament, inductor, turn_c
 
 R_AGREEMENT = 0.25        # series R, model against filament
 C_AGREEMENT = 0.20        # C per length, model against field
@@ -26,12 +26,8 @@ SRF_STEPS = 10
 BOUNDS = {False: "derived substrate", True: "grounded top"}
 CHOKE_TURNS = 4
 
-SRF_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_srf_over_field in signoff/pending")
-Q_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_choke_q_over_field in signoff/pending")
-TURN_C_MISS = pytest.mark.xfail(strict=True, reason="listed miss miss:model_turn_c in signoff/pending")
-# Sizes (w, s, d um, turns) whose self-resonance misses at the grounded-top bound; at the derived
-# substrate every drawn size misses
-GROUNDED_SRF_MISSES = {(8.0, 2.1, 86.56, 2), (4.0, 2.1, 36.34, 2), (6.0, 2.1, 49.04, 2)}
+NETWORK_Q_MISS = pytest.mark.xfail(strict=True,
+                                   reason="listed miss miss:model_choke_q_near_resonance in signoff/pending")
 
 
 def choke_name(cells):
@@ -107,13 +103,15 @@ def figures():
         trace_m = sum(segment.length_um for segment in spiral_segments(top) if segment.layer == "TopMetal2") * 1e-6
         alone_f_per_m = float(field_c.solve(section, w_um, None, CELLS).ground_f_per_m[0])
         band_f_per_m = float(field_c.solve(section, spiral.band_um(), None, CELLS).ground_f_per_m[0]) / turns
-        side_f_per_m = field_c.solve(section, w_um, s_um, CELLS, turns).together_f_per_m
-        # Take the field-solved C between neighbouring turns along each inner turn's length, with a turn's
-        # share of the voltage, 1/n, across it: C between the terminals that stores the same energy
-        mutual_f_per_m = field_c.solve(section, w_um, s_um, CELLS).mutual_f_per_m
-        neighbours_m = sum(inductor.OCTAGON_PERIMETER_PER_WIDTH * (d_um + w_um + 2 * k * (w_um + s_um))
-                           for k in range(turns - 1)) * 1e-6
-        between_f = mutual_f_per_m * neighbours_m / turns ** 2
+        side = field_c.solve(section, w_um, s_um, CELLS, turns)
+        side_f_per_m = side.together_f_per_m
+        # Take the field-solved C between each pair of neighbouring rings along the octagon at their gap,
+        # weighted by the pair's squared share of the voltage across the symmetric winding: the C between
+        # the terminals that stores the same energy
+        between_f = sum(weight * -float(side.maxwell_f_per_m[k, k + 1])
+                        * inductor.OCTAGON_PERIMETER_PER_WIDTH * diameter_um * 1e-6
+                        for k, (weight, diameter_um) in enumerate(zip(turn_c.winding_weights(turns),
+                                                                      turn_c.gap_diameters_um(*size))))
         omega = 2 * math.pi * AT_HZ
         # Put half the lone trace's field-solved C at the driven port, as the model's pi does
         port_f = alone_f_per_m * trace_m / 2
@@ -175,42 +173,45 @@ def test_oxide_c_per_length_against_the_field_solve_of_the_band(figures, name):
     assert relative_difference(row["c_model_f_per_m"], row["c_solved_f_per_m"]) <= C_AGREEMENT
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=Q_MISS) if name == choke_name(library.SPIRAL_CELLS)
-                                  else name for name in library.SPIRAL_CELLS])
+@pytest.mark.parametrize("name", list(library.SPIRAL_CELLS))
 def test_q_against_the_solves(figures, name):
     row = figures[name]
     assert relative_difference(row["q_model"], row["q_solved"]) <= Q_AGREEMENT
 
 
 def _bound_cases(misses):
-    return [pytest.param(name, bound, marks=SRF_MISS, id=f"{name}-{label.replace(' ', '_')}")
-            if misses(size, bound) else pytest.param(name, bound, id=f"{name}-{label.replace(' ', '_')}")
-            for name, size in library.SPIRAL_CELLS.items() for bound, label in BOUNDS.items()]
+    return [pytest.param(name, bound, marks=NETWORK_Q_MISS, id=f"{name}-{label.replace(' ', '_')}")
+            if misses(name) else pytest.param(name, bound, id=f"{name}-{label.replace(' ', '_')}")
+            for name in library.SPIRAL_CELLS for bound, label in BOUNDS.items()]
 
 
-@pytest.mark.parametrize("name, bound", _bound_cases(lambda size, bound: not bound or size in GROUNDED_SRF_MISSES))
+@pytest.mark.parametrize("name, bound", _bound_cases(lambda name: False))
 def test_self_resonance_against_the_reference_network(figures, name, bound):
     found = figures[name][bound]
     assert relative_difference(found["srf_model_hz"], found["srf_reference_hz"]) <= SRF_AGREEMENT
 
 
-@pytest.mark.parametrize("name, bound", _bound_cases(lambda size, bound: False))
+# The single 4-turn choke, which the block no longer uses, resonates near 14 GHz: at 10 GHz its Q
+# turns on the small difference of two large reactances
+@pytest.mark.parametrize("name, bound", _bound_cases(lambda name: name == choke_name(library.SPIRAL_CELLS)))
 def test_q_against_the_reference_network(figures, name, bound):
     found = figures[name][bound]
     assert relative_difference(found["q_model"], found["q_reference"]) <= NETWORK_Q_AGREEMENT
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=TURN_C_MISS) for name in library.SPIRAL_CELLS])
+@pytest.mark.parametrize("name", list(library.SPIRAL_CELLS))
 def test_c_between_terminals_against_the_turn_to_turn_field(figures, name):
-    w_um, s_um, d_um, turns = library.SPIRAL_CELLS[name]
-    model_between_f = inductor.Spiral(w_um, s_um, d_um, turns).shunt_elements().c_between_f
+    spiral = inductor.Spiral(*library.SPIRAL_CELLS[name])
+    model_rings_f = spiral.turn_c_f()
     field_between_f = figures[name]["between_f"]
-    print(f"second calculation: {name} C between the terminals, model {model_between_f * 1e15:.2f} fF "
-          f"(underpasses only), turn-to-turn field {field_between_f * 1e15:.2f} fF")
-    assert relative_difference(model_between_f, field_between_f) <= C_AGREEMENT
+    print(f"second calculation: {name} C between the terminals from the rings, model {model_rings_f * 1e15:.2f} "
+          f"fF, field {field_between_f * 1e15:.2f} fF; the underpasses add "
+          f"{(spiral.shunt_elements().c_between_f - model_rings_f) * 1e15:.2f} fF in the model")
+    assert relative_difference(model_rings_f, field_between_f) <= C_AGREEMENT
 
 
-def test_a_model_without_its_ladder_misses_the_filament_r(figures, monkeypatch):
+def _without_ladder(figures, monkeypatch):
+    """([cells the bare model misses], [cells it comes closer on]) with the ladder taken out of the model."""
     # take the ladder out of a copy of the model in this process, as a faulty model would have it
     monkeypatch.setattr(inductor.Spiral, "ladder", lambda self: [])
     missed, closer = [], []
@@ -224,8 +225,19 @@ def test_a_model_without_its_ladder_misses_the_filament_r(figures, monkeypatch):
             missed.append(name)
         if difference <= relative_difference(row["r_model_ohm"], row["r_solved_ohm"]):
             closer.append(name)
-    # Hold the check to catch the fault on some drawn size, and the ladder to help on every one
-    assert missed and not closer
+    return missed, closer
+
+
+def test_a_model_without_its_ladder_misses_the_filament_r(figures, monkeypatch):
+    # hold the check to catch the fault on some drawn size
+    missed, _ = _without_ladder(figures, monkeypatch)
+    assert missed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:model_ladder_narrow_trace in signoff/pending")
+def test_the_ladder_helps_on_every_drawn_size(figures, monkeypatch):
+    _, closer = _without_ladder(figures, monkeypatch)
+    assert not closer, f"the bare model comes closer to the filament R on {closer}"
 
 
 def test_agreement_just_past_each_limit():

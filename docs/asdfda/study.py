@@ -42,22 +42,46 @@ def with_spirals(text, scale=1.0, choke_h=None):
     return text
 
 
+CHOKES = ("xlcl", "xlcr", "xlcd")
+
+
+def with_chokes(text, l_h, w_um, s_um, turns, parts=1):
+    """The netlist with each choke drawn by the model at l_h, as one spiral or parts spirals in series."""
+    d_um = inductor.diameter_for(l_h / parts, w_um, s_um, turns)
+    size = f"sub! inductor2 w={w_um:g}e-6 s={s_um:g}e-6 d={d_um:g}e-6 nr_r={turns}"
+    for instance in CHOKES:
+        found = re.search(rf"(?m)^{instance} (\S+) (\S+) \S+$", text)
+        if found is None:
+            raise SystemExit(f"study: instance {instance} is not in {asdfda.NETLIST}")
+        nodes = [found.group(1)] + [f"{instance}_{k}" for k in range(1, parts)] + [found.group(2)]
+        lines = [f"{instance}_{k} {a} {b} {size}" for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
+        text = text.replace(found.group(0), "\n".join(lines))
+    return text
+
+
 ATTEMPTS = {
     # (netlist change, bias current A)
     "0 each spiral at its line's inductance": (lambda text: with_spirals(text), 286e-6),
     "1 bias up 8 %": (lambda text: with_spirals(text), 309e-6),
     "2 line spirals x1.1": (lambda text: with_spirals(text, 1.1), 286e-6),
     "3 line spirals x1.1, chokes 3.0 nH": (lambda text: with_spirals(text, 1.1, 3.0e-9), 286e-6),
+    "4 chokes 1.5 nH, w 3, s 2.5 um, 3 turns": (lambda text: with_chokes(text, 1.5e-9, 3.0, 2.5, 3), 286e-6),
+    "5 chokes 2.0 nH, w 3, s 3 um, 4 turns": (lambda text: with_chokes(text, 2.0e-9, 3.0, 3.0, 4), 286e-6),
+    "6 chokes two 1.5 nH in series, w 3, s 2.5 um, 3 turns": (lambda text: with_chokes(text, 3.0e-9, 3.0, 2.5, 3, 2),
+                                                              286e-6),
     "the schematic": (lambda text: text, 286e-6),
 }
 
 
-def main():
+def main(argv):
+    only = argv[1:]
     OUT.mkdir(parents=True, exist_ok=True)
     models = {bound: bounds.model_for(bound, OUT) for bound in bounds.BOUNDS}
     text = asdfda.netlist()
     print("attempt | bound | " + " | ".join(ROWS) + " | corner of the least S21")
     for name, (change, bias_a) in ATTEMPTS.items():
+        if only and not any(name.startswith(prefix) for prefix in only):
+            continue
         netlist = change(text)
         for bound in bounds.BOUNDS:
             values = {}
@@ -75,4 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

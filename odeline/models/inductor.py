@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 
 from odeline import stack as kit_stack
 from odeline import tech
-from odeline.models import l_fit
+from odeline.models import l_fit, turn_c
 from odeline.primitives import spiral as spiral_cell
 
 # Modified Wheeler coefficients of an octagon (Mohan et al., "Simple Accurate Expressions for
@@ -350,6 +350,11 @@ class Spiral:
                             / (values.via_size_um + values.via_space_um))
         return max(across, 1) ** 2
 
+    def turn_c_f(self):
+        """C between the terminals from the C between neighbouring rings, each pair weighted by its squared
+        share of the voltage across the symmetric winding."""
+        return turn_c.between_f(self.w_um, self.s_um, self.d_um, self.turns, OCTAGON_PERIMETER_PER_WIDTH)
+
     def overlaps(self):
         # Count underpass crossings: each lead under the outer turns, each crossover leg
         return 3 * (self.turns - 1)
@@ -428,7 +433,7 @@ class Spiral:
         oxide_f_per_m, substrate_ohm_m, substrate_f_per_m = substrate_per_m(self.band_um())
         half_m = self.trace_length_um() * 1e-6 / (2 * self.turns)
         between_f = (self.overlaps() * values.underpass_er * kit_stack.EPS0_F_PER_M
-                     * (self.w_um * 1e-6) ** 2 / (values.underpass_gap_um * 1e-6))
+                     * (self.w_um * 1e-6) ** 2 / (values.underpass_gap_um * 1e-6)) + self.turn_c_f()
         return ShuntElements(
             c_oxide_each_f=oxide_f_per_m * half_m,
             r_substrate_each_ohm=substrate_ohm_m / half_m,
@@ -598,6 +603,25 @@ def substrate_lines():
     ]
 
 
+def turn_c_lines():
+    """The .lib's C between the terminals from the C between neighbouring rings, in closed form."""
+    found = turn_c.fit()
+    coefficients = [_number(c) for c in found.coefficients]
+    return [
+        "* C between neighbouring rings per length: a fit, not a published formula, of 2-D field solves of the",
+        f"* turns side by side over the kit's stack ({turn_c.COMMAND}) over w {turn_c.grid_range()['w_um'][0]:g} to "
+        f"{turn_c.grid_range()['w_um'][1]:g} um, s {turn_c.grid_range()['s_um'][0]:g} to "
+        f"{turn_c.grid_range()['s_um'][1]:g} um,",
+        f"* worst residual {100 * found.worst_residual:.1f} %; this file refuses no size outside it",
+        f".param cring={{eps0*({coefficients[0]}+{coefficients[1]}*trace_t/s+{coefficients[2]}*ln(1+w/s))}}",
+        "* Ring j from the outside carries half-turns j and 2n+1-j of the symmetric winding, so neighbouring",
+        "* rings j, j+1 stand (n-j)/n of the voltage apart: sum ((n-j)/n)^2 times the gap's octagon length,",
+        "* the gap k from the inside at diameter d+w+pitch+2k pitch, m = n-j = k+1, in closed form",
+        ".param sum2={(n-1)*n*(2*n-1)/6} sum3={((n-1)*n/2)*((n-1)*n/2)}",
+        ".param ct={cring*perim*((d+w-pitch)*sum2+2*pitch*sum3)/(n*n)}",
+    ]
+
+
 def library_text(sub_short=False):
     """The .lib: every element from the instance's w, s, d, nr_r (metres, turns) at simulation time;
     sub_short sets the default bound of every instance that names none."""
@@ -664,6 +688,7 @@ def library_text(sub_short=False):
         *substrate_lines(),
         "* Underpass overlaps between the terminals (Yue and Wong)",
         ".param cs={3*(n-1)*under_er*eps0*w*w/under_gap}",
+        *turn_c_lines(),
         "rdc p n1 {rdc}",
         "l0 n1 n2 {lfit-la-lb-lc}",
         "ra n2 n3 {ra}",
@@ -672,7 +697,7 @@ def library_text(sub_short=False):
         "lb n3 n4 {lb}",
         "rc n4 m {rc}",
         "lc n4 m {lc}",
-        "cpm p m {cs*shunt}",
+        "cpm p m {(cs+ct)*shunt}",
         "cpox p px {coxn}",
         "cpoxs p sub {coxs}",
         "rpsub px sub {rsub}",

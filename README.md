@@ -223,6 +223,15 @@ The .lib carries the same range in its comments but does not refuse a size. When
 spiral cell or the kit's stack, solve the grid again with `python3 -m odeline.models.l_fit`
 (about 7 minutes on one core), then `make models`.
 
+The C between the terminals holds the underpass overlaps and the C between neighbouring rings.
+inductor2 is a symmetric winding: ring j, counted from the outside, carries half-turns j and
+2n+1-j, so neighbouring rings stand (n-j)/n of the spiral's voltage apart, and each gap counts
+with that share squared along the octagon at its centre. The C per length between neighbouring
+rings is a fit, not a published formula: eps0 (c0 + c1 t/s + c2 ln(1 + w/s)) over 2-D field
+solves of the turns side by side (`models/turn_c_grid.csv`, `python3 -m odeline.models.turn_c
+models/turn_c_grid.csv`, about a minute), over w 3 to 8 um, s 2.1 to 3 um and 2 to 5 turns, worst
+residual 3.4 %. The Python model refuses a size outside that grid; the .lib cannot.
+
 Magic can't extract an inductor, so each spiral cell is signed off on the project's own
 extracted netlist (`make extract`): the `inductor2` instance with the measured w, s, d and
 turns and `shunt=0`, the model's shunt network beside it as elements (each terminal's oxide C

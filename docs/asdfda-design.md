@@ -25,9 +25,9 @@ DFD_L, DFD_R (dual-feed drains).
 | line | sections, nH | cells |
 |---|---|---|
 | active-split gate line | 0.286 / 0.341 / 0.286, taps at the two mirrored pairs, 50 ohm into the IBIAS_AS reference | ind_w4_s2p1_d36p34_n2, ind_w6_s2p1_d43p7_n2, rppd_w12_l2p04 |
-| split drain lines, left and right | 0.286 / 0.572 / 0.286, idle end 110 ohm behind a 5 pF DC block, 3.0 nH choke from VDD | ind_w4_s2p1_d36p34_n2, ind_w8_s2p1_d72p08_n2, rppd_w6_l2p275, cmim_w28p8_l28p8_r2_c2, ind_w4_s2p1_d94_n4 |
+| split drain lines, left and right | 0.286 / 0.572 / 0.286, idle end 110 ohm behind a 5 pF DC block, choke from VDD of two 1.5 nH spirals in series | ind_w4_s2p1_d36p34_n2, ind_w8_s2p1_d72p08_n2, rppd_w6_l2p275, cmim_w28p8_l28p8_r2_c2, ind_w3_s2p5_d80p54_n3 |
 | dual-feed gate line | 0.286 / 0.572 / 0.286 from ASL to ASR, taps through C_C = 0.5 pF, 5 kohm bias from IBIAS_DF | ind_w4_s2p1_d36p34_n2, ind_w8_s2p1_d72p08_n2, cmim_w18p2_l18p2_r1_c1, rppd_w2_l38p42 |
-| dual-feed drain line | 0.385 / 0.286 / 0.286 / 0.385, both ends joined at the output node, 150 ohm from its centre to VDD, 3.0 nH choke from VDD at the output node | ind_w6_s2p1_d49p04_n2, ind_w4_s2p1_d36p34_n2, rppd_w6_l3p2, ind_w4_s2p1_d94_n4 |
+| dual-feed drain line | 0.385 / 0.286 / 0.286 / 0.385, both ends joined at the output node, 150 ohm from its centre to VDD, choke of two 1.5 nH spirals in series from VDD at the output node | ind_w6_s2p1_d49p04_n2, ind_w4_s2p1_d36p34_n2, rppd_w6_l3p2, ind_w3_s2p5_d80p54_n3 |
 
 Each line spiral is drawn 10 % over its line's inductance (0.26, 0.31, 0.52 and 0.35 nH), which
 holds each line's impedance with the spirals' own C and their L falling towards the band; the
@@ -38,6 +38,45 @@ with a 10 pF `cmim_w40p8_l40p8_r2_c2`. The spirals' and resistors' substrate ter
 global `sub!`, which the benches tie to ground.
 
 ## Results on the schematic
+
+### With the chokes split in two
+
+The spiral model now counts the C between neighbouring rings of the symmetric winding (README,
+"Inductor model"). With it the single 3.0 nH choke resonated at 14.1 GHz (12.3 GHz with the
+substrate's top at ground), inside the band, so each choke became two 1.5 nH spirals in series.
+Binding rows on the schematic, worst over the five corners, from `make bounds` on the tree of the
+change that split the chokes (`python3 docs/asdfda/study.py` prints the same for attempt 6):
+
+| row | limit | derived | shorted |
+|---|---|---|---|
+| least S21, 3-15 GHz | at least 8 dB | 8.95 dB | 8.28 dB |
+| greatest S11, 3-15 GHz | at most -8 dB | -10.85 dB | -10.58 dB |
+| greatest S22, 3-15 GHz | at most -6 dB | -8.50 dB | -7.02 dB |
+| DC power | at most 45 mW | 37.41 mW | 37.41 mW |
+| least K, 0.1-40 GHz | at least 1 | 4.02 | 4.59 |
+
+The least S21 falls at slow MOS, fast passives, the greatest S22 at fast MOS, slow passives.
+Each choke now resonates at 20.3 GHz (15.8 GHz with the top at ground), above the band but under
+the 22.5 GHz asked of it, a listed miss (`miss:choke_srf_under_22p5_ghz`). The attempts:
+
+| attempt | chokes | bound | S21 min, dB | S11 max, dB | S22 max, dB | Pdc, mW | K min |
+|---|---|---|---|---|---|---|---|
+| the schematic before | one 3.0 nH spiral, w 4, s 2.1 um, 4 turns | derived | 9.15 | -10.06 | -7.53 | 38.51 | 3.95 |
+| | | shorted | 8.50 | -9.70 | -6.18 | 38.51 | 4.52 |
+| 4 | one 1.5 nH spiral, w 3, s 2.5 um, 3 turns: resonates at 28 GHz | derived | 3.89 | -9.26 | -6.22 | 38.22 | 3.90 |
+| | | shorted | 4.35 | -9.07 | -6.39 | 38.22 | 4.37 |
+| 5 | one 2.0 nH spiral, w 3, s 3 um, 4 turns: resonates at 23 GHz | derived | 6.53 | -10.00 | -8.73 | 37.98 | 3.93 |
+| | | shorted | 7.05 | -9.77 | -7.66 | 37.98 | 4.44 |
+| 6 (the schematic) | two 1.5 nH spirals in series | derived | 8.95 | -10.85 | -8.50 | 37.41 | 4.02 |
+| | | shorted | 8.28 | -10.58 | -7.02 | 37.41 | 4.59 |
+
+Run: `python3 docs/asdfda/study.py 4 5 6 "the schematic"` on the tree of that change. The choke
+must keep its reactance at 3 GHz, so less L costs the low band edge; two spirals in series keep
+3 nH and move the resonance up by half. With the faults on this schematic (`signoff run
+signoff/asdfda.toml` on the same tree) df_halved_s21 is now caught, S21 falling to 7.03 dB at slow
+MOS, fast passives: the block was changed for the chokes' resonance, and its S21 margin fell.
+
+### Before the chokes were split
 
 Binding rows on the schematic. Derived bound: `signoff run signoff/asdfda.toml` at d3389c9 (the
 corner rows and the 40 mismatch samples at the typical corner). Shorted bound: `make bounds` at
