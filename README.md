@@ -230,7 +230,7 @@ with that share squared along the octagon at its centre. The C per length betwee
 rings is a fit, not a published formula: eps0 (c0 + c1 t/s + c2 ln(1 + w/s)) over 2-D field
 solves of the turns side by side (`models/turn_c_grid.csv`, `python3 -m odeline.models.turn_c
 models/turn_c_grid.csv`, about a minute), over w 3 to 8 um, s 2.1 to 3 um and 2 to 5 turns, worst
-residual 3.4 %. The Python model refuses a size outside that grid; the .lib cannot.
+residual 3.4 % (that command at 4e8c6fe). The Python model refuses a size outside that grid; the .lib cannot.
 
 Magic can't extract an inductor, so each spiral cell is signed off on the project's own
 extracted netlist (`make extract`): the `inductor2` instance with the measured w, s, d and

@@ -56,7 +56,7 @@ change that split the chokes (`python3 docs/asdfda/study.py` prints the same for
 | least K, 0.1-40 GHz | at least 1 | 4.02 | 4.59 |
 
 The least S21 falls at slow MOS, fast passives, the greatest S22 at fast MOS, slow passives.
-Each choke now resonates at 20.3 GHz (15.8 GHz with the top at ground), above the band but under
+Each choke now resonates at 20.3 GHz (15.8 GHz with the top at ground; `tests/test_chokes.py` at 4e8c6fe), above the band but under
 the 22.5 GHz asked of it, a listed miss (`miss:choke_srf_under_22p5_ghz`). The attempts:
 
 | attempt | chokes | bound | S21 min, dB | S11 max, dB | S22 max, dB | Pdc, mW | K min |
@@ -70,10 +70,10 @@ the 22.5 GHz asked of it, a listed miss (`miss:choke_srf_under_22p5_ghz`). The a
 | 6 (the schematic) | two 1.5 nH spirals in series | derived | 8.95 | -10.85 | -8.50 | 37.41 | 4.02 |
 | | | shorted | 8.28 | -10.58 | -7.02 | 37.41 | 4.59 |
 
-Run: `python3 docs/asdfda/study.py 4 5 6 "the schematic"` on the tree of that change. The choke
+Run: `python3 docs/asdfda/study.py 4 5 6 "the schematic"` at 4e8c6fe. The choke
 must keep its reactance at 3 GHz, so less L costs the low band edge; two spirals in series keep
 3 nH and move the resonance up by half. With the faults on this schematic (`signoff run
-signoff/asdfda.toml` on the same tree) df_halved_s21 is now caught, S21 falling to 7.03 dB at slow
+signoff/asdfda.toml` at 4e8c6fe) df_halved_s21 is now caught, S21 falling to 7.03 dB at slow
 MOS, fast passives: the block was changed for the chokes' resonance, and its S21 margin fell.
 
 ### Before the chokes were split
