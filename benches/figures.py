@@ -94,7 +94,8 @@ def mirror(folder):
 
 
 # ind: tag -> driving source of each spiral cell
-IND_SOURCES = {"lg": "vlg", "lint": "vlint", "ld": "vld", "choke": "vchoke", "half": "vhalf", "ld_end": "vldend"}
+IND_SOURCES = {"lg": "vlg", "lint": "vlint", "ld": "vld", "choke": "vchoke", "half": "vhalf", "ld_end": "vldend",
+               "half_choke": "vhalfchoke"}
 IND_POINTS_GHZ = (1, 5, 10, 20)
 IND_FILE = "ind_ac.txt"
 

@@ -20,6 +20,8 @@ N -400 310 -220 310 {}
 N -240 330 -220 330 {}
 N 100 310 280 310 {}
 N 260 330 280 330 {}
+N -400 470 -220 470 {}
+N -240 490 -220 490 {}
 C {devices/vsource.sym} -380 -200 0 0 {name=VSUB value="DC 0"}
 C {ind_w6_s2p1_d43p7_n2.sym} -160 0 0 0 {name=XLG}
 C {devices/vsource.sym} -400 20 0 0 {name=VLG value="DC 0 AC 1"}
@@ -33,7 +35,9 @@ C {ind_w4_s2p1_d36p34_n2.sym} -160 320 0 0 {name=XHALF}
 C {devices/vsource.sym} -400 340 0 0 {name=VHALF value="DC 0 AC 1"}
 C {ind_w6_s2p1_d49p04_n2.sym} 340 320 0 0 {name=XLDEND}
 C {devices/vsource.sym} 100 340 0 0 {name=VLDEND value="DC 0 AC 1"}
-C {devices/code_shown.sym} -420 480 0 0 {name=control only_toplevel=true
+C {ind_w3_s2p5_d80p54_n3.sym} -160 480 0 0 {name=XHALFCHOKE}
+C {devices/vsource.sym} -400 500 0 0 {name=VHALFCHOKE value="DC 0 AC 1"}
+C {devices/code_shown.sym} -420 640 0 0 {name=control only_toplevel=true
 value="* defaults for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
 * tie the cells' substrate node to ground: the block's substrate rings hold it there
@@ -44,7 +48,7 @@ set num_threads=1
 ac lin 100 1g 100g
 set wr_singlescale
 set wr_vecnames
-wrdata ind_ac.txt i(vlg) i(vlint) i(vld) i(vchoke) i(vhalf) i(vldend)
+wrdata ind_ac.txt i(vlg) i(vlint) i(vld) i(vchoke) i(vhalf) i(vldend) i(vhalfchoke)
 .endc
 "}
 C {devices/lab_pin.sym} -380 -230 0 0 {name=l1 lab=sub!}
@@ -67,3 +71,6 @@ C {devices/gnd.sym} -240 330 0 0 {name=l22 lab=0}
 C {devices/lab_wire.sym} 210 310 0 0 {name=l23 lab=la_ldend}
 C {devices/gnd.sym} 100 370 0 0 {name=l24 lab=0}
 C {devices/gnd.sym} 260 330 0 0 {name=l26 lab=0}
+C {devices/lab_wire.sym} -290 470 0 0 {name=l27 lab=la_half_choke}
+C {devices/gnd.sym} -400 530 0 0 {name=l28 lab=0}
+C {devices/gnd.sym} -240 490 0 0 {name=l29 lab=0}

@@ -23,7 +23,7 @@ BENCH_CELLS = {
     "cmim": {"cmim_w18p2_l18p2_r1_c1", "cmim_w28p8_l28p8_r2_c2", "cmim_w40p8_l40p8_r2_c2"},
     "rterm": {"rppd_w12_l2p04", "rppd_w6_l2p275", "rppd_w2_l38p42", "rppd_w6_l3p2"},
     "ind": {"ind_w6_s2p1_d43p7_n2", "ind_w8_s2p1_d72p08_n2", "ind_w8_s2p1_d86p56_n2", "ind_w4_s2p1_d94_n4",
-            "ind_w4_s2p1_d36p34_n2", "ind_w6_s2p1_d49p04_n2"},
+            "ind_w4_s2p1_d36p34_n2", "ind_w6_s2p1_d49p04_n2", "ind_w3_s2p5_d80p54_n3"},
     "sp": {"asdfda"}, "split": {"asdfda"}, "noise": {"asdfda"}, "p1db": {"asdfda"},
 }
 

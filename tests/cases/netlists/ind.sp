@@ -1,4 +1,4 @@
-* reference deck of benches/tb_ind.sch: xschem's netlist at 3e86b92 (make benches), its sch_path and sym_path lines dropped
+* reference deck of benches/tb_ind.sch: xschem's netlist (make benches) of the bench with the half choke ind_w3_s2p5_d80p54_n3, its sch_path and sym_path lines dropped
 **.subckt tb_ind
 VSUB sub! 0 DC 0
 XLG la_lg 0 ind_w6_s2p1_d43p7_n2
@@ -13,6 +13,8 @@ XHALF la_half 0 ind_w4_s2p1_d36p34_n2
 VHALF la_half 0 DC 0 AC 1
 XLDEND la_ldend 0 ind_w6_s2p1_d49p04_n2
 VLDEND la_ldend 0 DC 0 AC 1
+XHALFCHOKE la_half_choke 0 ind_w3_s2p5_d80p54_n3
+VHALFCHOKE la_half_choke 0 DC 0 AC 1
 **** begin user architecture code
 
 * defaults for a run by hand; signoff's own .param vdd comes later and wins
@@ -25,7 +27,7 @@ set num_threads=1
 ac lin 100 1g 100g
 set wr_singlescale
 set wr_vecnames
-wrdata ind_ac.txt i(vlg) i(vlint) i(vld) i(vchoke) i(vhalf) i(vldend)
+wrdata ind_ac.txt i(vlg) i(vlint) i(vld) i(vchoke) i(vhalf) i(vldend) i(vhalfchoke)
 .endc
 
 
@@ -77,6 +79,14 @@ XL1 LA LB sub! inductor2 w=4e-6 s=2.1e-6 d=36.34e-6 nr_r=2 m=1
 *.iopin LA
 *.iopin LB
 XL1 LA LB sub! inductor2 w=6e-6 s=2.1e-6 d=49.04e-6 nr_r=2 m=1
+.ends
+
+
+* expanding   symbol:  ind_w3_s2p5_d80p54_n3.sym # of pins=2
+.subckt ind_w3_s2p5_d80p54_n3 LA LB
+*.iopin LA
+*.iopin LB
+XL1 LA LB sub! inductor2 w=3e-6 s=2.5e-6 d=80.54e-6 nr_r=3 m=1
 .ends
 
 .end

@@ -44,8 +44,7 @@ global `sub!`, which the benches tie to ground.
 The spiral model now counts the C between neighbouring rings of the symmetric winding (README,
 "Inductor model"). With it the single 3.0 nH choke resonated at 14.1 GHz (12.3 GHz with the
 substrate's top at ground), inside the band, so each choke became two 1.5 nH spirals in series.
-Binding rows on the schematic, worst over the five corners, from `make bounds` on the tree of the
-change that split the chokes (`python3 docs/asdfda/study.py` prints the same for attempt 6):
+Binding rows on the schematic, worst over the five corners, from `make bounds` at 4e8c6fe (`python3 docs/asdfda/study.py` prints the same for attempt 6):
 
 | row | limit | derived | shorted |
 |---|---|---|---|
@@ -131,8 +130,7 @@ signoff's run).
   gmin stepping (`.option noopiter`). No warning is left. Of the 530 figures that `signoff sim
   signoff/asdfda.toml BENCH` prints for sp, split and noise over their corners and samples, 528
   are unchanged and two moved in their sixth digit (least S21 at the slow corner 9.91129 to
-  9.9113 dB, greatest S22 at slow and 125 C -9.20459 to -9.2046 dB), run on the tree of the
-  change that added the cards, against the same runs at 3e86b92.
+  9.9113 dB, greatest S22 at slow and 125 C -9.20459 to -9.2046 dB), run at 5a1d90b, against the same runs at 3e86b92.
 - The analysis's equations against the block's S21 (`tests/test_block_tracking.py`): the shape
   from 3 GHz misses the 1.2 dB tolerance, a listed miss (`miss:analysis_block_tracking`), whose
   figures `signoff/pending` gives.
