@@ -44,7 +44,10 @@ global `sub!`, which the benches tie to ground.
 The spiral model now counts the C between neighbouring rings of the symmetric winding (README,
 "Inductor model"). With it the single 3.0 nH choke resonated at 14.1 GHz (12.3 GHz with the
 substrate's top at ground), inside the band, so each choke became two 1.5 nH spirals in series.
-Binding rows on the schematic, worst over the five corners, from `make bounds` at 4e8c6fe (`python3 docs/asdfda/study.py` prints the same for attempt 6):
+Binding rows on the schematic. Both bounds, worst over the five corners: `make bounds` at
+190f718. Mismatch rows, 40 fixed-seed samples at the typical corner on the derived bound: `signoff
+run signoff/asdfda.toml` at 190f718, whose corner rows equal the derived column.
+(`python3 docs/asdfda/study.py` prints the same corner figures for attempt 6.)
 
 | row | limit | derived | shorted |
 |---|---|---|---|
@@ -53,9 +56,22 @@ Binding rows on the schematic, worst over the five corners, from `make bounds` a
 | greatest S22, 3-15 GHz | at most -6 dB | -8.50 dB | -7.02 dB |
 | DC power | at most 45 mW | 37.41 mW | 37.41 mW |
 | least K, 0.1-40 GHz | at least 1 | 4.02 | 4.59 |
+| amplitude imbalance, mean + 3 sigma | at most 0.5 dB | 0.068 dB | |
+| phase imbalance, mean + 3 sigma | at most 5 deg | 0.79 deg | |
+| least S21 over 40 samples | at least 8 dB | 9.80 dB | |
+| greatest S11 over 40 samples | at most -8 dB | -11.93 dB | |
+| greatest S22 over 40 samples | at most -6 dB | -9.05 dB | |
+| DC power over 40 samples | at most 45 mW | 38.03 mW | |
+| least K over 40 samples | at least 1 | 4.33 | |
+
+Every binding row holds at both bounds. Stretch rows from the same signoff run, printed only:
+least S21 over 3-22 GHz 5.47 dB (asked 10), greatest noise figure 7.13 dB (asked 7), least
+output P1dB 1.62 dBm (asked 5), group delay ripple 58.6 ps (asked 20), least mu 1.013 (asked 1)
+and least S21 at -40 and 125 C 6.36 dB (asked 8), each at slow MOS, fast passives but the ripple
+(fast MOS, slow passives) and mu (fast).
 
 The least S21 falls at slow MOS, fast passives, the greatest S22 at fast MOS, slow passives.
-Each choke now resonates at 20.3 GHz (15.8 GHz with the top at ground; `tests/test_chokes.py` at 4e8c6fe), above the band but under
+Each choke now resonates at 20.4 GHz (15.8 GHz with the top at ground; `tests/test_chokes.py` at 190f718), above the band but under
 the 22.5 GHz asked of it, a listed miss (`miss:choke_srf_under_22p5_ghz`). The attempts:
 
 | attempt | chokes | bound | S21 min, dB | S11 max, dB | S22 max, dB | Pdc, mW | K min |
@@ -140,29 +156,31 @@ signoff's run).
 Three faults act on the circuit; each is a patch in `tests/faults/` that `signoff run
 signoff/asdfda.toml` applies to a copy, rebuilds with `make netlists benches` and runs against
 its rows on the schematic. The predictions are in `docs/analysis.md` ("On the block re-centred
-at both substrate bounds", at d3389c9), written before the run; the results are from `signoff
-run signoff/asdfda.toml` at d3389c9. Every entry fell as predicted.
+at both substrate bounds", at d3389c9), written before the run on the schematic with one
+3.0 nH choke on each supply feed. Results on the present schematic: `signoff run
+signoff/asdfda.toml` at 190f718; where signoff reports no figure (a row that can't catch), the
+figure is from `signoff sim signoff/asdfda.toml sp` or `split` on a copy with the patch applied.
 
 | entry | predicted | result |
 |---|---|---|
-| cc_shorted_s21 | misses | missed: least S21 rises to 11.08 dB (clean 9.37) |
-| cc_shorted_power | catches | caught: 54.4 to 72.4 mW |
-| lint_scaled_amp | catches | caught: 1.04 dB at mean + 3 sigma |
-| lint_scaled_phase | misses | missed: 2.84 deg at mean + 3 sigma |
-| df_halved_s21 | misses | missed: least S21 8.76 dB, down 0.61 dB |
+| cc_shorted_s21 | misses | missed: least S21 rises to 10.34 dB (clean 8.95) |
+| cc_shorted_power | catches | caught: 43.3 to 55.7 mW |
+| lint_scaled_amp | catches | caught: 1.20 dB at mean + 3 sigma |
+| lint_scaled_phase | misses | missed: 2.89 deg at mean + 3 sigma |
+| df_halved_s21 | misses | caught: least S21 7.03 dB, down 1.92 dB |
 
-The three misses stand in `signoff/pending`.
+df_halved_s21 was predicted on the earlier schematic, whose S21 margin was 1.37 dB; with the
+chokes split the margin is 0.95 dB, and the fault now crosses the row. The two misses stand in
+`signoff/pending`.
 
 ## What to watch
 
-- The 3.0 nH chokes resonate at 24.3 GHz in the model and at 22.3 GHz (16.8 GHz with the
-  substrate's top at ground) in the reference network of the filament and field solves, whose
-  turn-to-turn C does not yet weight each ring pair by its place in the symmetric winding. With
-  that weighting the choke's resonance may fall inside the band; it is settled before the
-  floorplan fixes the chokes' size.
-- S21 at 125 C falls under 8 dB at the slow MOS, fast passives corner (7.35 dB, a stretch row):
+- Each supply choke, two 1.5 nH spirals in series, resonates at 20.4 GHz (15.8 GHz with the
+  substrate's top at ground), above the band and under the 22.5 GHz asked of it. Above that
+  frequency the choke loads its line as a capacitor.
+- S21 at 125 C falls under 8 dB at the slow MOS, fast passives corner (6.36 dB, a stretch row):
   the bias currents are fixed while the carriers' mobility falls.
-- Layout and extraction will take some of the margin; the smallest is 0.69 dB on S21 at the
+- Layout and extraction will take some of the margin; the smallest is 0.28 dB on S21 at the
   shorted bound.
 
 ## History

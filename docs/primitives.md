@@ -20,9 +20,10 @@ all at 1.2 V and 27 C.
 
 ## Layout and sign-off
 
-drc passes on all twenty cells (the kit's KLayout deck, main and extra rules; density and
-antenna rules not run, as signoff notes), lvs on the nineteen cells that hold a device, pex on
-all, at 3e86b92 (the same run). The standalone ring's LVS is open as a 'tool:' row (signoff
+drc passes on all twenty-one cells (the kit's KLayout deck, main and extra rules; density and
+antenna rules not run, as signoff notes), lvs on the twenty cells that hold a device, pex on
+all. Run: `signoff run signoff/primitives.toml` at 190f718, which gives the areas and wiring C
+below. The standalone ring's LVS is open as a 'tool:' row (signoff
 refuses a cell with no device); `make check-ring` stands in and passes.
 
 signoff simulates each cell on one of two extractions. Cells whose entry in
@@ -47,16 +48,17 @@ its entry sets `parasitics = "rc"`.
 | rppd_w6_l2p275 | 29.3 | Magic's, R and C | 3.9 |
 | rppd_w2_l38p42 | 97.7 | Magic's, C | 11.1 |
 | rppd_w6_l3p2 | 35.2 | Magic's, R and C | 4.4 |
-| ind_w6_s2p1_d43p7_n2 | 17530 | own | 46.8 |
-| ind_w8_s2p1_d72p08_n2 | 28486 | own | 77.3 |
-| ind_w8_s2p1_d86p56_n2 | 33584 | own | 88.7 |
-| ind_w4_s2p1_d94_n4 | 39641 | own | 101.4 |
-| ind_w4_s2p1_d36p34_n2 | 13698 | own | 34.4 |
-| ind_w6_s2p1_d49p04_n2 | 18972 | own | 50.8 |
+| ind_w6_s2p1_d43p7_n2 | 17530 | own | 51.1 |
+| ind_w8_s2p1_d72p08_n2 | 28486 | own | 84.1 |
+| ind_w8_s2p1_d86p56_n2 | 33584 | own | 96.5 |
+| ind_w4_s2p1_d94_n4 | 39641 | own | 132.2 |
+| ind_w4_s2p1_d36p34_n2 | 13698 | own | 37.7 |
+| ind_w6_s2p1_d49p04_n2 | 18972 | own | 55.4 |
+| ind_w3_s2p5_d80p54_n3 | 28574 | own | 84.9 |
 | guard_ring_17p88x3p89_r0p36 | 87.1 | Magic's, C | 0.0 |
 
-The spirals' wiring C is the pex figure of their own extracted netlists (the leads' plate C and
-the oxide C of the shunt network). Each own extraction also writes its line sections' series L
+The spirals' wiring C is the pex figure of their own extracted netlists (the leads' plate C, the
+oxide C of the shunt network and the C between the rings). Each own extraction also writes its line sections' series L
 into `build/extracted/CELL.lines.csv`; no primitive bench reads it, since signoff simulates the
 primitives' decks as they are, and the block's benches put it back (README "Benches").
 
@@ -166,85 +168,93 @@ The kit's KLayout deck extracts each spiral for LVS, and matches it against the 
 the drawn w, s, d and turns; signoff simulates the project's own extracted netlist (`make
 extract`): the `inductor2` instance with the measured size and `shunt=0`, the model's whole
 shunt network beside it as elements (each terminal's oxide C to a node of its own, the substrate
-R and C from there to `sub!`, the underpass C across the terminals), and the two leads' R and C.
+R and C from there to `sub!`, the underpass C and the C between the rings across the terminals),
+and the two leads' R and C.
 `python3 -m odeline.extract --sub-short` writes the grounded-top bound instead.
 
 Each spiral is sized by the model's `diameter_for` at low frequency. The line spirals stand
 10 % over their lines' inductance, which holds each line's impedance with the spirals' own C and
-their L falling towards the band (`docs/asdfda-design.md`, "Re-centring at both substrate
-bounds"); Ld is the library's whole dual-feed drain section, which the block does not use.
+their L falling towards the band (the block's design document, "Re-centring at both substrate
+bounds"). Ld is the library's whole dual-feed drain section and the 4-turn spiral its single
+supply choke; the block uses neither.
 
 | cell | use | line's inductance, nH | drawn for, nH | w, um | d, um | turns |
 |---|---|---|---|---|---|---|
 | ind_w6_s2p1_d43p7_n2 | Lg | 0.31 | 0.341 | 6 | 43.70 | 2 |
 | ind_w8_s2p1_d72p08_n2 | Lint | 0.52 | 0.572 | 8 | 72.08 | 2 |
 | ind_w8_s2p1_d86p56_n2 | Ld | 0.70 | 0.70 | 8 | 86.56 | 2 |
-| ind_w4_s2p1_d94_n4 | supply choke | | 3.0 | 4 | 94.00 | 4 |
+| ind_w4_s2p1_d94_n4 | single supply choke | | 3.0 | 4 | 94.00 | 4 |
 | ind_w4_s2p1_d36p34_n2 | half section | 0.26 | 0.286 | 4 | 36.34 | 2 |
 | ind_w6_s2p1_d49p04_n2 | dual-feed drain line end | 0.35 | 0.385 | 6 | 49.04 | 2 |
+| ind_w3_s2p5_d80p54_n3 | half a supply choke, two in series | | 1.5 | 3 | 80.54 | 3 |
 
-All have s 2.1 um.
+The half choke has s 2.5 um, all others s 2.1 um.
 
 Bench `benches/tb_ind.sch` (deck `build/benches/ind.sp`; no row judges it): LA driven with 1 V AC, LB and the substrate at
 ground, Z = 1/Y11, swept from 1 to 100 GHz in 1 GHz steps. L = Im(Z)/omega and Q = Im(Z)/Re(Z);
 the self-resonance is where Im(Y) turns positive. The model has no process corners, so every
 corner prints the same figures. Run: `signoff sim signoff/primitives.toml ind --corner typical`
-at d3389c9, at the derived substrate network.
+at 190f718, at the derived substrate network. A figure at or above the self-resonance is left out.
 
 | cell | use | L, nH at 1 / 5 / 10 / 20 GHz | Q at 1 / 5 / 10 / 20 GHz | self-resonance, GHz |
 |---|---|---|---|---|
-| ind_w6_s2p1_d43p7_n2 | Lg | 0.337 / 0.317 / 0.314 / 0.320 | 1.6 / 5.7 / 9.9 / 16.2 | above 100 |
-| ind_w8_s2p1_d72p08_n2 | Lint | 0.564 / 0.534 / 0.538 / 0.584 | 2.7 / 9.0 / 15.0 / 21.0 | 60.7 |
-| ind_w8_s2p1_d86p56_n2 | Ld | 0.691 / 0.658 / 0.668 / 0.750 | 3.0 / 9.7 / 15.7 / 20.2 | 52.0 |
-| ind_w4_s2p1_d94_n4 | supply choke | 2.99 / 3.03 / 3.43 / 8.31 | 2.7 / 8.5 / 10.1 / 4.1 | 24.3 |
-| ind_w4_s2p1_d36p34_n2 | half section | 0.284 / 0.269 / 0.264 / 0.265 | 0.9 / 3.5 / 6.1 / 10.4 | above 100 |
-| ind_w6_s2p1_d49p04_n2 | dual-feed drain line end | 0.381 / 0.359 / 0.356 / 0.365 | 1.7 / 6.0 / 10.5 / 16.8 | 92.6 |
+| ind_w6_s2p1_d43p7_n2 | Lg | 0.337 / 0.317 / 0.315 / 0.327 | 1.6 / 5.7 / 9.9 / 15.8 | 82.3 |
+| ind_w8_s2p1_d72p08_n2 | Lint | 0.564 / 0.536 / 0.546 / 0.622 | 2.7 / 9.0 / 14.8 / 19.7 | 49.4 |
+| ind_w8_s2p1_d86p56_n2 | Ld | 0.691 / 0.661 / 0.683 / 0.827 | 3.0 / 9.6 / 15.4 / 18.3 | 42.0 |
+| ind_w4_s2p1_d94_n4 | single supply choke | 3.00 / 3.33 / 5.83 / | 2.7 / 7.7 / 5.8 / | 13.9 |
+| ind_w4_s2p1_d36p34_n2 | half section | 0.284 / 0.269 / 0.265 / 0.268 | 0.9 / 3.5 / 6.1 / 10.3 | above 100 |
+| ind_w6_s2p1_d49p04_n2 | dual-feed drain line end | 0.381 / 0.360 / 0.358 / 0.375 | 1.7 / 6.0 / 10.4 / 16.3 | 74.6 |
+| ind_w3_s2p5_d80p54_n3 | half a supply choke | 1.492 / 1.496 / 1.637 / 2.865 | 0.9 / 3.7 / 5.8 / 5.1 | 27.8 |
 
-The five line inductors stay inductive from 3 to 22 GHz. The choke does not: the model puts its
-resonance at 24.3 GHz on the derived substrate, and the reference network below at 22.3 GHz, or
-16.8 GHz if the substrate's top is held at ground, above the 3-15 GHz band at both.
+Every spiral but the single 4-turn choke stays inductive from 1 to 22 GHz. That choke resonates
+at 13.9 GHz, inside the band, so the block takes two half chokes in series instead. With one
+end at AC ground the pair resonates at 20.4 GHz on the derived substrate and at 15.8 GHz with the
+substrate's top at ground (`python3 -m pytest -s tests/test_chokes.py` at 190f718), under the
+22.5 GHz asked of a choke, a listed miss.
 
 ### The model against calculations of its own
 
 L: a Greenhouse partial-inductance sum over the straight segments read from each drawn GDS
 (`tests/test_spiral.py`, 10 % allowed) against the model's series L at low frequency: within 0.2
-to 3.0 % on the six drawn spirals. A filament solve of each drawn spiral (`tests/test_l_fit.py`, 5 % allowed at 1, 5,
-10 and 20 GHz) puts the filament L at 0.969 to 1.034 times the model's at d3389c9; at 1 MHz the
-model stands 1.7 to 4.0 % over the filament L, a listed miss (`miss:model_low_frequency_l`).
+to 4.0 % on the seven drawn spirals. A filament solve of each drawn spiral (`tests/test_l_fit.py`,
+5 % allowed at 1, 5, 10 and 20 GHz) puts the filament L at 0.958 to 1.034 times the model's; at
+1 MHz the model stands 1.7 to 4.9 % over the filament L, a listed miss
+(`miss:model_low_frequency_l`). Run: `python3 -m pytest -q -s tests/test_spiral.py
+tests/test_l_fit.py` at 190f718.
 
 R, Q and self-resonance: the model against a reference network built from the filament solve's
 series R and L of the drawn spiral (`odeline/models/filament.py`), the shunt of a 2-D field solve
 of the spiral's turns side by side (`odeline/models/field_c.py`: over the derived substrate,
 sigma + j omega eps in both silicon layers, or with the substrate's top at ground), half at each
-terminal, and the field-solved C between neighbouring turns across the terminals. Run: commit
-d3389c9, `python3 -m pytest -q -s tests/test_model_second_calculations.py` (10 x 5 filaments a
-segment for R, 120 x 120 mesh, within 1.5 % of the solvers' default counts).
+terminal, and the field-solved C between neighbouring rings across the terminals, each ring pair
+weighted by its share of the voltage in the symmetric winding (README, "Inductor model"). Run:
+commit 190f718, `python3 -m pytest -q -s tests/test_model_second_calculations.py` (10 x 5
+filaments a segment for R, 120 x 120 mesh, within 1.5 % of the solvers' default counts).
 
-| cell | L at 10 GHz, model / filament, nH | series R at 10 GHz, model / filament, ohm | Q at 10 GHz, model / reference, derived | self-resonance, model / reference, derived, GHz | self-resonance, model / reference, grounded top, GHz |
-|---|---|---|---|---|---|
-| ind_w6_s2p1_d43p7_n2 | 0.3105 / 0.3208 | 1.927 / 1.542 | 9.94 / 11.09 | 111.5 / 95.8 | 84.5 / 77.1 |
-| ind_w8_s2p1_d72p08_n2 | 0.5237 / 0.5408 | 2.036 / 1.798 | 15.10 / 16.74 | 65.8 / 57.0 | 48.9 / 44.8 |
-| ind_w8_s2p1_d86p56_n2 | 0.6435 / 0.6635 | 2.313 / 2.033 | 15.80 / 17.51 | 55.9 / 47.4 | 41.2 / 37.4 |
-| ind_w4_s2p1_d94_n4 | 2.8548 / 2.8549 | 10.847 / 7.302 | 10.21 / 11.08 | 25.3 / 22.3 | 17.9 / 16.8 |
-| ind_w4_s2p1_d36p34_n2 | 0.2627 / 0.2683 | 2.680 / 1.684 | 6.11 / 6.85 | 147.5 / 120.2 | 112.7 / 99.3 |
-| ind_w6_s2p1_d49p04_n2 | 0.3516 / 0.3623 | 2.057 / 1.649 | 10.50 / 11.73 | 101.1 / 85.9 | 76.3 / 69.1 |
+| cell | L at 10 GHz, model / filament, nH | series R at 10 GHz, model / filament, ohm | C between the terminals from the rings, model / field, fF | Q at 10 GHz, model / reference, derived | self-resonance, model / reference, derived, GHz | self-resonance, model / reference, grounded top, GHz |
+|---|---|---|---|---|---|---|
+| ind_w6_s2p1_d43p7_n2 | 0.3105 / 0.3208 | 1.927 / 1.542 | 4.24 / 4.33 | 9.89 / 11.08 | 87.3 / 92.7 | 72.4 / 75.4 |
+| ind_w8_s2p1_d72p08_n2 | 0.5237 / 0.5408 | 2.036 / 1.798 | 6.75 / 6.84 | 14.88 / 16.71 | 52.1 / 55.5 | 42.4 / 44.1 |
+| ind_w8_s2p1_d86p56_n2 | 0.6435 / 0.6635 | 2.313 / 2.033 | 7.84 / 7.94 | 15.48 / 17.47 | 44.0 / 46.4 | 35.7 / 36.9 |
+| ind_w4_s2p1_d94_n4 | 2.8548 / 2.8549 | 10.847 / 7.302 | 30.83 / 30.86 | 5.96 / 7.17 | 14.1 / 14.4 | 12.3 / 12.6 |
+| ind_w4_s2p1_d36p34_n2 | 0.2627 / 0.2683 | 2.680 / 1.684 | 3.32 / 3.42 | 6.08 / 6.85 | 112.3 / 116.4 | 94.4 / 97.1 |
+| ind_w6_s2p1_d49p04_n2 | 0.3516 / 0.3623 | 2.057 / 1.649 | 4.63 / 4.73 | 10.43 / 11.72 | 78.9 / 83.3 | 65.3 / 67.8 |
+| ind_w3_s2p5_d80p54_n3 | 1.4288 / 1.4149 | 12.697 / 5.236 | 13.17 / 13.24 | 5.85 / 6.54 | 28.2 / 28.9 | 24.2 / 24.8 |
 
 The series R here leaves out the leads and the vias on both sides. With them, R holds within
-25 % of the filament solve (7 to 19 % over). Q holds within 15 % at both bounds (the model 4 to
-11 % under, from its higher R). The self-resonance misses the 10 % allowed on all six at the
-derived substrate (14 to 23 % over) and on Ld, the half section and the dual-feed drain end with
-the top grounded (10.3, 13.5 and 10.4 %): the model's C between its terminals holds the underpass
-overlaps only (0.62 to 2.49 fF) where the field gives 2.97 to 7.17 fF between neighbouring turns;
-with that C in its place the model fell within 0.8 % of the reference on the sizes before the
-re-centring. Both are listed misses in `signoff/pending`.
-The model's oxide C per length agrees with the field solve of the band it stands for within
-0.4 %. A model without its loss ladder misses the filament R by 13.5 to 34.6 %, so the comparison
-sees the ladder.
+25 % of the filament solve (7 to 19 % over). The self-resonance holds within 10 % on all seven at
+both bounds, the model 2 to 6 % under the reference, and the C between the terminals within 20 %
+of the field's (within 3 %; the underpasses add 0.62 to 2.49 fF in the model). Q holds within 15 %
+but on the single 4-turn choke, which resonates near 14 GHz: 5.96 against 7.17 derived and 5.56
+against 7.21 with the top grounded, a listed miss. The block no longer uses that spiral. The
+model's oxide C per length agrees with the field solve of the band it stands for within 0.4 %. A model without its loss ladder misses the filament R by 14.1 to 34.6 % on the six wider
+spirals, so the comparison sees the ladder. On the 3 um half choke the model without it comes
+nearer (10.79 against 11.84 ohm) than with it (13.22 ohm), a listed miss.
 
 The substrate network per length is derived from the stack of IHP Open PDK, openEMS example for
 SG13G2 (stack of the 2 nH octagon test case): 3.75 um of 20 ohm cm over 280 um of 50 ohm cm,
 back side at ground, fitted over 1 to 40 GHz (`models/substrate_network.csv`, `make substrate`).
-The block's figures at both bounds are in `docs/asdfda-design.md`.
+The block's figures at both bounds are in its design document.
 
 ## MOS cells: fT after extraction (bench mos)
 
