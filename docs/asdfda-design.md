@@ -6,7 +6,8 @@ You have the active-split dual-feed distributed amplifier as `schematics/asdfda.
 the library's cells. On the schematic it meets every binding row of its specification at all
 five corners and over 40 mismatch samples, at both bounds of the spirals' substrate: the
 network derived from the vendor's stack and the substrate's top held at ground. Its layout is
-not drawn yet, so signoff keeps each row open until the extracted block is judged.
+not drawn yet (its floorplan is), so signoff keeps each row open until the extracted block is
+judged.
 
 ## The block
 
@@ -36,6 +37,50 @@ L 0.13 um: two `pair_nmos_f10_w1p25_l0p13_m3` (10 fingers x 1.25 um, m 3 each si
 `nmos_f14_w1p25_l0p13_m3`; the references are `nmos_f2_w1p25_l0p13_m1`, diode-connected, each
 with a 10 pF `cmim_w40p8_l40p8_r2_c2`. The spirals' and resistors' substrate terminal is the
 global `sub!`, which the benches tie to ground.
+
+## Floorplan
+
+![The block's floorplan: spiral markers in orange, device boxes in blue, wiring channels in green](pictures/asdfda_floorplan.png)
+
+`make floorplan` places every instance of the schematic as its footprint, a spiral's whole IND
+marker with its 30 um clearance and a device's box with 3 um around it for its links, keeps every
+pair at least 4 um apart and out of the main wiring channels, and prints the box. The left half
+is placed once and mirrored about the vertical axis through IN and OUT.
+
+- The gate line's centre section hangs over the axis; its two half sections face the axis from
+  either side, so that both taps, with the two mirrored pairs, sit in one hub on the axis.
+- Each split drain line has its own hub beside the gate hub: its centre section to the outside,
+  its half sections above and below. The drain feeds run straight across to the pairs.
+- The dual-feed gate line crosses the axis above the gate line, and the dual-feed drain loop sits
+  above it with both its spirals of each side facing the axis, where the devices and the centre
+  resistor are. The output choke's two halves face each other across the axis, the output DC
+  block between them.
+- The split drain lines' chokes stand in the outer columns; the supply decoupling stands alone at
+  the top left, a declared exception to the symmetry.
+
+| figure | value |
+|---|---|
+| box | 969.9 x 1135.4 um |
+| area | 1.101 mm2 |
+| area row (stretch) | at most 0.6 mm2 |
+
+Run: `make floorplan` at e2f2191. The boxes of the 22 spirals' markers alone add up to
+0.45 mm2, so with these inductances the stretch row is out of reach. The floorplan misses it by
+0.50 mm2, a stretch row that gates nothing.
+
+The spirals' clearance, not their trace, sets most of their area. For the centre section of the
+split drain lines (0.572 nH, 2 turns, s 2.1 um), the model gives at 10 GHz:
+
+| w, um | d, um | Q | marker, um |
+|---|---|---|---|
+| 3 | 65.72 | 4.39 | 141.9 |
+| 4 | 67.64 | 8.61 | 147.8 |
+| 6 | 70.38 | 12.07 | 158.6 |
+| 8 | 72.08 | 14.88 | 168.3 |
+
+Going from 8 to 4 um would save 20.5 um of marker, about 0.6 % of the block's area for each of
+the three such spirals, and halve their Q, so the block keeps the drawn widths. The half sections (w 4)
+cannot be drawn wider at their inductance, and at w 3 their Q falls from 6.08 to 2.66.
 
 ## Results on the schematic
 
