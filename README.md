@@ -106,6 +106,13 @@ kit's `.spiceinit` (`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`), with `
   (`libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`), layer numbers from its
   layer properties file (`libs.tech/klayout/tech/sg13g2.lyp`; the kit's stream map
   `sg13g2.map` names only the back-end layers). No kit value is retyped (`odeline/tech.py`).
+- Via stacks (`odeline/layout/route.py`) need a 2 x 2 um box from Metal1 to TopMetal2: TM2.a
+  sets it, TopVia2 with its 0.5 um enclosures alone would take 1.9 um. A 1 x 1 um box holds a
+  stack up to Metal5 only. On the thin levels the least box is 0.38 x 0.38 um, set by the
+  metal's least area (Mn.d, 0.144 um2), not by the cut. Arrays of more than 3 x 3 cuts on
+  Via1..Via4 take the 0.29 um space (V1.b1, Vn.b1) in one direction. The kit's rule file lacks
+  the upper metal's endcap over Via1..Via4 (M2.c1..M5.c1, 0.05 um in the maximal deck); the
+  via's own endcap rule (V1.c1, Vn.c1) stands in.
 
 ## Cells (release 1, so far)
 
