@@ -6,8 +6,7 @@ S {}
 E {}
 T {ind bench: inductance, Q and self-resonance of the spiral cells from the model on the extracted netlists
 By hand: signoff sim signoff/primitives.toml ind --corner typical} -420 -400 0 0 0.3 0.3 {}
-T {VSUB holds the cells' substrate node sub! (global, in the code block) at ground.} -420 -320 0 0 0.25 0.25 {}
-T {Drive LA with 1 V AC, LB at ground: Z = 1 / Y11 with the far end shorted, as a choke sits.} -420 -100 0 0 0.25 0.25 {}
+T {Drive LA with 1 V AC, LB and SUB at ground: Z = 1 / Y11 with the far end shorted, as a choke sits.} -420 -100 0 0 0.25 0.25 {}
 N -400 -10 -220 -10 {}
 N -240 10 -220 10 {}
 N 100 -10 280 -10 {}
@@ -22,7 +21,6 @@ N 100 310 280 310 {}
 N 260 330 280 330 {}
 N -400 470 -220 470 {}
 N -240 490 -220 490 {}
-C {devices/vsource.sym} -380 -200 0 0 {name=VSUB value="DC 0"}
 C {ind_w6_s2p1_d43p7_n2.sym} -160 0 0 0 {name=XLG}
 C {devices/vsource.sym} -400 20 0 0 {name=VLG value="DC 0 AC 1"}
 C {ind_w8_s2p1_d72p08_n2.sym} 340 0 0 0 {name=XLINT}
@@ -40,8 +38,6 @@ C {devices/vsource.sym} -400 500 0 0 {name=VHALFCHOKE value="DC 0 AC 1"}
 C {devices/code_shown.sym} -420 640 0 0 {name=control only_toplevel=true
 value="* defaults for a run by hand; signoff's own .param vdd comes later and wins
 .param vdd=1.2
-* tie the cells' substrate node to ground: the block's substrate rings hold it there
-.global sub!
 .control
 set num_threads=1
 * sweep 1 to 100 GHz in 1 GHz steps: 1, 5, 10 and 20 GHz are sweep points
@@ -51,8 +47,6 @@ set wr_vecnames
 wrdata ind_ac.txt i(vlg) i(vlint) i(vld) i(vchoke) i(vhalf) i(vldend) i(vhalfchoke)
 .endc
 "}
-C {devices/lab_pin.sym} -380 -230 0 0 {name=l1 lab=sub!}
-C {devices/gnd.sym} -380 -170 0 0 {name=l2 lab=0}
 C {devices/lab_wire.sym} -290 -10 0 0 {name=l3 lab=la_lg}
 C {devices/gnd.sym} -400 50 0 0 {name=l4 lab=0}
 C {devices/gnd.sym} -240 10 0 0 {name=l6 lab=0}
@@ -74,3 +68,10 @@ C {devices/gnd.sym} 260 330 0 0 {name=l26 lab=0}
 C {devices/lab_wire.sym} -290 470 0 0 {name=l27 lab=la_half_choke}
 C {devices/gnd.sym} -400 530 0 0 {name=l28 lab=0}
 C {devices/gnd.sym} -240 490 0 0 {name=l29 lab=0}
+C {devices/gnd.sym} -160 45 0 0 {name=l41 lab=0}
+C {devices/gnd.sym} 340 45 0 0 {name=l42 lab=0}
+C {devices/gnd.sym} -160 205 0 0 {name=l43 lab=0}
+C {devices/gnd.sym} 340 205 0 0 {name=l44 lab=0}
+C {devices/gnd.sym} -160 365 0 0 {name=l45 lab=0}
+C {devices/gnd.sym} 340 365 0 0 {name=l46 lab=0}
+C {devices/gnd.sym} -160 525 0 0 {name=l47 lab=0}

@@ -189,3 +189,25 @@ C {devices/lab_pin.sym} -200 1630 0 1 {name=l17 lab=DFD_L}
 C {devices/lab_pin.sym} 200 1630 0 0 {name=l18 lab=DFD_R}
 C {devices/lab_pin.sym} -100 1970 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} -800 2040 0 0 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 60 245 1 0 {name=lsub1 lab=VSS}
+C {devices/lab_pin.sym} 60 605 1 0 {name=lsub2 lab=VSS}
+C {devices/lab_pin.sym} 60 845 1 0 {name=lsub3 lab=VSS}
+C {devices/lab_pin.sym} -510 245 1 0 {name=lsub4 lab=VSS}
+C {devices/lab_pin.sym} -510 485 1 0 {name=lsub5 lab=VSS}
+C {devices/lab_pin.sym} -510 805 1 0 {name=lsub6 lab=VSS}
+C {devices/lab_pin.sym} 510 245 1 0 {name=lsub7 lab=VSS}
+C {devices/lab_pin.sym} 510 485 1 0 {name=lsub8 lab=VSS}
+C {devices/lab_pin.sym} 510 805 1 0 {name=lsub9 lab=VSS}
+C {devices/lab_pin.sym} -510 105 1 0 {name=lsub10 lab=VSS}
+C {devices/lab_pin.sym} -510 -15 1 0 {name=lsub11 lab=VSS}
+C {devices/lab_pin.sym} 510 105 1 0 {name=lsub12 lab=VSS}
+C {devices/lab_pin.sym} 510 -15 1 0 {name=lsub13 lab=VSS}
+C {devices/lab_pin.sym} -510 1085 1 0 {name=lsub14 lab=VSS}
+C {devices/lab_pin.sym} 0 1255 1 0 {name=lsub15 lab=VSS}
+C {devices/lab_pin.sym} 510 995 3 0 {name=lsub16 lab=VSS}
+C {devices/lab_pin.sym} -140 1675 3 0 {name=lsub17 lab=VSS}
+C {devices/lab_pin.sym} -140 1495 3 0 {name=lsub18 lab=VSS}
+C {devices/lab_pin.sym} 140 1585 1 0 {name=lsub19 lab=VSS}
+C {devices/lab_pin.sym} 140 1765 1 0 {name=lsub20 lab=VSS}
+C {devices/lab_pin.sym} -160 1835 3 0 {name=lsub21 lab=VSS}
+C {devices/lab_pin.sym} -160 1915 3 0 {name=lsub22 lab=VSS}

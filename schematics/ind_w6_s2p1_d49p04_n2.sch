@@ -6,12 +6,12 @@ S {}
 E {}
 T {ind_w6_s2p1_d49p04_n2: dual-feed drain line end, 0.385 nH.
 A symmetric octagonal TopMetal2 spiral, w 6 um, s 2.1 um, inner diameter d 49.04 um, 2 turns,
-as drawn in odeline/primitives/spiral.py. The third terminal is the substrate under the spiral,
-sub! as on the rppd cells: the cell draws no tap, the block's substrate ties hold it at ground.
-The .subckt port order LA LB follows the order of the pin instances in this file.} -260 140 0 0 0.25 0.25 {}
+as drawn in odeline/primitives/spiral.py. The third terminal SUB is the substrate under the spiral,
+tied by the p+ taps in the lower corners of the marker's box.
+The .subckt port order LA LB SUB follows the order of the pin instances in this file.} -260 140 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -80 3 0 {name=p1 lab=LA}
 C {devices/iopin.sym} 0 80 1 0 {name=p2 lab=LB}
-C {devices/lab_pin.sym} 80 30 2 0 {name=p3 sig_type=std_logic lab=sub!}
+C {devices/iopin.sym} 80 30 2 0 {name=p3 lab=SUB}
 C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1
 w=6e-6
 s=2.1e-6
@@ -23,4 +23,4 @@ spiceprefix=X
 }
 N 0 -80 0 -30 {lab=LA}
 N 0 30 0 80 {lab=LB}
-N 30 30 80 30 {lab=sub!}
+N 30 30 80 30 {lab=SUB}

@@ -59,7 +59,7 @@ def test_netlist_drops_the_model_shunt_and_carries_it_as_elements(tmp_path):
     path = tmp_path / f"{name}.gds"
     top.write(str(path))
     text = extract(path, tmp_path).read_text()
-    assert text.splitlines()[1] == f".subckt {name} LA LB"
+    assert text.splitlines()[1] == f".subckt {name} LA LB SUB"
     assert "inductor2 w=4e-6 s=2.1e-6 d=94e-6 nr_r=4 shunt=0" in text
     for element, node_a, node_b, value in inductor.shunt_elements(measure(top), "la", "lb", spiral_netlist.SUBSTRATE):
         assert f"{element} {node_a} {node_b} {value:.6g}" in text
@@ -165,9 +165,9 @@ def test_split_form_equals_the_full_model_in_ngspice(tmp_path):
         for sub_short in (False, True):
             text = written(tmp_path, name, sub_short)
             tag = f"{name}_{int(sub_short)}"
-            split = text.replace(f".subckt {name} LA LB", f".subckt {tag}_split LA LB")
+            split = text.replace(f".subckt {name} LA LB SUB", f".subckt {tag}_split LA LB SUB")
             model_lines = []
-            for line in text.replace(f".subckt {name} LA LB", f".subckt {tag}_full LA LB").splitlines():
+            for line in text.replace(f".subckt {name} LA LB SUB", f".subckt {tag}_full LA LB SUB").splitlines():
                 if line.startswith(SHUNT_PREFIXES):
                     continue
                 model_lines.append(line.replace(" shunt=0", f" shunt=1 sub_short={int(sub_short)}"))
@@ -175,15 +175,14 @@ def test_split_form_equals_the_full_model_in_ngspice(tmp_path):
             for form in ("split", "full"):
                 index = len(cases)
                 cases.append((tag, form))
-                probes += [f"x{index} a{index} b{index} {tag}_{form}", f"va{index} a{index} 0 dc 0 ac 1",
+                probes += [f"x{index} a{index} b{index} 0 {tag}_{form}", f"va{index} a{index} 0 dc 0 ac 1",
                            f"vb{index} b{index} 0 dc 0"]
     lets, names = [], []
     for index in range(len(cases)):
         lets += [f"let y11_{index} = -i(va{index})", f"let y21_{index} = -i(vb{index})"]
         names += [f"{part}(y{term}_{index})" for term in ("11", "21") for part in ("real", "imag")]
     deck = "\n".join([
-        "* written spiral netlists against the full model", f".include {inductor_library()}",
-        f".global {spiral_netlist.SUBSTRATE}", f"vsub {spiral_netlist.SUBSTRATE} 0 0", *blocks, *probes,
+        "* written spiral netlists against the full model", f".include {inductor_library()}", *blocks, *probes,
         ".control", "set num_threads=1",
         f"foreach f {' '.join(repr(f) for f in SPLIT_F_HZ)}", "ac lin 1 $f $f", *lets,
         *[f"print {' '.join(names[k:k + 4])}" for k in range(0, len(names), 4)],

@@ -34,11 +34,11 @@ def with_spirals(text, scale=1.0, choke_h=None):
             l_h *= scale
         d_um = inductor.diameter_for(l_h, w_um, 2.1, turns)
         for instance in instances:
-            found = re.search(rf"(?m)^{instance} (\S+) (\S+) \S+$", text)
+            found = re.search(rf"(?m)^{instance} (\S+) (\S+) (\S+) \S+$", text)
             if found is None:
                 raise SystemExit(f"study: instance {instance} is not in {asdfda.NETLIST}")
-            text = text.replace(found.group(0), f"{instance} {found.group(1)} {found.group(2)} sub! inductor2 "
-                                                 f"w={w_um:g}e-6 s=2.1e-6 d={d_um:g}e-6 nr_r={turns}")
+            text = text.replace(found.group(0), f"{instance} {found.group(1)} {found.group(2)} {found.group(3)} "
+                                                 f"inductor2 w={w_um:g}e-6 s=2.1e-6 d={d_um:g}e-6 nr_r={turns}")
     return text
 
 
@@ -48,13 +48,13 @@ CHOKES = ("xlcl", "xlcr", "xlcd")
 def with_chokes(text, l_h, w_um, s_um, turns, parts=1):
     """The netlist with each choke drawn by the model at l_h, as one spiral or parts spirals in series."""
     d_um = inductor.diameter_for(l_h / parts, w_um, s_um, turns)
-    size = f"sub! inductor2 w={w_um:g}e-6 s={s_um:g}e-6 d={d_um:g}e-6 nr_r={turns}"
+    size = f"inductor2 w={w_um:g}e-6 s={s_um:g}e-6 d={d_um:g}e-6 nr_r={turns}"
     for instance in CHOKES:
-        found = re.search(rf"(?m)^{instance} (\S+) (\S+) \S+$", text)
+        found = re.search(rf"(?m)^{instance} (\S+) (\S+) (\S+) \S+$", text)
         if found is None:
             raise SystemExit(f"study: instance {instance} is not in {asdfda.NETLIST}")
         nodes = [found.group(1)] + [f"{instance}_{k}" for k in range(1, parts)] + [found.group(2)]
-        lines = [f"{instance}_{k} {a} {b} {size}" for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
+        lines = [f"{instance}_{k} {a} {b} {found.group(3)} {size}" for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
         text = text.replace(found.group(0), "\n".join(lines))
     return text
 

@@ -8,7 +8,7 @@ from odeline import tech
 from odeline.layout import geom
 from odeline.primitives.guard_ring import fmt_um
 
-PORTS = ("LA", "LB")
+PORTS = ("LA", "LB", "SUB")
 DEVICE_TEXT = "inductor2"
 # octagon vertices on a 10 nm grid, which keeps every 45 degree edge exact on the kit's 5 nm check grid
 GRID_DBU = 10
@@ -16,6 +16,9 @@ GRID_DBU = 10
 MARKER_MARGIN_UM = 30.0
 # lead stub below the marker, holding the pins
 PIN_HALF_UM = 1.0
+# substrate taps in the marker box's lower corners, clear of the octagon: side and inset from the corner
+TAP_UM = 1.0
+TAP_INSET_UM = 2.0
 TAN_22P5 = math.tan(math.pi / 8)
 NO_FILL_LAYERS = ("PWell.block", "Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill",
                   "Metal3.nofill", "Metal4.nofill", "Metal5.nofill", "TopMetal1.nofill", "TopMetal2.nofill",
@@ -246,7 +249,8 @@ def spiral_inductor(layout, w_um, s_um, d_um, turns):
     w is the trace width, s the space between turns, d the inner diameter across flats, all in um.
     Turns are concentric TopMetal2 octagons that change over in crossings alternately at the top and the
     bottom, one strip on TopMetal2 and one on TopMetal1 through TopVia2. Both leads leave the inner turn
-    at the bottom on TopMetal1 (TopMetal2 for one turn); LA is the left lead and LB the right one.
+    at the bottom on TopMetal1 (TopMetal2 for one turn); LA is the left lead and LB the right one. SUB
+    is a pair of substrate taps in the marker box's lower corners.
     """
     plan = plan_spiral(w_um, s_um, d_um, turns)
     cell = layout.create_cell(spiral_name(w_um, s_um, d_um, turns))
@@ -267,4 +271,22 @@ def spiral_inductor(layout, w_um, s_um, d_um, turns):
         for name in ("IND.text", f"{lead_layer}.text"):
             cell.shapes(geom.layer_index(layout, name)).insert(db.Text(port, db.Trans(pin.center().x, 0)))
     cell.shapes(geom.layer_index(layout, "TEXT.drawing")).insert(db.Text(DEVICE_TEXT, db.Trans(0, plan.center_y)))
+    substrate_tap(cell, plan)
     return cell
+
+
+def substrate_tap(cell, plan):
+    """p+ taps labelled SUB in both lower corners the octagonal marker leaves free: the spiral's
+    substrate terminal, drawn twice so that the cell stays its own mirror image."""
+    edge_um = plan.marker_apothem * tech.DBU_UM - TAP_INSET_UM
+    psd_um = tech.rule_um("pSD.c1")
+    for x1 in (-edge_um, edge_um - TAP_UM):
+        y1 = TAP_INSET_UM
+        x2, y2 = x1 + TAP_UM, y1 + TAP_UM
+        geom.box(cell, "Activ", x1, y1, x2, y2)
+        geom.box(cell, "Metal1", x1, y1, x2, y2)
+        geom.box(cell, "pSD", x1 - psd_um, y1 - psd_um, x2 + psd_um, y2 + psd_um)
+        geom.cut_array(cell, "Cont", x1, y1, x2, y2, tech.rule_um("Cnt.a"), tech.rule_um("Cnt.b"),
+                       tech.rule_um("Cnt.c"))
+        geom.box(cell, "Metal1.pin", x1, y1, x2, y2)
+        geom.label(cell, "Metal1.text", "SUB", (x1 + x2) / 2, (y1 + y2) / 2)

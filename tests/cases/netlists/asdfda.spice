@@ -1,32 +1,32 @@
-* reference netlist of schematics/asdfda.sch: xschem's netlist after each supply choke became two spirals in series (make netlists on 1ea4ede with that change), its sch_path and sym_path lines dropped
+* reference netlist of schematics/asdfda.sch: xschem's netlist (make netlists) once each spiral's substrate became its third terminal SUB, its sch_path and sym_path lines dropped
 .subckt asdfda IN OUT VDD VSS IBIAS_AS IBIAS_DF
 *.PININFO IN:B OUT:B VDD:B VSS:B IBIAS_AS:B IBIAS_DF:B
 xcin IN net1 cmim_w28p8_l28p8_r2_c2
-xlg0 net1 net2 ind_w4_s2p1_d36p34_n2
-xlg1 net2 net3 ind_w6_s2p1_d43p7_n2
-xlg2 net3 net4 ind_w4_s2p1_d36p34_n2
+xlg0 net1 net2 VSS ind_w4_s2p1_d36p34_n2
+xlg1 net2 net3 VSS ind_w6_s2p1_d43p7_n2
+xlg2 net3 net4 VSS ind_w4_s2p1_d36p34_n2
 xrg net4 IBIAS_AS rppd_w12_l2p04
 xp1 net5 net6 net2 VSS VSS pair_nmos_f10_w1p25_l0p13_m3
 xp2 net7 net8 net3 VSS VSS pair_nmos_f10_w1p25_l0p13_m3
 xrefas IBIAS_AS IBIAS_AS VSS VSS nmos_f2_w1p25_l0p13_m1
 xcdas IBIAS_AS VSS cmim_w40p8_l40p8_r2_c2
-xlil0 net9 net5 ind_w4_s2p1_d36p34_n2
-xlil1 net5 net7 ind_w8_s2p1_d72p08_n2
-xlil2 net7 ASL ind_w4_s2p1_d36p34_n2
-xlir0 net12 net6 ind_w4_s2p1_d36p34_n2
-xlir1 net6 net8 ind_w8_s2p1_d72p08_n2
-xlir2 net8 ASR ind_w4_s2p1_d36p34_n2
-xlcl net10 net9 ind_w3_s2p5_d80p54_n3
-xlcl2 VDD net10 ind_w3_s2p5_d80p54_n3
-xlcr net13 net12 ind_w3_s2p5_d80p54_n3
-xlcr2 VDD net13 ind_w3_s2p5_d80p54_n3
+xlil0 net9 net5 VSS ind_w4_s2p1_d36p34_n2
+xlil1 net5 net7 VSS ind_w8_s2p1_d72p08_n2
+xlil2 net7 ASL VSS ind_w4_s2p1_d36p34_n2
+xlir0 net12 net6 VSS ind_w4_s2p1_d36p34_n2
+xlir1 net6 net8 VSS ind_w8_s2p1_d72p08_n2
+xlir2 net8 ASR VSS ind_w4_s2p1_d36p34_n2
+xlcl net10 net9 VSS ind_w3_s2p5_d80p54_n3
+xlcl2 VDD net10 VSS ind_w3_s2p5_d80p54_n3
+xlcr net13 net12 VSS ind_w3_s2p5_d80p54_n3
+xlcr2 VDD net13 VSS ind_w3_s2p5_d80p54_n3
 xril net9 net11 rppd_w6_l2p275
 xcil net11 VSS cmim_w28p8_l28p8_r2_c2
 xrir net12 net14 rppd_w6_l2p275
 xcir net14 VSS cmim_w28p8_l28p8_r2_c2
-xlf0 ASL net15 ind_w4_s2p1_d36p34_n2
-xlf1 net15 net16 ind_w8_s2p1_d72p08_n2
-xlf2 net16 ASR ind_w4_s2p1_d36p34_n2
+xlf0 ASL net15 VSS ind_w4_s2p1_d36p34_n2
+xlf1 net15 net16 VSS ind_w8_s2p1_d72p08_n2
+xlf2 net16 ASR VSS ind_w4_s2p1_d36p34_n2
 xcc1 net15 DFG_L cmim_w18p2_l18p2_r1_c1
 xcc2 net16 DFG_R cmim_w18p2_l18p2_r1_c1
 xrb1 DFG_L IBIAS_DF rppd_w2_l38p42
@@ -35,13 +35,13 @@ xrefdf IBIAS_DF IBIAS_DF VSS VSS nmos_f2_w1p25_l0p13_m1
 xcddf IBIAS_DF VSS cmim_w40p8_l40p8_r2_c2
 xm5 DFD_L DFG_L VSS VSS nmos_f14_w1p25_l0p13_m3
 xm6 DFD_R DFG_R VSS VSS nmos_f14_w1p25_l0p13_m3
-xld0 net18 DFD_L ind_w6_s2p1_d49p04_n2
-xld1 DFD_L net17 ind_w4_s2p1_d36p34_n2
-xld2 net17 DFD_R ind_w4_s2p1_d36p34_n2
-xld3 DFD_R net18 ind_w6_s2p1_d49p04_n2
+xld0 net18 DFD_L VSS ind_w6_s2p1_d49p04_n2
+xld1 DFD_L net17 VSS ind_w4_s2p1_d36p34_n2
+xld2 net17 DFD_R VSS ind_w4_s2p1_d36p34_n2
+xld3 DFD_R net18 VSS ind_w6_s2p1_d49p04_n2
 xrc net17 VDD rppd_w6_l3p2
-xlcd net19 net18 ind_w3_s2p5_d80p54_n3
-xlcd2 VDD net19 ind_w3_s2p5_d80p54_n3
+xlcd net19 net18 VSS ind_w3_s2p5_d80p54_n3
+xlcd2 VDD net19 VSS ind_w3_s2p5_d80p54_n3
 xcout net18 OUT cmim_w28p8_l28p8_r2_c2
 xcdv VDD VSS cmim_w40p8_l40p8_r2_c2
 .ends
@@ -53,17 +53,17 @@ XC1 PLUS MINUS cap_cmim w=28.8e-6 l=28.8e-6 m=4
 .ends
 
 
-* expanding   symbol:  ind_w4_s2p1_d36p34_n2.sym # of pins=2
-.subckt ind_w4_s2p1_d36p34_n2 LA LB
-*.PININFO LA:B LB:B
-XL1 LA LB sub! inductor2 w=4e-6 s=2.1e-6 d=36.34e-6 nr_r=2 m=1
+* expanding   symbol:  ind_w4_s2p1_d36p34_n2.sym # of pins=3
+.subckt ind_w4_s2p1_d36p34_n2 LA LB SUB
+*.PININFO LA:B LB:B SUB:B
+XL1 LA LB SUB inductor2 w=4e-6 s=2.1e-6 d=36.34e-6 nr_r=2 m=1
 .ends
 
 
-* expanding   symbol:  ind_w6_s2p1_d43p7_n2.sym # of pins=2
-.subckt ind_w6_s2p1_d43p7_n2 LA LB
-*.PININFO LA:B LB:B
-XL1 LA LB sub! inductor2 w=6e-6 s=2.1e-6 d=43.7e-6 nr_r=2 m=1
+* expanding   symbol:  ind_w6_s2p1_d43p7_n2.sym # of pins=3
+.subckt ind_w6_s2p1_d43p7_n2 LA LB SUB
+*.PININFO LA:B LB:B SUB:B
+XL1 LA LB SUB inductor2 w=6e-6 s=2.1e-6 d=43.7e-6 nr_r=2 m=1
 .ends
 
 
@@ -102,17 +102,17 @@ XC1 PLUS MINUS cap_cmim w=40.8e-6 l=40.8e-6 m=4
 .ends
 
 
-* expanding   symbol:  ind_w8_s2p1_d72p08_n2.sym # of pins=2
-.subckt ind_w8_s2p1_d72p08_n2 LA LB
-*.PININFO LA:B LB:B
-XL1 LA LB sub! inductor2 w=8e-6 s=2.1e-6 d=72.08e-6 nr_r=2 m=1
+* expanding   symbol:  ind_w8_s2p1_d72p08_n2.sym # of pins=3
+.subckt ind_w8_s2p1_d72p08_n2 LA LB SUB
+*.PININFO LA:B LB:B SUB:B
+XL1 LA LB SUB inductor2 w=8e-6 s=2.1e-6 d=72.08e-6 nr_r=2 m=1
 .ends
 
 
-* expanding   symbol:  ind_w3_s2p5_d80p54_n3.sym # of pins=2
-.subckt ind_w3_s2p5_d80p54_n3 LA LB
-*.PININFO LA:B LB:B
-XL1 LA LB sub! inductor2 w=3e-6 s=2.5e-6 d=80.54e-6 nr_r=3 m=1
+* expanding   symbol:  ind_w3_s2p5_d80p54_n3.sym # of pins=3
+.subckt ind_w3_s2p5_d80p54_n3 LA LB SUB
+*.PININFO LA:B LB:B SUB:B
+XL1 LA LB SUB inductor2 w=3e-6 s=2.5e-6 d=80.54e-6 nr_r=3 m=1
 .ends
 
 
@@ -146,10 +146,10 @@ XMD2 S S S B sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
 .ends
 
 
-* expanding   symbol:  ind_w6_s2p1_d49p04_n2.sym # of pins=2
-.subckt ind_w6_s2p1_d49p04_n2 LA LB
-*.PININFO LA:B LB:B
-XL1 LA LB sub! inductor2 w=6e-6 s=2.1e-6 d=49.04e-6 nr_r=2 m=1
+* expanding   symbol:  ind_w6_s2p1_d49p04_n2.sym # of pins=3
+.subckt ind_w6_s2p1_d49p04_n2 LA LB SUB
+*.PININFO LA:B LB:B SUB:B
+XL1 LA LB SUB inductor2 w=6e-6 s=2.1e-6 d=49.04e-6 nr_r=2 m=1
 .ends
 
 

@@ -1,5 +1,5 @@
-* reference netlist of schematics/ind_w6_s2p1_d49p04_n2.sch: xschem's netlist at 3e86b92 (make netlists), its sch_path and sym_path lines dropped
-.subckt ind_w6_s2p1_d49p04_n2 LA LB
-*.PININFO LA:B LB:B
-XL1 LA LB sub! inductor2 w=6e-6 s=2.1e-6 d=49.04e-6 nr_r=2 m=1
+* reference netlist of schematics/ind_w6_s2p1_d49p04_n2.sch: xschem's netlist (make netlists) once each spiral's substrate became its third terminal SUB, its sch_path and sym_path lines dropped
+.subckt ind_w6_s2p1_d49p04_n2 LA LB SUB
+*.PININFO LA:B LB:B SUB:B
+XL1 LA LB SUB inductor2 w=6e-6 s=2.1e-6 d=49.04e-6 nr_r=2 m=1
 .ends
