@@ -290,9 +290,9 @@ Severity, from what each failing case states:
        dual-feed device counted twice.
      - major
      - The own extractor writes ``pre_layout=0`` on every MOS line and leaves the gate poly
-       over the channel out of its R and C, which the kit's ``rfmode=1`` model holds. It does
-       not yet extract rppd, so the rppd cells stay on Magic's extraction, which writes
-       ``postsim=1``.
+       over the channel out of its R and C, which the kit's ``rfmode=1`` model holds. The rppd
+       cells stay on Magic's extraction, which writes ``postsim=1``; the own extractor, which
+       takes rppd bodies for the block, writes it too.
      - ``tests/test_extract.py::test_extraction_runs_in_ngspice_and_every_mos_has_pre_layout_0`` and the gate-poly
        test of the same file; the fT row ``mos_ft_ratio_min`` on the own extraction in
        ``signoff run signoff/primitives.toml``.

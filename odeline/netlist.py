@@ -81,27 +81,127 @@ def devices(text):
 
     nodes: the words before the model; params: {name: value} of the key=value words.
     """
-    out = []
+    return [_device(number, line) for number, line in _lines(text)
+            if not _is_comment(line) and line[0].upper() in "XM"]
+
+
+def _device(number, line):
+    words = line.split()
+    positional = []
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise NetlistError(f"line {number}: cannot read parameter {word!r}")
+            params[key.lower()] = value
+        elif params:
+            raise NetlistError(f"line {number}: {word!r} after the parameters")
+        else:
+            positional.append(word)
+    if len(positional) < 2:
+        raise NetlistError(f"line {number}: device {words[0]} has no nodes and model")
+    return Device(words[0], positional[:-1], positional[-1], params)
+
+
+def subckts(text):
+    """({lower-case name: (Subckt, [Device])} of every uncommented .subckt in the file's order, {global net})."""
+    found, current, global_nets = {}, None, set()
     for number, line in _lines(text):
-        if _is_comment(line) or line[0].upper() not in "XM":
+        if _is_comment(line):
             continue
         words = line.split()
-        positional = []
-        params = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, _, value = word.partition("=")
-                if not key or not value:
-                    raise NetlistError(f"line {number}: cannot read parameter {word!r}")
-                params[key.lower()] = value
-            elif params:
-                raise NetlistError(f"line {number}: {word!r} after the parameters")
-            else:
-                positional.append(word)
-        if len(positional) < 2:
-            raise NetlistError(f"line {number}: device {words[0]} has no nodes and model")
-        out.append(Device(words[0], positional[:-1], positional[-1], params))
-    return out
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"line {number}: .subckt inside .subckt {current[0].name}")
+            if len(words) < 2:
+                raise NetlistError(f"line {number}: .subckt without a name")
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    raise NetlistError(f"line {number}: .subckt {words[1]} takes parameters, which the "
+                                       "flattening does not pass")
+                ports.append(word)
+            if words[1].lower() in found:
+                raise NetlistError(f"line {number}: .subckt {words[1]} again")
+            current = (Subckt(words[1], ports), [])
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(f"line {number}: .ends without a .subckt")
+            found[current[0].name.lower()] = current
+            current = None
+        elif head == ".global":
+            global_nets.update(word.lower() for word in words[1:])
+        elif line[0].upper() in "XM":
+            if current is None:
+                raise NetlistError(f"line {number}: device {words[0]} outside any .subckt")
+            current[1].append(_device(number, line))
+    if current is not None:
+        raise NetlistError(f".subckt {current[0].name} has no .ends")
+    return found, global_nets
+
+
+def flat(text, leaves=()):
+    """(top Subckt, [Device]) of a netlist: the top is the one .subckt that no other instantiates, and every
+    instance of another .subckt becomes that subckt's devices, named by the instance path joined with '/'.
+
+    Keep the instances of the subckts named in leaves as they are. Nets inside an instance take its path
+    as prefix, except global nets: 0, names ending in '!' and those of .global cards.
+    """
+    found, global_nets = subckts(text)
+    if not found:
+        # let the single-subckt reader tell a commented .subckt from a missing one
+        subckt(text)
+    children = {name: {device.model.lower() for device in part} & set(found) for name, (_, part) in found.items()}
+    _check_loops(children)
+    used = set().union(*children.values())
+    tops = [name for name in found if name not in used]
+    if len(tops) != 1:
+        raise NetlistError(f"{len(tops)} subcircuits are instantiated by none ({', '.join(tops)}): the top is "
+                           "not one")
+    leaves = {name.lower() for name in leaves}
+    out = []
+
+    def walk(name, prefix, outer):
+        for device in found[name][1]:
+            nodes = [outer.get(node) or (node if node == "0" or node.endswith("!") or node.lower() in global_nets
+                                         else prefix + node) for node in device.nodes]
+            model = device.model.lower()
+            if model not in found or model in leaves:
+                out.append(Device(prefix + device.name, nodes, device.model, device.params))
+                continue
+            child = found[model][0]
+            if device.params:
+                raise NetlistError(f"instance {prefix + device.name} of {child.name} carries parameters "
+                                   f"({', '.join(device.params)}), which the flattening does not pass")
+            if len(nodes) != len(child.ports):
+                raise NetlistError(f"instance {prefix + device.name} has {len(nodes)} nodes, and {child.name} "
+                                   f"has {len(child.ports)} ports")
+            walk(model, f"{prefix}{device.name}/", dict(zip(child.ports, nodes)))
+
+    top = found[tops[0]][0]
+    walk(tops[0], "", {port: port for port in top.ports})
+    return top, out
+
+
+def _check_loops(children):
+    """A NetlistError naming a .subckt that instantiates itself, directly or through others."""
+    done, path = set(), []
+
+    def visit(name):
+        if name in path:
+            raise NetlistError(f".subckt {name} instantiates itself through {' > '.join(path[path.index(name):])}")
+        if name in done:
+            return
+        path.append(name)
+        for child in sorted(children[name]):
+            visit(child)
+        path.pop()
+        done.add(name)
+
+    for name in children:
+        visit(name)
 
 
 def _number(value):

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from odeline import netlist, stack, tech
-from odeline.extract import lines, spiral_netlist
+from odeline.extract import block_layout, lines, spiral_netlist
 from odeline.extract.joins import Joins
 from odeline.extract.segments import Segment
 from odeline.layout import geom
@@ -26,6 +26,8 @@ R_MERGE_OHM = 1e-3
 C_FLOOR_F = 1e-20
 EPS0_F_PER_UM = 8.8541878128e-18
 DIGEST_DIGITS = 15
+# a drawn device takes a schematic device's parameters when their sizes lie this close
+MATCH_UM = 1e-3
 # fringe of one edge over a plane, Sakurai and Tamaru's single-line fit halved
 FRINGE_GAIN = 1.40
 FRINGE_POWER = 0.222
@@ -39,9 +41,12 @@ CONDUCTORS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal
 # the stack's contact to diffusion is drawn on the same Cont layer as the one to poly
 VIA_DRAWN = {"ContIntActiv": "Cont"}
 TEXTS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-MARKERS = ("pSD", "NWell", "ThickGateOx", "MIM", "Vmim", "IND", "PolyRes", "RES")
+MARKERS = ("pSD", "nSD", "NWell", "ThickGateOx", "MIM", "Vmim", "IND", "PolyRes", "RES", "EXTBlock", "SalBlock")
+# an rppd body lies under all of these, as the kit's LVS deck reads it
+RPPD_MARKERS = ("EXTBlock", "SalBlock", "pSD")
 MOS_PARAMS_DRAWN = {"w", "l", "ng", "m", "ad", "as", "pd", "ps", "pre_layout"}
 CAP_PARAMS_DRAWN = {"w", "l", "m"}
+RES_PARAMS_DRAWN = {"w", "l", "m", "b", "postsim"}
 
 
 class ExtractError(ValueError):
@@ -93,6 +98,28 @@ class Cap:
     params: dict = field(default_factory=dict)
 
 
+@dataclass
+class Res:
+    model: str
+    plus: str
+    minus: str
+    bulk: str
+    nets: tuple
+    w_um: float
+    l_um: float
+    where_um: tuple
+    params: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A terminal of something the extraction does not draw (a spiral's lead), joined to the wire at a point."""
+    node: str
+    layer: str
+    point: db.Point
+    what: str
+
+
 class Grid:
     """Pieces binned by their boxes, for point and box look-ups."""
 
@@ -127,6 +154,12 @@ def warn(message):
     print(f"extract: warning: {message}", file=sys.stderr)
 
 
+def place_text(box):
+    """The centre of a box as 'x, y' in um."""
+    centre = box.center()
+    return f"{centre.x * tech.DBU_UM:.3f}, {centre.y * tech.DBU_UM:.3f}"
+
+
 def digest(*paths):
     """A decimal digest of the files, at most DIGEST_DIGITS digits: ngspice stops on a hex letter in a .param."""
     hasher = hashlib.sha256()
@@ -135,16 +168,19 @@ def digest(*paths):
     return int(hasher.hexdigest(), 16) % 10 ** DIGEST_DIGITS
 
 
-def read_schematic(path):
-    """(Subckt, [Device]) of a schematic netlist."""
+def read_schematic(path, leaves=()):
+    """(top Subckt, [Device], {lower-case name: Subckt}) of a schematic netlist: the devices of its top, each
+    subcircuit instance flattened into its devices but those of the leaves."""
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"schematic {path} does not exist")
     try:
         text = path.read_text()
-        return netlist.subckt(text), netlist.devices(text)
+        top, devices = netlist.flat(text, leaves)
+        found, _ = netlist.subckts(text)
     except (UnicodeDecodeError, netlist.NetlistError) as error:
         raise ExtractError(f"schematic {path} is garbled: {error}") from None
+    return top, devices, {name: subckt for name, (subckt, _) in found.items()}
 
 
 def kit_layers():
@@ -248,9 +284,12 @@ def coupling_f(er, t_um, length_um, distance_um):
 class Extraction:
     """Nets, sections, devices, R and C of one drawn cell."""
 
-    def __init__(self, layout, cell, ports, sub_short=False):
+    def __init__(self, layout, cell, ports, sub_short=False, pins=()):
         self.layout, self.cell, self.ports = layout, cell, ports
         self.sub_short = sub_short
+        self.pins = list(pins)
+        # the net of each port and each pin, by its node
+        self.terminal_nets = {}
         self.layers = kit_layers()
         self.conductors, self.dielectrics = stack.read_stack()
         self.vias = stack.read_vias()
@@ -280,6 +319,15 @@ class Extraction:
         self.conductor_regions["Activ"] = (self.drawn_regions["Activ"] - self.drawn_regions["GatPoly"]).merged()
         wires = {name: drawn[name] for name in CONDUCTORS}
         wires["Activ"] = activ
+        self.bodies = self.rppd_bodies()
+        # cut the rppd bodies out of the poly: each is a device between its heads
+        if not self.bodies.is_empty():
+            body = drawn["PolyRes"]
+            for name in RPPD_MARKERS:
+                body = body & drawn[name]
+            wires["GatPoly"] = drawn["GatPoly"] - body
+            l2n.register(wires["GatPoly"], "poly_conductor")
+            self.conductor_regions["GatPoly"] = (self.drawn_regions["GatPoly"] - self.bodies).merged()
         for name in CONDUCTORS:
             l2n.connect(wires[name])
         for name, via in self.vias.items():
@@ -320,6 +368,30 @@ class Extraction:
             # keep every label of a net that holds several: LayoutToNetlist names it "A,B"
             self.labels[name] = set(net.name.split(",")) if net.name else {name}
         return self.nets
+
+    def rppd_bodies(self):
+        """The rppd bodies, PolyRes under EXTBlock, SalBlock and pSD, as the kit's LVS deck reads them; an
+        ExtractError for PolyRes outside a marker, under nSD, or a marker over poly that holds no PolyRes."""
+        regions = self.drawn_regions
+        polyres = regions["PolyRes"]
+        for name in RPPD_MARKERS:
+            outside = polyres - regions[name]
+            if not outside.is_empty():
+                raise ExtractError(f"PolyRes at {place_text(outside.bbox())} um lies outside {name}: no rppd body "
+                                   f"there")
+        under_nsd = polyres & regions["nSD"]
+        if not under_nsd.is_empty():
+            raise ExtractError(f"PolyRes at {place_text(under_nsd.bbox())} um lies under nSD: an rhigh body, which "
+                               f"this extraction does not take")
+        # refuse a resistor marker over poly without its body: the heads would be written as two open ends
+        for name in ("EXTBlock", "SalBlock"):
+            for polygon in regions[name].each():
+                marker = db.Region(polygon)
+                if (not marker.interacting(regions["GatPoly"]).is_empty()
+                        and marker.interacting(polyres).is_empty()):
+                    raise ExtractError(f"{name} at {place_text(polygon.bbox())} um touches GatPoly but holds no "
+                                       f"PolyRes: a resistor body without its marker")
+        return polyres.merged()
 
     def build_sections(self):
         self.pieces = {layer: [] for layer in CONDUCTORS}
@@ -492,6 +564,34 @@ class Extraction:
                                     box.width() * tech.DBU_UM, box.height() * tech.DBU_UM,
                                     (centre.x * tech.DBU_UM, centre.y * tech.DBU_UM)))
 
+    def rppd(self):
+        """One rppd a body: w across it, l between the two GatPoly heads that touch its opposite ends."""
+        for body in self.bodies.each():
+            box = body.bbox()
+            if not body.is_box():
+                raise ExtractError(f"the rppd body at {place_text(box)} um is not one rectangle: a bent body is not "
+                                   f"extracted")
+            # keep the longest-touching head section on each side
+            sides = {}
+            for piece in self.grids["GatPoly"].near(box):
+                edge = shared_edge(body, piece.polygon)
+                if edge is None:
+                    continue
+                length, horizontal, coordinate = edge
+                key = (horizontal, coordinate)
+                if key not in sides or length > sides[key][0]:
+                    sides[key] = (length, piece)
+            if len(sides) != 2 or len({horizontal for horizontal, _ in sides}) != 1:
+                raise ExtractError(f"the rppd body at {place_text(box)} um has GatPoly heads on {len(sides)} of its "
+                                   f"sides, not on two opposite ends")
+            (low_side, (_, low)), (_, (_, high)) = sorted(sides.items(), key=lambda item: item[0])
+            horizontal = low_side[0]
+            w_dbu, l_dbu = (box.width(), box.height()) if horizontal else (box.height(), box.width())
+            centre = box.center()
+            self.devices.append(Res("rppd", low.node, high.node, self.substrate_node(), (low.net, high.net),
+                                    w_dbu * tech.DBU_UM, l_dbu * tech.DBU_UM,
+                                    (centre.x * tech.DBU_UM, centre.y * tech.DBU_UM)))
+
     def node_of_net(self, net):
         """The port node of a net, else its first section."""
         if net in self.port_nodes:
@@ -518,19 +618,51 @@ class Extraction:
                     warn(f"label {name} on {layer} lies on no wire of its net")
                     continue
                 self.port_nodes[name] = name
-                # join the label's point to the centre of each section under it: the port sits where it is
-                # labelled, and on an edge between sections neither side is favoured
-                rpsq_ohm = self.conductors[layer]["rpsq_ohm"]
-                for piece in under:
-                    centre = piece.box.center()
-                    horizontal = abs(point.y - centre.y) >= abs(point.x - centre.x)
-                    edge = point.y if horizontal else point.x
-                    half = self.half(piece, horizontal, edge, True)
-                    self.add_r(name, piece.node, section_r_ohm(piece, horizontal, edge, rpsq_ohm),
-                               [half] if half is not None else None)
+                self.join_point(name, point, layer, under)
         for name in self.ports:
             if name not in self.port_nodes:
                 warn(f"port {name} has no label on the cell's metal: written unconnected")
+
+    def join_point(self, node, point, layer, under):
+        """Join a node at a point to the centre of each section under it: a terminal sits where it is placed,
+        and on an edge between sections neither side is favoured."""
+        self.terminal_nets[node] = under[0].net
+        rpsq_ohm = self.conductors[layer]["rpsq_ohm"]
+        for piece in under:
+            centre = piece.box.center()
+            horizontal = abs(point.y - centre.y) >= abs(point.x - centre.x)
+            edge = point.y if horizontal else point.x
+            half = self.half(piece, horizontal, edge, True)
+            self.add_r(node, piece.node, section_r_ohm(piece, horizontal, edge, rpsq_ohm),
+                       [half] if half is not None else None)
+
+    def place_pins(self):
+        """Join each pin to the sections under its point; an ExtractError where no metal lies there."""
+        for pin in self.pins:
+            box = db.Box(pin.point, pin.point)
+            under = [piece for piece in self.grids[pin.layer].near(box) if piece.polygon.inside(pin.point)]
+            if not under:
+                raise ExtractError(f"{pin.what}: no {pin.layer} at {place_text(box)} um outside the IND marker "
+                                   f"to join it to")
+            self.join_point(pin.node, pin.point, pin.layer, under)
+
+    def check_terminals(self):
+        """An ExtractError for a pin whose net reaches nothing else; a warning for a net that reaches one
+        device pin and nothing else, as an open leaves it."""
+        reached = defaultdict(list)
+        for node, net in self.terminal_nets.items():
+            reached[net].append(node)
+        for device in self.devices:
+            for net in dict.fromkeys(device.nets[:3] if isinstance(device, Mos) else device.nets):
+                reached[net].append(f"{device.model} at {device.where_um[0]:.3f}, {device.where_um[1]:.3f} um")
+        for pin in self.pins:
+            net = self.terminal_nets[pin.node]
+            if len(reached[net]) == 1:
+                raise ExtractError(f"{pin.what} joins nothing: its net {net} reaches no port, device or other lead")
+        pin_nodes = {pin.node for pin in self.pins}
+        for net, ends in reached.items():
+            if len(ends) == 1 and ends[0] not in pin_nodes and ends[0] not in self.port_nodes:
+                warn(f"net {net} reaches only the {ends[0]}: an open?")
 
     # capacitance
     def height(self, lower, upper):
@@ -687,7 +819,7 @@ class Extraction:
 
     def line_inductances(self):
         """{place in resistors: series L in H} of every wire section, from its halves (lines.section_inductances)."""
-        terminals = set(self.port_nodes)
+        terminals = set(self.port_nodes) | {pin.node for pin in self.pins}
         for position, (one, other, _) in enumerate(self.resistors):
             if position not in self.paths:
                 terminals.update((one, other))
@@ -704,15 +836,17 @@ class Extraction:
         self.connect()
         self.build_sections()
         self.place_ports()
+        self.place_pins()
         self.wire_r()
         self.via_r()
         self.mos()
         self.cmim()
+        self.rppd()
+        self.check_terminals()
         self.area_c()
         self.coupling_c()
-        for marker in ("PolyRes", "RES"):
-            if not self.drawn_regions[marker].is_empty():
-                warn(f"the cell holds {marker}: its resistors are not extracted")
+        if not self.drawn_regions["RES"].is_empty():
+            warn("the cell holds RES: its resistors are not extracted")
         return self
 
 
@@ -721,7 +855,7 @@ def match_devices(found, schematic_devices, ports):
     port-named pins agree; warn of a found device that matches none."""
     for device in found:
         is_mos = isinstance(device, Mos)
-        best = None
+        best = swapped = None
         for candidate in schematic_devices:
             if candidate.model.lower() != device.model:
                 continue
@@ -731,7 +865,7 @@ def match_devices(found, schematic_devices, ports):
                     ng = float(params.get("ng", "1"))
                     w_um = spice_number(params["w"]) * 1e6 / ng
                     l_um = spice_number(params["l"]) * 1e6
-                    if abs(w_um - device.w_um) > 1e-3 or abs(l_um - device.l_um) > 1e-3:
+                    if abs(w_um - device.w_um) > MATCH_UM or abs(l_um - device.l_um) > MATCH_UM:
                         continue
                     drawn = (device.nets[1], device.nets[3])
                     wanted = (candidate.nodes[1], candidate.nodes[3])
@@ -739,6 +873,10 @@ def match_devices(found, schematic_devices, ports):
                     if not all(net == want for net, want in zip(drawn, wanted) if net in ports or want in ports):
                         continue
                     if any(net in ports and net not in candidate.nodes[0:3:2] for net in channel):
+                        continue
+                elif isinstance(device, Res):
+                    swapped = resistor_order(device, candidate, ports)
+                    if swapped is None:
                         continue
                 else:
                     if not all(net == want for net, want in zip(device.nets, candidate.nodes) if net in ports):
@@ -751,8 +889,39 @@ def match_devices(found, schematic_devices, ports):
             warn(f"a {device.model} at {device.where_um[0]:.3f}, {device.where_um[1]:.3f} um with pins on "
                  f"{', '.join(device.nets)} matches no device of the schematic: written with its drawn sizes only")
             continue
-        skip = MOS_PARAMS_DRAWN if is_mos else CAP_PARAMS_DRAWN
+        if isinstance(device, Res):
+            take_resistor_pins(device, best, swapped, ports)
+            skip = RES_PARAMS_DRAWN
+        else:
+            skip = MOS_PARAMS_DRAWN if is_mos else CAP_PARAMS_DRAWN
         device.params = {key: value for key, value in best.params.items() if key not in skip}
+
+
+def resistor_order(device, candidate, ports):
+    """None where the schematic resistor differs in size or b, or its port-named ends disagree with the drawn
+    ones either way round; else whether the drawn ends run the other way."""
+    w_um = spice_number(candidate.params["w"]) * 1e6
+    l_um = spice_number(candidate.params["l"]) * 1e6
+    if abs(w_um - device.w_um) > MATCH_UM or abs(l_um - device.l_um) > MATCH_UM:
+        return None
+    if spice_number(candidate.params.get("b", "0")) != 0:
+        return None
+    for swapped, ends in ((False, device.nets), (True, device.nets[::-1])):
+        if all(net == want for net, want in zip(ends, candidate.nodes[:2]) if net in ports or want in ports):
+            return swapped
+    return None
+
+
+def take_resistor_pins(device, candidate, swapped, ports):
+    """Turn the drawn resistor to the schematic's order of ends and take its substrate terminal where that is
+    a global net or a port."""
+    if swapped:
+        device.plus, device.minus = device.minus, device.plus
+        device.nets = device.nets[::-1]
+    if len(candidate.nodes) > 2:
+        bulk = candidate.nodes[2]
+        if bulk == "0" or bulk.endswith("!") or bulk in ports:
+            device.bulk = bulk
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -778,14 +947,16 @@ def merge_nodes(resistors, ports):
     return joins.find
 
 
-def write(extraction, subckt, digest_value, gds_path, schematic_path):
-    """(netlist text, [(R name, series L in H)] of the wire sections it writes)."""
+def write(extraction, subckt, digest_value, gds_path, schematic_path, spirals=(), spiral_texts=()):
+    """(netlist text, [(R name, series L in H)] of the wire sections it writes); spirals are the block's
+    spiral instances, each joined at its pin nodes, and spiral_texts the subckts of their cells."""
     find = merge_nodes(extraction.resistors, set(subckt.ports))
     inductance_h = extraction.line_inductances()
     rows = []
     text = [f"* {subckt.name}: generated by {TOOL} from {gds_path} and {schematic_path}; do not edit",
-             f".subckt {subckt.name} {' '.join(subckt.ports)}",
-             f".param extract_digest={digest_value}"]
+            *spiral_texts,
+            f".subckt {subckt.name} {' '.join(subckt.ports)}",
+            f".param extract_digest={digest_value}"]
     for k, device in enumerate(extraction.devices):
         extra = "".join(f" {key}={value}" for key, value in device.params.items())
         if isinstance(device, Mos):
@@ -793,9 +964,16 @@ def write(extraction, subckt, digest_value, gds_path, schematic_path):
                          f"{device.model} w={device.w_um:.6g}u l={device.l_um:.6g}u ad={device.ad_um2:.6g}p "
                          f"as={device.as_um2:.6g}p pd={device.pd_um:.6g}u ps={device.ps_um:.6g}u "
                          f"pre_layout=0{extra}")
+        elif isinstance(device, Res):
+            # let the model leave out its contacts: the wire holds them, as signoff writes Magic's rppd
+            text.append(f"XR{k} {find(device.plus)} {find(device.minus)} {find(device.bulk)} {device.model} "
+                         f"w={device.w_um:.6g}e-6 l={device.l_um:.6g}e-6 m=1 b=0 postsim=1{extra}")
         else:
             text.append(f"XC{k} {find(device.plus)} {find(device.minus)} {device.model} w={device.w_um:.6g}e-6 "
                          f"l={device.l_um:.6g}e-6{extra}")
+    for placed in spirals:
+        leads = " ".join(find(pin_node(placed, name)) for name in block_layout.PINS)
+        text.append(f"{placed.name} {leads} {placed.cell.name}")
     count = 0
     for position, (one, other, r_ohm) in enumerate(extraction.resistors):
         a, b = find(one), find(other)
@@ -816,42 +994,102 @@ def write(extraction, subckt, digest_value, gds_path, schematic_path):
             text.append(f"C{count} {a} {b} {value_f:.6g}")
             count += 1
     if any(UNTIED_SUBSTRATE in pair for pair in merged) or any(
-            isinstance(device, Mos) and device.bulk == UNTIED_SUBSTRATE for device in extraction.devices):
+            isinstance(device, (Mos, Res)) and device.bulk == UNTIED_SUBSTRATE for device in extraction.devices):
         text.append("* no tap ties the substrate: hold it at ground")
         text.append(f"Rsubstrate {UNTIED_SUBSTRATE} 0 1m")
     text.append(".ends")
     return "\n".join(text) + "\n", rows
 
 
-def write_spiral(cell, subckt, digest_value, gds_path, schematic_path, sub_short):
-    """(netlist, no sections) of the spiral as spiral_netlist writes it, under this tool's header and digest: the
-    model holds the spiral's own L."""
+def spiral_body(cell, sub_short):
+    """The lines of a spiral's extracted subckt after its .subckt line, as spiral_netlist writes them: the model
+    holds the spiral's own L."""
     spiral = spiral_netlist.measure(cell)
     lead_a, lead_b = spiral_netlist.leads(cell)
     shunt = inductor.shunt_elements(spiral, "la", "lb", spiral_netlist.SUBSTRATE, sub_short)
-    body = spiral_netlist.netlist(cell.name, spiral, lead_a, lead_b, shunt, sub_short).splitlines()
+    return spiral_netlist.netlist(cell.name, spiral, lead_a, lead_b, shunt, sub_short).splitlines()[2:]
+
+
+def write_spiral(cell, subckt, digest_value, gds_path, schematic_path, sub_short):
+    """(netlist, no sections) of the spiral under this tool's header and digest."""
+    body = spiral_body(cell, sub_short)
     if list(subckt.ports) != ["LA", "LB"]:
         warn(f"the schematic's ports {' '.join(subckt.ports)} are not the spiral's LA LB")
     text = [f"* {subckt.name}: generated by {TOOL} from {gds_path} and {schematic_path}; do not edit",
-             f".subckt {subckt.name} LA LB", f".param extract_digest={digest_value}"] + body[2:]
+             f".subckt {subckt.name} LA LB", f".param extract_digest={digest_value}"] + body
     return "\n".join(text) + "\n", []
 
 
+def pin_node(placed, name):
+    return f"{placed.name}_{name}"
+
+
+def spiral_subckts(spirals, schematic_subckts, sub_short):
+    """The subckt of each spiral cell that the block places, once a cell, as the cell alone is extracted but
+    without its digest card: the block's lines file lists no section of it."""
+    texts = []
+    for cell in sorted({placed.cell.name: placed.cell for placed in spirals}.values(), key=lambda cell: cell.name):
+        wanted = schematic_subckts.get(cell.name.lower())
+        if wanted is not None and list(wanted.ports) != list(block_layout.PINS):
+            warn(f"the schematic's ports {' '.join(wanted.ports)} of {cell.name} are not the spiral's LA LB")
+        try:
+            body = spiral_body(cell, sub_short)
+        except (spiral_netlist.ExtractError, ValueError) as error:
+            raise ExtractError(f"the spiral {cell.name} can't be measured: {error}") from None
+        texts += [f"* {cell.name}: the spiral's own extraction, as for the cell alone",
+                  f".subckt {cell.name} {' '.join(block_layout.PINS)}", *body]
+    return texts
+
+
+def match_spirals(spirals, extraction, schematic_devices, ports):
+    """Warn of a spiral instance whose leads' port-named nets no schematic instance of its cell has."""
+    for placed in spirals:
+        nets = tuple(extraction.terminal_nets[pin_node(placed, name)] for name in block_layout.PINS)
+        wanted = [device.nodes[:2] for device in schematic_devices if device.model.lower() == placed.cell.name.lower()]
+        if not any(all(net == want for net, want in zip(ends, nodes) if net in ports or want in ports)
+                   for nodes in wanted for ends in (nets, nets[::-1])):
+            x_um, y_um = placed.where_um
+            warn(f"spiral {placed.name} ({placed.cell.name}) at {x_um:.3f}, {y_um:.3f} um with leads on "
+                 f"{', '.join(nets)} matches no instance of the schematic: written as drawn")
+
+
+def extract_block(cell, spirals, subckt, schematic_devices, sub_short):
+    """Extraction of a cell that places spiral cells beside its other devices and wires: the wires outside the
+    spirals' markers, each spiral joined by its lead pins."""
+    block_layout.check_clear(cell, spirals)
+    flat_layout, flat_cell = block_layout.flat_without_spirals(cell, spirals)
+    pins = [Pin(pin_node(placed, name), layer, point, f"lead {name} of spiral {placed.name} ({placed.cell.name})")
+            for placed in spirals for name, (layer, point) in placed.pins.items()]
+    extraction = Extraction(flat_layout, flat_cell, subckt.ports, sub_short, pins).run()
+    match_devices(extraction.devices, schematic_devices, set(subckt.ports))
+    match_spirals(spirals, extraction, schematic_devices, set(subckt.ports))
+    return extraction
+
+
 def extract(gds_path, schematic_path, out_path, sub_short=False):
-    """Write the extracted netlist of the one top cell in gds_path; return its path."""
+    """Write the extracted netlist of the one top cell in gds_path; return its path.
+
+    A cell that holds the IND marker itself is a spiral; one that places spiral cells is a block, each spiral
+    an instance of its cell's own extraction; any other goes through Extraction alone."""
     inductor.check_bound(sub_short)
-    subckt, schematic_devices = read_schematic(schematic_path)
     layout, cell = geom.read_top_cell(gds_path, ExtractError)
+    kit_layers()
+    spiral = block_layout.holds_marker(cell)
+    spirals = [] if spiral else block_layout.spiral_instances(cell)
+    subckt, schematic_devices, schematic_subckts = read_schematic(schematic_path,
+                                                                  {placed.cell.name for placed in spirals})
     if cell.name != subckt.name:
         warn(f"the layout's top cell {cell.name} is not the schematic's {subckt.name}")
     value = digest(gds_path, schematic_path)
-    kit_layers()
-    marker = layout.find_layer(*tech.layer("IND"))
-    if marker is not None and not db.Region(cell.begin_shapes_rec(marker)).is_empty():
+    if spiral:
         try:
             text, rows = write_spiral(cell, subckt, value, gds_path, schematic_path, sub_short)
         except (spiral_netlist.ExtractError, ValueError) as error:
             raise ExtractError(f"the spiral in {gds_path} can't be measured: {error}") from None
+    elif spirals:
+        extraction = extract_block(cell, spirals, subckt, schematic_devices, sub_short)
+        texts = spiral_subckts(spirals, schematic_subckts, sub_short)
+        text, rows = write(extraction, subckt, value, gds_path, schematic_path, spirals, texts)
     else:
         extraction = Extraction(layout, cell, subckt.ports, sub_short).run()
         match_devices(extraction.devices, schematic_devices, set(subckt.ports))

@@ -250,18 +250,67 @@ cells with ten and fourteen fingers, the mirrored pair and the one-unit cmim.
 |---|---|
 | MOS | one `sg13_lv_nmos` a gate finger, drawn w and l, ad, as, pd and ps from the diffusion beside it, `pre_layout=0`, the schematic device's other parameters (`rfmode=1`) |
 | cmim | one `cap_cmim` a MIM polygon, drawn w and l, top plate first |
+| rppd | one `rppd` a body (PolyRes under EXTBlock, SalBlock and pSD, as the kit's LVS deck reads it): w across the body, l between the GatPoly heads at its two ends, `m=1 b=0 postsim=1`, the ends and the substrate terminal (`sub!`) of the schematic's device; the heads, their contacts and the Metal1 plates are wire, so `postsim=1` leaves the contacts out of the model, as signoff writes Magic's rppd |
 | spiral | as above, from the IND marker |
 | R | each net's wire on each layer cut into rectangles at every vertex, none longer than 20 um; R from each centre to the shared edge, each via array's R over its count; each port a node at its label, joined by R to the centre of the rectangle under it; no R on the gate poly over the channel, where the gate terminal joins the poly beside it (the kit's `rfmode=1` model holds the gate's own R) |
 | L | for each wire R, in `CELL.lines.csv` beside the netlist: the partial self-inductance of the two halves it spans plus their mutual partial inductance with every other section of the same run (joined sections of one net on one layer), each weighted by the ratio of the DC currents when the run carries 1 A between its two farthest terminals; the sections of a straight line add up to the whole line's partial L |
 | C | plate C to the nearest conductor below, else to the substrate; the fringe of each outer edge shared over bands beside it, out to 3.2 um and beyond, among what lies below there (a nearer band takes more), a neighbour on the same layer within 2 um taking what it covers and shadows; side-wall C to another net on the same layer within 2 um; none from the gate poly over the channel, which the device model holds |
 
 The substrate is the net of a p+ tap, or a node held at ground where no tap lies. A device that
-matches no schematic device, or a resistor marker, is written as found (or left out) with a
-warning; a missing or garbled file stops the command with a message. A `.param extract_digest`
+matches no schematic device is written as found with a warning, and so is a net that reaches a
+single device pin and nothing else, as a cut wire leaves it ("an open?"). An rsil marker (RES) is
+left out with a warning. PolyRes outside EXTBlock, SalBlock or pSD, PolyRes under nSD (rhigh), a
+resistor marker over poly that holds no PolyRes, a bent body or one without a head at each end
+stops the command with a message, as does a missing or garbled file. A `.param extract_digest`
 card holds a 15-digit digest of the two input files, and the lines file's first line holds the
 same digest. signoff refuses an inductor in an own extracted netlist, so the L travels in the
 lines file and the block's benches put it back. Spirals list no section: their model holds their
 L. A resistor under 1 milliohm joins its two nodes and its L is dropped with it.
+
+### Blocks
+
+A block is a top cell that places the library's cells, spirals among them, and wires them. Give
+the command the block's schematic netlist as xschem writes it, the subckts of its cells below the
+top one:
+
+```
+python3 -m odeline.extract asdfda.gds build/netlist/asdfda.spice build/extracted/asdfda.spice
+```
+
+The extraction finds each spiral by the IND marker in its cell's own shapes. It cuts every
+marker's region out of the drawing and runs the rest (MOS, cmim, rppd and wires) flat, as for a
+cell; each spiral's leads join that wire where its LA and LB labels lie, on the marker's edge.
+
+| part of the output | what you get |
+|---|---|
+| spiral subckts | first in the file, one `.subckt CELL LA LB` for each spiral cell the block places: the cell's own extraction line for line, without its digest card |
+| block subckt | `.subckt BLOCK` with the ports of the schematic's top in its order and the digest card; `XM`, `XC` and `XR` lines as for a cell; `XL0`, `XL1`, ... one instance of its spiral subckt for each placed spiral, numbered from the lowest marker up and then from the left, its leads on nodes `XL0_LA`, `XL0_LB`; the wires' R and C |
+| `BLOCK.lines.csv` | the L of the block's wire sections; the spirals list none |
+
+For the matching, the schematic's top is flattened into devices named by their instance path
+(`xcin/XC1`), each instance of a spiral cell kept whole (`xlg0`). A drawn device takes the
+parameters of the schematic device of its model and size whose port-named pins agree, and a
+spiral looks for an instance of its cell in the same way; either warns where it finds none. The
+command compares no more of the circuit than that: signoff's match of the extraction against the
+schematic judges the rest.
+
+Draw the block so that the extraction can read it:
+
+- Place each spiral as an instance of its library cell, turned or mirrored in steps of 90
+  degrees.
+- Join each lead on the stub that the cell draws outside its marker, on the lead's own layer
+  (TopMetal1 for the library's spirals), and go up or down through vias outside the marker.
+- Keep every shape of the block, wire, via or device, out of the markers.
+- Wire on Metal1 to TopMetal2 with the kit's vias; Activ and GatPoly are read too, as in a cell.
+- Label each port once, on the top cell's own metal (`Metal1.text` to `TopMetal2.text`); the labels
+  inside the placed cells are not read.
+
+| drawing fault | result |
+|---|---|
+| a lead whose net reaches no port, device or other lead | the command stops: "lead LA of spiral XL0 (CELL) joins nothing" |
+| a shape of the block inside a marker | the command stops, naming the layer, the place and the spiral |
+| a spiral cell without its LA and LB labels | the command stops |
+| a wire cut between two devices | a warning for the net that reaches one device pin, and for the device that no longer matches the schematic; the netlist is written as drawn |
 
 ## Layout of the repository
 
