@@ -47,6 +47,8 @@ value="* defaults for a run by hand; signoff's own .param vdd comes later and wi
 * converge that direct operating point to 1e-6: the default 1e-3 leaves it up to 0.004 dB in S21
 * off the point that gmin stepping finds
 .option reltol=1e-6
+* solve with KLU: twice as fast on the extracted block, the same figures
+.option klu
 * join sub! of every cell into the one net that VSUB ties to ground
 .global sub!
 .control

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -940 1880 0 1 {name=p6 lab=IBIAS_DF}
 C {cmim_w28p8_l28p8_r2_c2.sym} 60 60 0 0 {name=xcin}
 C {ind_w4_s2p1_d36p34_n2.sym} 60 200 0 0 {name=xlg0}
 C {ind_w6_s2p1_d43p7_n2.sym} 60 560 0 0 {name=xlg1}
-C {ind_w4_s2p1_d36p34_n2.sym} 60 800 0 0 {name=xlg2}
+C {ind_w4_s2p1_d36p34_n2.sym} 60 800 2 1 {name=xlg2}
 C {rppd_w12_l2p04.sym} 60 920 0 0 {name=xrg}
 C {pair_nmos_f10_w1p25_l0p13_m3.sym} -200 440 0 1 {name=xp1}
 C {pair_nmos_f10_w1p25_l0p13_m3.sym} -200 680 0 1 {name=xp2}
@@ -29,16 +29,16 @@ C {ind_w4_s2p1_d36p34_n2.sym} 510 200 0 0 {name=xlir0}
 C {ind_w8_s2p1_d72p08_n2.sym} 510 440 0 0 {name=xlir1}
 C {ind_w4_s2p1_d36p34_n2.sym} 510 760 0 0 {name=xlir2}
 C {ind_w3_s2p5_d80p54_n3.sym} -510 60 0 1 {name=xlcl}
-C {ind_w3_s2p5_d80p54_n3.sym} -510 -60 0 1 {name=xlcl2}
+C {ind_w3_s2p5_d80p54_n3.sym} -510 -60 2 0 {name=xlcl2}
 C {ind_w3_s2p5_d80p54_n3.sym} 510 60 0 0 {name=xlcr}
-C {ind_w3_s2p5_d80p54_n3.sym} 510 -60 0 0 {name=xlcr2}
+C {ind_w3_s2p5_d80p54_n3.sym} 510 -60 2 1 {name=xlcr2}
 C {rppd_w6_l2p275.sym} -270 140 0 0 {name=xril}
 C {cmim_w28p8_l28p8_r2_c2.sym} -270 260 0 0 {name=xcil}
 C {rppd_w6_l2p275.sym} 270 140 0 1 {name=xrir}
 C {cmim_w28p8_l28p8_r2_c2.sym} 270 260 0 1 {name=xcir}
 C {ind_w4_s2p1_d36p34_n2.sym} -510 1040 0 1 {name=xlf0}
 C {ind_w8_s2p1_d72p08_n2.sym} 0 1210 0 0 {name=xlf1}
-C {ind_w4_s2p1_d36p34_n2.sym} 510 1040 2 1 {name=xlf2}
+C {ind_w4_s2p1_d36p34_n2.sym} 510 1040 0 0 {name=xlf2}
 C {cmim_w18p2_l18p2_r1_c1.sym} -510 1340 0 1 {name=xcc1}
 C {cmim_w18p2_l18p2_r1_c1.sym} 510 1340 0 0 {name=xcc2}
 C {rppd_w2_l38p42.sym} -510 1840 0 1 {name=xrb1}
@@ -49,11 +49,11 @@ C {nmos_f14_w1p25_l0p13_m3.sym} -340 1740 0 0 {name=xm5}
 C {nmos_f14_w1p25_l0p13_m3.sym} 340 1740 0 1 {name=xm6}
 C {ind_w6_s2p1_d49p04_n2.sym} -140 1720 2 1 {name=xld0}
 C {ind_w4_s2p1_d36p34_n2.sym} -140 1540 2 1 {name=xld1}
-C {ind_w4_s2p1_d36p34_n2.sym} 140 1540 0 1 {name=xld2}
-C {ind_w6_s2p1_d49p04_n2.sym} 140 1720 0 1 {name=xld3}
+C {ind_w4_s2p1_d36p34_n2.sym} 140 1540 2 0 {name=xld2}
+C {ind_w6_s2p1_d49p04_n2.sym} 140 1720 2 0 {name=xld3}
 C {rppd_w6_l3p2.sym} 60 1400 0 0 {name=xrc}
 C {ind_w3_s2p5_d80p54_n3.sym} -160 1880 2 0 {name=xlcd}
-C {ind_w3_s2p5_d80p54_n3.sym} -160 1960 2 0 {name=xlcd2}
+C {ind_w3_s2p5_d80p54_n3.sym} -160 1960 0 1 {name=xlcd2}
 C {cmim_w28p8_l28p8_r2_c2.sym} 60 1880 0 0 {name=xcout}
 C {cmim_w40p8_l40p8_r2_c2.sym} -800 60 0 0 {name=xcdv}
 N -940 20 -900 20 {}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} -100 1970 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} -800 2040 0 0 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 60 245 1 0 {name=lsub1 lab=VSS}
 C {devices/lab_pin.sym} 60 605 1 0 {name=lsub2 lab=VSS}
-C {devices/lab_pin.sym} 60 845 1 0 {name=lsub3 lab=VSS}
+C {devices/lab_pin.sym} 60 755 3 0 {name=lsub3 lab=VSS}
 C {devices/lab_pin.sym} -510 245 1 0 {name=lsub4 lab=VSS}
 C {devices/lab_pin.sym} -510 485 1 0 {name=lsub5 lab=VSS}
 C {devices/lab_pin.sym} -510 805 1 0 {name=lsub6 lab=VSS}
@@ -199,15 +199,15 @@ C {devices/lab_pin.sym} 510 245 1 0 {name=lsub7 lab=VSS}
 C {devices/lab_pin.sym} 510 485 1 0 {name=lsub8 lab=VSS}
 C {devices/lab_pin.sym} 510 805 1 0 {name=lsub9 lab=VSS}
 C {devices/lab_pin.sym} -510 105 1 0 {name=lsub10 lab=VSS}
-C {devices/lab_pin.sym} -510 -15 1 0 {name=lsub11 lab=VSS}
+C {devices/lab_pin.sym} -510 -105 3 0 {name=lsub11 lab=VSS}
 C {devices/lab_pin.sym} 510 105 1 0 {name=lsub12 lab=VSS}
-C {devices/lab_pin.sym} 510 -15 1 0 {name=lsub13 lab=VSS}
+C {devices/lab_pin.sym} 510 -105 3 0 {name=lsub13 lab=VSS}
 C {devices/lab_pin.sym} -510 1085 1 0 {name=lsub14 lab=VSS}
 C {devices/lab_pin.sym} 0 1255 1 0 {name=lsub15 lab=VSS}
-C {devices/lab_pin.sym} 510 995 3 0 {name=lsub16 lab=VSS}
+C {devices/lab_pin.sym} 510 1085 1 0 {name=lsub16 lab=VSS}
 C {devices/lab_pin.sym} -140 1675 3 0 {name=lsub17 lab=VSS}
 C {devices/lab_pin.sym} -140 1495 3 0 {name=lsub18 lab=VSS}
-C {devices/lab_pin.sym} 140 1585 1 0 {name=lsub19 lab=VSS}
-C {devices/lab_pin.sym} 140 1765 1 0 {name=lsub20 lab=VSS}
+C {devices/lab_pin.sym} 140 1495 3 0 {name=lsub19 lab=VSS}
+C {devices/lab_pin.sym} 140 1675 3 0 {name=lsub20 lab=VSS}
 C {devices/lab_pin.sym} -160 1835 3 0 {name=lsub21 lab=VSS}
-C {devices/lab_pin.sym} -160 1915 3 0 {name=lsub22 lab=VSS}
+C {devices/lab_pin.sym} -160 2005 1 0 {name=lsub22 lab=VSS}

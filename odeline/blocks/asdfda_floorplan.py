@@ -119,7 +119,7 @@ PLACES = (
     Place("xp1", PAIR, 0.0, 75.0, side="axis"),
     Place("xp2", PAIR, 0.0, 100.0, side="axis"),
     Place("xlg1", LG, 0.0, 140.0, facing="down", side="axis"),
-    Place("xrg", "rppd_w12_l2p04", 41.5, -20.0, side="axis"),
+    Place("xrg", "rppd_w12_l2p04", 45.0, -20.0, orientation="M90", side="axis"),
     # bias references and their decoupling below the gate hub
     Place("xrefdf", REFERENCE, -52.0, -100.0, mirror="xrefas"),
     Place("xcddf", DECOUPLING, -147.2, -170.0, mirror="xcdas"),
@@ -127,24 +127,24 @@ PLACES = (
     Place("xlil0", HALF, -242.0, 55.0, facing="up", mirror="xlir0"),
     Place("xlil1", LINT, -306.0, 90.0, facing="right", mirror="xlir1"),
     Place("xlil2", HALF, -242.0, 125.0, facing="down", mirror="xlir2"),
-    Place("xril", "rppd_w6_l2p275", -226.0, -100.0, mirror="xrir"),
+    Place("xril", "rppd_w6_l2p275", -224.0, -100.0, orientation="M90", mirror="xrir"),
     Place("xcil", DC_BLOCK, -300.0, -140.0, mirror="xcir"),
     # its supply choke, two spirals facing each other in the outer column
     Place("xlcl", HALF_CHOKE, -400.0, 420.0, facing="up", mirror="xlcr"),
-    Place("xlcl2", HALF_CHOKE, -400.0, 432.0, facing="down", mirror="xlcr2"),
-    # dual-feed gate line across the axis, its coupling, bias and device
+    Place("xlcl2", HALF_CHOKE, -400.0, 442.0, facing="down", mirror="xlcr2"),
+    # dual-feed gate line across the axis; its coupling, bias and device in the row above
     Place("xlf0", HALF, -100.0, 310.0, facing="right", mirror="xlf2"),
     Place("xlf1", LINT, 0.0, 320.0, facing="down", side="axis"),
-    Place("xcc1", COUPLING, -160.0, 400.0, mirror="xcc2"),
-    Place("xrb1", "rppd_w2_l38p42", -215.0, 440.0, mirror="xrb2"),
-    Place("xm5", DF_DEVICE, -18.0, 617.0, orientation="R90", mirror="xm6"),
+    Place("xcc1", COUPLING, -108.0, 497.0, mirror="xcc2"),
+    Place("xrb1", "rppd_w2_l38p42", -122.0, 504.0, orientation="M90", mirror="xrb2"),
+    Place("xm5", DF_DEVICE, -58.0, 515.0, mirror="xm6"),
     # dual-feed drain loop: both spirals of each side face the axis
-    Place("xld1", HALF, -32.0, 560.0, facing="right", mirror="xld2"),
-    Place("xld0", LD_END, -32.0, 710.0, facing="right", mirror="xld3"),
-    Place("xrc", "rppd_w6_l3p2", -1.6, 575.0, side="axis"),
+    Place("xld1", HALF, -32.0, 600.0, facing="right", mirror="xld2"),
+    Place("xld0", LD_END, -32.0, 750.0, facing="right", mirror="xld3"),
+    Place("xrc", "rppd_w6_l3p2", 3.0, 610.0, orientation="R90", side="axis"),
     # output: the series choke's halves face each other across the axis, the DC block between them
-    Place("xlcd", HALF_CHOKE, -40.0, 870.0, facing="right", mirror="xlcd2"),
-    Place("xcout", DC_BLOCK, -29.1, 900.0, side="axis"),
+    Place("xlcd", HALF_CHOKE, -40.0, 910.0, facing="right", mirror="xlcd2"),
+    Place("xcout", DC_BLOCK, -29.1, 1000.0, orientation="R270", side="axis"),
     Place("xcdv", DECOUPLING, -480.0, 630.0, side="alone"),
 )
 
@@ -156,7 +156,7 @@ CHANNELS = (
     ("idle end along the termination", (-218.0, -99.0, -174.0, -91.0)),
     ("idle end up past the hub", (-182.0, 125.0, -174.0, 250.0)),
     ("idle end across to the choke column", (-314.0, 243.0, -174.0, 250.0)),
-    ("idle end up to the choke", (-314.0, 250.0, -302.0, 426.0)),
+    ("idle end up to the choke", (-314.0, 250.0, -302.0, 436.0)),
     ("split output up past the hub", (-170.0, 125.0, -162.0, 240.0)),
     ("split output across", (-170.0, 232.0, -90.0, 240.0)),
     ("split output up to the dual-feed gate line", (-98.0, 232.0, -90.0, 312.0)),

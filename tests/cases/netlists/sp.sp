@@ -1,4 +1,4 @@
-* reference deck of benches/tb_sp.sch: xschem's netlist (make benches) once each spiral's substrate became its third terminal SUB, its sch_path and sym_path lines dropped
+* reference deck of benches/tb_sp.sch: xschem's netlist (make benches) with the right-hand spirals' leads in the layout's order and the KLU solver card, its sch_path and sym_path lines dropped
 **.subckt tb_sp
 Xdut in out vdd 0 ibias_as ibias_df asdfda
 VSUB sub! 0 DC 0
@@ -20,6 +20,8 @@ VPORT2 out 0 DC 0 AC 1 portnum 2 z0 50
 * converge that direct operating point to 1e-6: the default 1e-3 leaves it up to 0.004 dB in S21
 * off the point that gmin stepping finds
 .option reltol=1e-6
+* solve with KLU: twice as fast on the extracted block, the same figures
+.option klu
 * join sub! of every cell into the one net that VSUB ties to ground
 .global sub!
 .control
@@ -52,7 +54,7 @@ wrdata sp_sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
 xcin IN net1 cmim_w28p8_l28p8_r2_c2
 xlg0 net1 net2 VSS ind_w4_s2p1_d36p34_n2
 xlg1 net2 net3 VSS ind_w6_s2p1_d43p7_n2
-xlg2 net3 net4 VSS ind_w4_s2p1_d36p34_n2
+xlg2 net4 net3 VSS ind_w4_s2p1_d36p34_n2
 xrg net4 IBIAS_AS rppd_w12_l2p04
 xp1 net5 net6 net2 VSS VSS pair_nmos_f10_w1p25_l0p13_m3
 xp2 net7 net8 net3 VSS VSS pair_nmos_f10_w1p25_l0p13_m3
@@ -65,16 +67,16 @@ xlir0 net12 net6 VSS ind_w4_s2p1_d36p34_n2
 xlir1 net6 net8 VSS ind_w8_s2p1_d72p08_n2
 xlir2 net8 ASR VSS ind_w4_s2p1_d36p34_n2
 xlcl net10 net9 VSS ind_w3_s2p5_d80p54_n3
-xlcl2 VDD net10 VSS ind_w3_s2p5_d80p54_n3
+xlcl2 net10 VDD VSS ind_w3_s2p5_d80p54_n3
 xlcr net13 net12 VSS ind_w3_s2p5_d80p54_n3
-xlcr2 VDD net13 VSS ind_w3_s2p5_d80p54_n3
+xlcr2 net13 VDD VSS ind_w3_s2p5_d80p54_n3
 xril net9 net11 rppd_w6_l2p275
 xcil net11 VSS cmim_w28p8_l28p8_r2_c2
 xrir net12 net14 rppd_w6_l2p275
 xcir net14 VSS cmim_w28p8_l28p8_r2_c2
 xlf0 ASL net15 VSS ind_w4_s2p1_d36p34_n2
 xlf1 net15 net16 VSS ind_w8_s2p1_d72p08_n2
-xlf2 net16 ASR VSS ind_w4_s2p1_d36p34_n2
+xlf2 ASR net16 VSS ind_w4_s2p1_d36p34_n2
 xcc1 net15 DFG_L cmim_w18p2_l18p2_r1_c1
 xcc2 net16 DFG_R cmim_w18p2_l18p2_r1_c1
 xrb1 DFG_L IBIAS_DF rppd_w2_l38p42
@@ -85,11 +87,11 @@ xm5 DFD_L DFG_L VSS VSS nmos_f14_w1p25_l0p13_m3
 xm6 DFD_R DFG_R VSS VSS nmos_f14_w1p25_l0p13_m3
 xld0 net18 DFD_L VSS ind_w6_s2p1_d49p04_n2
 xld1 DFD_L net17 VSS ind_w4_s2p1_d36p34_n2
-xld2 net17 DFD_R VSS ind_w4_s2p1_d36p34_n2
-xld3 DFD_R net18 VSS ind_w6_s2p1_d49p04_n2
+xld2 DFD_R net17 VSS ind_w4_s2p1_d36p34_n2
+xld3 net18 DFD_R VSS ind_w6_s2p1_d49p04_n2
 xrc net17 VDD rppd_w6_l3p2
 xlcd net19 net18 VSS ind_w3_s2p5_d80p54_n3
-xlcd2 VDD net19 VSS ind_w3_s2p5_d80p54_n3
+xlcd2 net19 VDD VSS ind_w3_s2p5_d80p54_n3
 xcout net18 OUT cmim_w28p8_l28p8_r2_c2
 xcdv VDD VSS cmim_w40p8_l40p8_r2_c2
 .ends

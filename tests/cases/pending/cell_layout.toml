@@ -1,0 +1,6 @@
+[library]
+cells = ["asdfda"]
+
+[[cell]]
+name = "asdfda"
+layout = "build/gds/asdfda.gds"

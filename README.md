@@ -30,15 +30,17 @@ holds, and prints one line when it replaces another value.
 | `make setup` | makes `build/venv`, installs the package and its deps there (`pip install -e .[test]`), makes `$HOME/.xschem` |
 | `make netlists` | xschem netlists every schematic in `schematics/` into `build/netlist/` |
 | `make benches` | xschem netlists every testbench `benches/tb_NAME.sch` into `build/benches/NAME.sp` |
-| `make layouts` | `python3 -m odeline.library build/gds` draws every cell into `build/gds/` |
-| `make extract` | writes the own extracted netlists into `build/extracted/`, for every cell whose signoff entry names one |
+| `make floorplan` | places every instance of the block as its footprint, checks them apart and clear of the wiring channels, prints the area, draws `build/floorplan/asdfda.png` |
+| `make layouts` | `python3 -m odeline.library build/gds` draws every cell into `build/gds/`, then `python3 -m odeline.blocks.asdfda_layout` the block |
+| `make extract` | writes the own extracted netlists into `build/extracted/`, for every cell whose signoff entry names one and for the block |
+| `make check-layout` | reads the block's GDS alone: every layer its own mirror image about the axis outside the declared exceptions, every exception on the axis or paired, every gate inside a closed guard ring; runs in `make test` |
 | `make models` | writes `models/inductor2.lib` again from the kit's stack file |
 | `make substrate` | solves the inductor model's substrate network again into `models/substrate_network.csv` (about 90 s) |
 | `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner; fails past 0.05 dB or 0.5 deg |
 | `make bounds` | the block's sp and split figures at five corners with the spirals' substrate network as derived and with its top at ground, into `build/bounds/table.md`; fails on a miss at the grounded bound that `signoff/pending` does not list |
 | `make signoff` | builds what signoff judges (netlists, bench decks, layouts, own extractions), then runs both configurations: `signoff run signoff/primitives.toml` and `signoff run signoff/asdfda.toml` |
 | `make pictures` | xschem draws the block and every testbench as SVG into `build/pictures/` |
-| `make docs-pictures` | copies the block's and the sp testbench's pictures into `docs/pictures/`, each naming its commit in its first line |
+| `make docs-pictures` | copies the block's and the sp testbench's pictures into `docs/pictures/`, each naming its commit in its first line, and the floorplan and layout pictures |
 | `make analysis` | writes `docs/analysis.md` again |
 
 `.ci/run` does the same from a clean clone and prints `signoff/pending`. It also prints which
@@ -129,12 +131,13 @@ kit's `.spiceinit` (`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit`), with `
 | `rppd_w12_l2p04` | 50 ohm input gate-line termination | PLUS MINUS |
 | `rppd_w6_l2p275` | 110 ohm idle drain-line termination | PLUS MINUS |
 | `rppd_w2_l38p42` | 5 kohm gate-bias resistor of the dual-feed gates | PLUS MINUS |
-| `ind_w6_s2p1_d43p7_n2` | Lg, 0.341 nH: TopMetal2 spiral, w 6 um, s 2.1 um, inner diameter 43.7 um, 2 turns | LA LB |
-| `ind_w8_s2p1_d72p08_n2` | Lint, 0.572 nH: w 8 um, d 72.08 um, 2 turns | LA LB |
-| `ind_w8_s2p1_d86p56_n2` | Ld, 0.70 nH: w 8 um, d 86.56 um, 2 turns | LA LB |
-| `ind_w4_s2p1_d94_n4` | supply choke, 3.0 nH: w 4 um, d 94 um, 4 turns | LA LB |
-| `ind_w4_s2p1_d36p34_n2` | half section, 0.286 nH: w 4 um, d 36.34 um, 2 turns | LA LB |
-| `ind_w6_s2p1_d49p04_n2` | dual-feed drain line end, 0.385 nH: w 6 um, d 49.04 um, 2 turns | LA LB |
+| `ind_w6_s2p1_d43p7_n2` | Lg, 0.341 nH: TopMetal2 spiral, w 6 um, s 2.1 um, inner diameter 43.7 um, 2 turns | LA LB SUB |
+| `ind_w8_s2p1_d72p08_n2` | Lint, 0.572 nH: w 8 um, d 72.08 um, 2 turns | LA LB SUB |
+| `ind_w8_s2p1_d86p56_n2` | Ld, 0.70 nH: w 8 um, d 86.56 um, 2 turns | LA LB SUB |
+| `ind_w4_s2p1_d94_n4` | single supply choke, 3.0 nH: w 4 um, d 94 um, 4 turns; the block no longer uses it | LA LB SUB |
+| `ind_w3_s2p5_d80p54_n3` | half a supply choke, 1.5 nH: w 3 um, s 2.5 um, d 80.54 um, 3 turns; two in series make each choke | LA LB SUB |
+| `ind_w4_s2p1_d36p34_n2` | half section, 0.286 nH: w 4 um, d 36.34 um, 2 turns | LA LB SUB |
+| `ind_w6_s2p1_d49p04_n2` | dual-feed drain line end, 0.385 nH: w 6 um, d 49.04 um, 2 turns | LA LB SUB |
 | `nmos_f2_w1p25_l0p13_m1` | bias reference: 2 fingers x 1.25 um, L 0.13 um, diode-connected in the amplifier | D G S B |
 | `rppd_w6_l3p2` | 150 ohm resistor at the centre of the dual-feed drain line | PLUS MINUS |
 | `guard_ring_17p88x3p89_r0p36` | the active-split device's substrate ring standing alone (DRC; its LVS is a 'tool:' row, `make check-ring` stands in) | VSS |
@@ -157,7 +160,9 @@ its body pin is the substrate that the block's rings tie.
 Each spiral is the kit's `inductor2` form drawn by odeline's own code: a symmetric octagon, one
 TopMetal2 ring per turn, TopMetal1 crossovers through TopVia2, LA and LB leaving the inner turn
 at the bottom on TopMetal1, the IND marker and pins, the `inductor2` text and the no-fill
-markers. Its third terminal is the substrate, `sub!` in the schematic; the cell draws no tap.
+markers. Its third terminal SUB is the substrate, with a p+ tap in each lower corner of the
+marker's box, outside the octagon; the block wires SUB to VSS, which its rings tie to the same
+substrate.
 The kit's LVS deck reads w, s, d and the turns from the TopMetal2 rings, and misreads the width
 where a crossing cuts the inner turn too near its corner, so the drawing refuses such sizes.
 
@@ -168,8 +173,11 @@ schematics; `schematics/xschemrc` adds them to the kit's xschem set-up). Its por
 IN, OUT, VDD, VSS, IBIAS_AS, IBIAS_DF; each IBIAS pin takes 286 uA into a two-finger reference.
 `signoff run signoff/asdfda.toml` judges it with the benches `sp` (S-parameters, stability,
 DC power) and `split` (balance of the two active-split outputs) at five corners and over 40
-mismatch samples, and with `noise` and `p1db` for its stretch rows; until its layout exists
-every row is judged on the schematic, with the spirals' substrate network as derived.
+mismatch samples, and with `noise` and `p1db` for its stretch rows. It judges every row on the
+block's own extraction (`build/extracted/asdfda.spice` with its lines file), with the spirals'
+substrate network as derived; its DRC and LVS on the layout `build/gds/asdfda.gds`, which
+`odeline/blocks/asdfda_layout.py` draws mirror-symmetric about the vertical axis through IN and
+OUT from the floorplan of `odeline/blocks/asdfda_floorplan.py`.
 `make bounds` runs the same sp and split benches with the substrate's top at ground as well.
 `docs/asdfda-design.md` has the design, its figures at both bounds and the attempts that led to
 it.
@@ -242,9 +250,9 @@ residual 3.4 % (that command at 4e8c6fe). The Python model refuses a size outsid
 Magic can't extract an inductor, so each spiral cell is signed off on the project's own
 extracted netlist (`make extract`): the `inductor2` instance with the measured w, s, d and
 turns and `shunt=0`, the model's shunt network beside it as elements (each terminal's oxide C
-to a node of the spiral's own, the substrate R and C from it to `sub!`, the C between the
+to a node of the spiral's own, the substrate R and C from it to SUB, the C between the
 terminals), and the R and C of the two leads. Add `--sub-short` to the command below to write
-the grounded-top bound instead, each oxide C straight to `sub!`.
+the grounded-top bound instead, each oxide C straight to SUB.
 
 ## Own extraction
 

@@ -168,9 +168,11 @@ The kit's KLayout deck extracts each spiral for LVS, and matches it against the 
 the drawn w, s, d and turns; signoff simulates the project's own extracted netlist (`make
 extract`): the `inductor2` instance with the measured size and `shunt=0`, the model's whole
 shunt network beside it as elements (each terminal's oxide C to a node of its own, the substrate
-R and C from there to `sub!`, the underpass C and the C between the rings across the terminals),
+R and C from there to SUB, the underpass C and the C between the rings across the terminals),
 and the two leads' R and C.
-`python3 -m odeline.extract --sub-short` writes the grounded-top bound instead.
+`python3 -m odeline.extract --sub-short` writes the grounded-top bound instead. SUB is the
+cell's third terminal, the substrate, with a p+ tap in each lower corner of the marker's box,
+outside the octagon; the spiral bench grounds it.
 
 Each spiral is sized by the model's `diameter_for` at low frequency. The line spirals stand
 10 % over their lines' inductance, which holds each line's impedance with the spirals' own C and
