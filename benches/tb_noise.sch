@@ -46,8 +46,6 @@ value="* defaults for a run by hand; signoff's own .param vdd comes later and wi
 * go straight to gmin stepping: the references are off at 0 V, and the plain Newton attempt throws
 * the bias nets to kilovolts and beyond and fails (the rppd vmax warnings)
 .option noopiter
-* solve with KLU: twice as fast on the extracted block, the same figures
-.option klu
 * join sub! of every cell into the one net that VSUB ties to ground
 .global sub!
 .control

@@ -182,7 +182,10 @@ def sp_noise(deck):
     """The sp bench's deck with noise on, over the noise bench's sweep, writing NF and NFmin."""
     deck, sweeps = re.subn(r"(?m)^sp lin .*$", "sp lin 121 3g 15g 1", deck)
     deck, writes = re.subn(r"(?m)^wrdata sp_sparams.txt .*$", "wrdata sp_noise.txt NF NFmin", deck)
-    assert sweeps == 1 and writes == 1, "benches/sp.sp no longer holds one sp sweep and one wrdata of it"
+    # drop the KLU card: ngspice's KLU solver computes no noise and its .sp noise comes out wrong
+    deck, solvers = re.subn(r"(?m)^\.option klu$", "", deck)
+    assert sweeps == 1 and writes == 1 and solvers == 1, (
+        "benches/sp.sp no longer holds one sp sweep, one wrdata of it and one KLU card")
     return deck
 
 

@@ -1,4 +1,4 @@
-* reference deck of benches/tb_noise.sch: xschem's netlist (make benches) with the right-hand spirals' leads in the layout's order and the KLU solver card, its sch_path and sym_path lines dropped
+* reference deck of benches/tb_noise.sch: xschem's netlist (make benches) with the right-hand spirals' leads in the layout's order, its sch_path and sym_path lines dropped
 **.subckt tb_noise
 Xdut in out vdd 0 ibias_as ibias_df asdfda
 VSUB sub! 0 DC 0
@@ -18,8 +18,6 @@ ROUT out 0 50 noisy=0
 * go straight to gmin stepping: the references are off at 0 V, and the plain Newton attempt throws
 * the bias nets to kilovolts and beyond and fails (the rppd vmax warnings)
 .option noopiter
-* solve with KLU: twice as fast on the extracted block, the same figures
-.option klu
 * join sub! of every cell into the one net that VSUB ties to ground
 .global sub!
 .control
