@@ -76,9 +76,12 @@ Severity, from what each failing case states:
      - major
      - The patch will remove every via at one level of one named dual-feed drain connection,
        and the layout will draw its via arrays at every level.
-     - Fault entry ``drain_via_opened``, which must fail lvs, from the block's layout faults.
-       The via arrays by *The AS-DFDA layout: floorplan, the block drawn mirror-symmetric from the library's cells, DRC and LVS clean, and its symmetry and guard-ring check*, build item 2.
-     - Not yet covered (pending row ``fault:drain_via_opened``).
+     - Fault entry ``drain_via_opened``, which must fail lvs, from *The planted faults on the
+       laid-out block*. The layout draws each dual-feed drain connection with full arrays at
+       Via2, Via3, Via4 and TopVia1 along the drain strap and TopVia2 onto the slab
+       (``odeline/blocks/asdfda_layout.py``, ``draw_dual_feed``).
+     - The arrays are drawn and pass DRC and LVS; the fault is not planted yet (pending row
+       ``fault:drain_via_opened``).
    * - L1
      - The kit's ``sg13_lv_nmos`` defaults to rfmode=0, with no gate resistance and 20-24 %
        less gate C (a dual-feed device's Re(Zin) 1.9 against 15.8 ohm, Cgg 73 against
@@ -105,7 +108,7 @@ Severity, from what each failing case states:
      - major
      - As O5.
      - As O5.
-     - Not yet covered.
+     - As O5: the arrays are drawn, the fault is not planted yet.
    * - L4
      - No fault entry rebuilt what its patch touched. signoff copies the project with its
        build, so the faults simulate the clean netlist, lvs reads the clean GDS, and every
@@ -169,9 +172,13 @@ Severity, from what each failing case states:
      - No parallel halves: the on-axis spirals are symmetric ``inductor2`` spirals with
        declared crossover exceptions. The floorplan will be drawn first with every marker
        footprint counted, and the area printed from the first floorplan on.
-     - The floorplan and its printed area, to be written by *The AS-DFDA layout: floorplan, the block drawn mirror-symmetric from the library's cells, DRC and LVS clean, and its symmetry and guard-ring check*, build
-       item 1.
-     - Not yet covered.
+     - ``make floorplan`` (``odeline/blocks/asdfda_floorplan.py``) places every instance as its
+       whole footprint, a spiral's marker box included, checks the gaps and the wiring channels
+       and prints the area; ``tests/test_floorplan.py``. The layout follows it, and signoff
+       prints ``asdfda.area_um2``.
+     - Floorplan 1.144 mm2 (``make floorplan``), drawn block 1.195 mm2 (``signoff run
+       signoff/asdfda.toml`` at 5d35c25), against the 0.6 mm2 stretch row: the spirals' marker
+       boxes alone take 0.45 mm2. Missed, printed, as a stretch row.
    * - B4
      - Block DRC, LVS, Magic extraction for the C check, Magic resistance extraction for an
        unused RC netlist, and faults that extract again and rerun 40 samples pile up
@@ -373,9 +380,12 @@ Severity, from what each failing case states:
      - blocking
      - The change that configures the layout will remove every "no layout yet" pending row.
        A row that then misses is listed again with its extracted figure and cause.
-     - An own test that fails when the block has a layout and a pending reason still says
-       it has none, to be written by *The AS-DFDA layout: floorplan, the block drawn mirror-symmetric from the library's cells, DRC and LVS clean, and its symmetry and guard-ring check*, build item 7.
-     - Not yet covered.
+     - ``tests/test_pending_rows.py`` (``odeline/checks/pending.py``): fails when
+       ``signoff/asdfda.toml`` gives the block a layout and a row of the block in
+       ``signoff/pending`` still says it has none; cases of a stale row, the same rows without a
+       layout, a cell's own layout, garbled and missing inputs.
+     - Passed in ``make test`` with the layout configured; the rows that miss on the extraction
+       are listed again with their figures.
    * - G5
      - A series-L correction fitted on the drawn sizes only (w 4-8 um, s 2.1 um,
        d 32-104 um, 2 or 4 turns) refuses the choke the re-centring needs. Holding 3.5 nH

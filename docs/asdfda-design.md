@@ -6,8 +6,9 @@ You have the active-split dual-feed distributed amplifier as `schematics/asdfda.
 the library's cells. On the schematic it meets every binding row of its specification at all
 five corners and over 40 mismatch samples, at both bounds of the spirals' substrate: the
 network derived from the vendor's stack and the substrate's top held at ground. Its layout is
-not drawn yet (its floorplan is), so signoff keeps each row open until the extracted block is
-judged.
+drawn, DRC and LVS clean, and signoff now judges every row on the block's own extraction, where
+S21, K and the balance of the two split outputs miss (section "Results after extraction"); the
+re-centring on the extraction is still to do.
 
 ## The block
 
@@ -35,8 +36,9 @@ holds each line's impedance with the spirals' own C and their L falling towards 
 spirals' figures are in `docs/primitives.md`, "Spiral inductors". The devices are Table 1's at
 L 0.13 um: two `pair_nmos_f10_w1p25_l0p13_m3` (10 fingers x 1.25 um, m 3 each side) and two
 `nmos_f14_w1p25_l0p13_m3`; the references are `nmos_f2_w1p25_l0p13_m1`, diode-connected, each
-with a 10 pF `cmim_w40p8_l40p8_r2_c2`. The spirals' and resistors' substrate terminal is the
-global `sub!`, which the benches tie to ground.
+with a 10 pF `cmim_w40p8_l40p8_r2_c2`. Each spiral's substrate terminal SUB is wired to VSS, as
+the layout's substrate is the rings' VSS; the resistors' substrate terminal is the global `sub!`,
+which the benches tie to ground.
 
 ## Floorplan
 
@@ -81,6 +83,105 @@ split drain lines (0.572 nH, 2 turns, s 2.1 um), the model gives at 10 GHz:
 Going from 8 to 4 um would save 20.5 um of marker, about 0.6 % of the block's area for each of
 the three such spirals, and halve their Q, so the block keeps the drawn widths. The half sections (w 4)
 cannot be drawn wider at their inductance, and at w 3 their Q falls from 6.08 to 2.66.
+
+## Layout
+
+![The block's layout, drawn by make layouts](pictures/asdfda_layout.png)
+
+`make layouts` draws the block into `build/gds/asdfda.gds` (`odeline/blocks/asdfda_layout.py`).
+It places the library's cells where the floorplan puts them, draws the left half with its
+wiring in one cell, `asdfda_left_half`, and places that cell twice: as drawn, and with
+`db.Trans.M90` about the axis. What lies on the axis, and each region declared asymmetric, is
+drawn once in the top cell. Nothing of the block enters a spiral's IND marker: each lead is
+joined on the stub below the marker's edge.
+
+| wiring | layers and widths |
+|---|---|
+| links between spiral leads | TopMetal1, the lead's own width out of the marker, then 4 um |
+| feeds to the pairs' drains, the split outputs, the idle ends | TopMetal2, 6 um, with TopVia2 arrays at the leads |
+| each drain connection of a pair or a dual-feed device | arrays at every level from Metal2 up: Via2, Via3 and Via4 along the drain strap, TopVia1, then TopMetal1 and TopMetal2 over the device |
+| supply | TopMetal1 rails, 4 um; TopMetal2 on the axis from the centre resistor |
+| ground | Metal3: a 14 um bar between the two taps, where VSS is labelled, 4 um straps from it to the references, the dual-feed devices and the outer risers, 8 um along the bottom |
+| bias | Metal2, 2 um |
+
+Each spiral's SUB is a p+ tap in each lower corner of its marker's box; the kit's LVS deck ties
+the substrate under the spiral to the rings' VSS, so the schematic wires every spiral's SUB to
+VSS. Where a chain of spirals crosses the axis, the right-hand spiral is the mirror image of the
+left-hand one and takes its leads in the opposite order; the schematic gives those seven
+spirals (xlg2, xlcl2, xlcr2, xlf2, xld2, xld3, xlcd2) their leads in the layout's order. The
+spiral is symmetric, so the circuit is the same.
+
+### Declared exceptions to the symmetry
+
+| element | box, um | reason |
+|---|---|---|
+| xlg1, xlf1 | round each crossing | the crossing of a symmetric spiral on the axis swaps its two metals under the mirror |
+| xcin | -54, -56 to 54, 8 | the DC block's bottom plate lands on one side; the gate line enters it from the left and leaves to its termination on the right |
+| xp1 | -41, 70 to 41, 104 | tap 1 takes its gate from the left, tap 2 from the right |
+| xrefdf, xrefas | -66, -110 to -38, -55 and its mirror | each bias pin joins its reference on its own side |
+| xlcd | -42, 740 to 42, 960 | the output choke's outer leads carry the output node on one side, the supply on the other |
+| xcdv | -490, 612 to -299, 716 and its mirror | the supply decoupling stands alone on one side |
+
+### Checks on the layout
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout deck, main and extra rules (density and antenna rules not run, as signoff notes) | no violation |
+| LVS, the kit's KLayout deck for the inductors | 61 devices and 6 ports match |
+| pex, the own extraction against the schematic | matches |
+| `make check-layout`: every layer its own mirror image outside the exceptions, every exception on the axis or paired, every gate inside a closed ring | 54 of 54 items pass |
+| area, the bounding box (`asdfda.area_um2`) | 1.195 mm2, against the 0.6 mm2 stretch row |
+
+Run: `signoff run signoff/asdfda.toml` at 5d35c25 (DRC, LVS, pex, area) and `make check-layout`
+at the same commit.
+
+## Results after extraction
+
+signoff simulates the own extraction (`build/extracted/asdfda.spice`: 6,401 wire R, 4,757 of them
+with a series L from the lines file, and 22,859 C) at the five corners and over the 40 samples, at
+the derived bound. Run: `signoff run signoff/asdfda.toml` at 5d35c25, 3.7 minutes on 8 cores.
+
+| row | limit | schematic | extraction | where, on the extraction |
+|---|---|---|---|---|
+| least S21, 3-15 GHz | at least 8 dB | 8.95 dB | 4.98 dB, missed | slow |
+| greatest S11, 3-15 GHz | at most -8 dB | -10.85 dB | -9.40 dB | fast MOS, slow passives |
+| greatest S22, 3-15 GHz | at most -6 dB | -8.50 dB | -8.86 dB | slow |
+| DC power | at most 45 mW | 37.41 mW | 33.53 mW | fast |
+| least K, 0.1-40 GHz | at least 1 | 4.02 | -0.89, missed | fast |
+| amplitude imbalance, mean + 3 sigma | at most 0.5 dB | 0.068 dB | 0.80 dB, missed | typical, 40 samples |
+| phase imbalance, mean + 3 sigma | at most 5 deg | 0.79 deg | 16.4 deg, missed | typical, 40 samples |
+| least S21 over 40 samples | at least 8 dB | 9.80 dB | 5.51 dB, missed | typical |
+| greatest S11 over 40 samples | at most -8 dB | -11.93 dB | -9.80 dB | typical |
+| greatest S22 over 40 samples | at most -6 dB | -9.05 dB | -9.49 dB | typical |
+| DC power over 40 samples | at most 45 mW | 38.03 mW | 34.47 mW | typical |
+| least K over 40 samples | at least 1 | 4.33 | -0.63, missed | typical |
+
+The misses stand in `signoff/pending` with their figures. What the layout added:
+
+- Ground. The first drawing tied every device to VSS through 4 um Metal3 straps up to 700 um
+  long, with the port at the bottom: the sources stood 0.10 to 0.15 V over the port, and the
+  least S21 at the typical corner was -20.3 dB with 20.3 mW of DC power (`signoff sim
+  signoff/asdfda.toml sp --corner typical` on that drawing). The port now sits on a 14 um bar
+  between the two taps, with straps from it to the references and the dual-feed devices: 33.1 mW
+  and 5.7 dB at the same corner. The straps still hold a few hundred pH under the devices'
+  sources, and K falls under 1 near 21 GHz: the ground is the first thing to mend.
+- Routes. The TopMetal1 links and TopMetal2 feeds between the spirals add L and C to every
+  line section; the lines file holds them, and the spirals are not yet re-sized for them.
+- Balance. Both pairs drive both split outputs, but the taps' gate links, the DC block with the
+  termination, and the output choke's outer leads are not mirror images, and the split outputs
+  stand 0.8 dB and 16 deg apart.
+
+Stretch rows on the extraction, printed by the same run: least S21 over 3-22 GHz 2.82 dB (asked
+10), greatest noise figure 6.05 dB (asked 7, met), group delay ripple 81.2 ps (asked 20), least
+mu -0.85 (asked 1) and least S21 at -40 and 125 C 3.35 dB (asked 8). The output P1dB is not
+measured: one p1db run is 18 transients of about 2.5 minutes each on the extracted block, so the
+bench is held to one minute a run (three with signoff's patience) in `signoff/asdfda.toml` to
+keep CI within its hour, and signoff prints the row as not measured.
+
+The benches of the block solve with ngspice's KLU solver (`.option klu`), which halves an sp run
+on the extraction (18.5 to 10.0 s for the typical corner, the S-parameters within 1e-8); the
+noise bench keeps the default solver, as KLU computes no noise.
+
 
 ## Results on the schematic
 
@@ -181,8 +282,8 @@ signoff's run).
 - Acceptance (`make acceptance`, in CI): S-parameters from two `.ac` runs' port waves against the
   `.sp` bench at the typical corner, 0.1-40 GHz: worst 3.6e-8 dB and 1.7e-7 deg apart (limits
   0.05 dB and 0.5 deg), at 957ce1d.
-- Noise: the bench's figure against ngspice's `.sp` noise figure referred to 290 K, 5.9692 dB
-  from both at 9 GHz (`tests/test_noise.py`).
+- Noise: the bench's figure against ngspice's `.sp` noise figure referred to 290 K, 6.0622 dB
+  from both at 9 GHz (`python3 -m pytest -s tests/test_noise.py` at 5d35c25).
 - Operating point: each IBIAS pin's diode-connected reference is off at ngspice's 0 V start, so
   its 286 uA through a nanosiemens or less threw the first Newton step to kilovolts and beyond,
   and the kit's rppd model warned that V(i1,c) passed its vmax on the resistors behind the bias
@@ -225,8 +326,9 @@ chokes split the margin is 0.95 dB, and the fault now crosses the row. The two m
   frequency the choke loads its line as a capacitor.
 - S21 at 125 C falls under 8 dB at the slow MOS, fast passives corner (6.36 dB, a stretch row):
   the bias currents are fixed while the carriers' mobility falls.
-- Layout and extraction will take some of the margin; the smallest is 0.28 dB on S21 at the
-  shorted bound.
+- On the extraction the block misses S21, K and the split outputs' balance (section "Results
+  after extraction"); its ground straps and routes are what to mend first, and the shorted bound
+  is not yet run on an extraction.
 
 ## History
 
