@@ -20,10 +20,6 @@ ORIENTATION_TRANS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R
                      "M0": (0, True), "M45": (1, True), "M90": (2, True), "M135": (3, True)}
 
 
-class LayoutError(RuntimeError):
-    """The block can't be drawn as planned."""
-
-
 def placement_trans(place):
     rotation, mirror = FACING_TRANS[place.facing] if floorplan.is_spiral(place.cell) else \
         ORIENTATION_TRANS[place.orientation]
@@ -98,14 +94,6 @@ def extend(cell, name, port, out_um, layer="TopMetal1"):
     box = lead_box(name, port, out_um)
     geom.box(cell, layer, *box)
     return box
-
-
-def cell_box(name, local_box):
-    """A box given in an instance's own coordinates, in the block's."""
-    place = PLACE[name]
-    x1, y1, x2, y2 = (geom.to_dbu(value) for value in local_box)
-    moved = placement_trans(place) * db.Box(x1, y1, x2, y2)
-    return tuple(value * tech.DBU_UM for value in (moved.left, moved.bottom, moved.right, moved.top))
 
 
 def draw_gate_hub(top, half):
@@ -221,6 +209,7 @@ def top_via_row(cell, x1, y1, x2, y2):
     edge_um = tech.rule_um("TV1.c")
     middle = geom.snap_um((y1 + y2) / 2)
     for x in geom.cut_positions(x1, x2, cut_um, space_um, edge_um):
+        # snap onto the kit's 5 nm drawing grid, which cut_positions does not keep
         x = round(x / 0.005) * 0.005
         geom.box(cell, "TopVia1", x, middle - cut_um / 2, x + cut_um, middle + cut_um / 2)
 
@@ -395,7 +384,7 @@ def main(argv):
     out = Path(arguments.gds)
     try:
         layout, top = build()
-    except (LayoutError, floorplan.FloorplanError, tech.KitError, ValueError) as error:
+    except (floorplan.FloorplanError, tech.KitError, ValueError) as error:
         print(f"asdfda layout: error: {error}", file=sys.stderr)
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
