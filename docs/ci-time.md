@@ -103,3 +103,27 @@ The step adds no simulation: each run is still one ngspice run and one figure sc
 one Python process. The new tests took 3.7 s (`tests/test_lines.py`), 2.5 s
 (`tests/test_line_s21.py`) and 10.4 s (`tests/test_line_step.py`), each file run alone by pytest
 at 3d0f938.
+
+## At 9e365c4, the block on its layout and own extraction
+
+Measured from a clean clone with an empty HOME at 9e365c4, `CI=true HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`, so on 2 cores of the 8-core machine while it did little else.
+
+| stage | seconds, 2 cores |
+|---|---|
+| install | 19 |
+| build (netlists, testbench decks, 21 cell layouts and the block's, the own extraction of eleven cells and of the block) | 53 |
+| analysis | 8 |
+| test (ring and layout checks, pytest) | 198 |
+| acceptance | 1 |
+| bounds | 7 |
+| signoff primitives, whole | 34 |
+| asdfda: drc / lvs / pex | 16 / 35 / 9 |
+| asdfda: spec on the own extraction (sp and split at every corner and sample, noise, p1db held to one minute a run) / faults | 754 / 13 |
+| signoff asdfda, whole | 768 |
+| datasheet ind | 3 |
+| CI whole | 1091 |
+
+The block's own extraction takes 33.4 s (the median of three runs, 32.5 to 34.0 s, `python3 -m
+odeline.extract build/gds/asdfda.gds build/netlist/asdfda.spice OUT` on one core at 7a92b8b), once
+a build. The faults take 13 s because none of them reaches a row of the extracted block.
