@@ -18,6 +18,9 @@ DIGEST_FIELD = re.compile(r"extract_digest=(\d+)\s*$")
 BLOCK_ROWS = 512
 # take a section as carrying no current below this share of the run's 1 A
 IDLE_CURRENT_A = 1e-6
+# divide a section's flux by its own current only where it carries this share of the run's largest
+# current: in a mesh a side branch's small current would blow the quotient up to microhenries
+ACTIVE_SHARE = 0.1
 # floor of a section's R in the current solve: a centre on its own edge gives 0 ohm
 R_FLOOR_OHM = 1e-9
 ALONG_TOLERANCE_UM = 1e-9
@@ -134,7 +137,9 @@ def section_inductances(elements, terminals):
     Group the sections into runs of joined sections on one layer, drive each run with 1 A between its two
     farthest terminals and give each section its own partial L plus its mutual partial L with every other
     section of the run times the ratio of their currents: the sections of a line then add up to the
-    line's partial L whatever their count. A section that carries no current keeps its own partial L.
+    line's partial L whatever their count. A section that carries no current, or under a tenth of the
+    run's largest, keeps its own partial L, and no section takes more than its own partial L plus all its
+    mutual partial L.
     """
     runs = Joins()
     for key, a, b, _, segments in elements:
@@ -157,14 +162,17 @@ def section_inductances(elements, terminals):
         owner = np.array([position for position, _ in halves])
         current = np.array([currents[run[position][0]] for position in owner])
         flux = matrix @ current
+        largest_a = max((abs(value) for value in currents.values()), default=0.0)
         for position, (key, *_rest) in enumerate(run):
             mine = owner == position
             own_h = float(matrix[np.ix_(mine, mine)].sum())
+            # bound it by the flux of every other section carrying the same current the same way
+            bound_h = float(np.abs(matrix[mine]).sum())
             section_current = currents[key]
             value_h = own_h
-            if abs(section_current) > IDLE_CURRENT_A:
+            if abs(section_current) > max(IDLE_CURRENT_A, ACTIVE_SHARE * largest_a):
                 value_h = float(flux[mine].sum()) / section_current
-            found[key] = value_h if value_h > 0 else own_h
+            found[key] = min(value_h, bound_h) if value_h > 0 else own_h
     return found
 
 
