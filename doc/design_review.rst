@@ -177,7 +177,7 @@ Severity, from what each failing case states:
        and prints the area; ``tests/test_floorplan.py``. The layout follows it, and signoff
        prints ``asdfda.area_um2``.
      - Floorplan 1.144 mm2 (``make floorplan``), drawn block 1.195 mm2 (``signoff run
-       signoff/asdfda.toml`` at 5d35c25), against the 0.6 mm2 stretch row: the spirals' marker
+       signoff/asdfda.toml`` at 50a819c), against the 0.6 mm2 stretch row: the spirals' marker
        boxes alone take 0.45 mm2. Missed, printed, as a stretch row.
    * - B4
      - Block DRC, LVS, Magic extraction for the C check, Magic resistance extraction for an

@@ -268,7 +268,7 @@ cells with ten and fourteen fingers, the mirrored pair and the one-unit cmim.
 | rppd | one `rppd` a body (PolyRes under EXTBlock, SalBlock and pSD, as the kit's LVS deck reads it): w across the body, l between the GatPoly heads at its two ends, `m=1 b=0 postsim=1`, the ends and the substrate terminal (`sub!`) of the schematic's device; the heads, their contacts and the Metal1 plates are wire, so `postsim=1` leaves the contacts out of the model, as signoff writes Magic's rppd |
 | spiral | as above, from the IND marker |
 | R | each net's wire on each layer cut into rectangles at every vertex, none longer than 20 um; R from each centre to the shared edge, each via array's R over its count; each port a node at its label, joined by R to the centre of the rectangle under it; no R on the gate poly over the channel, where the gate terminal joins the poly beside it (the kit's `rfmode=1` model holds the gate's own R) |
-| L | for each wire R, in `CELL.lines.csv` beside the netlist: the partial self-inductance of the two halves it spans plus their mutual partial inductance with every other section of the same run (joined sections of one net on one layer), each weighted by the ratio of the DC currents when the run carries 1 A between its two farthest terminals; the sections of a straight line add up to the whole line's partial L |
+| L | for each wire R, in `CELL.lines.csv` beside the netlist: the partial self-inductance of the two halves it spans plus their mutual partial inductance with every other section of the same run (joined sections of one net on one layer), each weighted by the ratio of the DC currents when the run carries 1 A between its two farthest terminals; the sections of a straight line add up to the whole line's partial L; a section carrying under a tenth of its run's largest current keeps its own partial L, and none takes more than its own partial L with all its mutual partial L |
 | C | plate C to the nearest conductor below, else to the substrate; the fringe of each outer edge shared over bands beside it, out to 3.2 um and beyond, among what lies below there (a nearer band takes more), a neighbour on the same layer within 2 um taking what it covers and shadows; side-wall C to another net on the same layer within 2 um; none from the gate poly over the channel, which the device model holds |
 
 The substrate is the net of a p+ tap, or a node held at ground where no tap lies. A device that

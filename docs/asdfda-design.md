@@ -132,48 +132,54 @@ spiral is symmetric, so the circuit is the same.
 | `make check-layout`: every layer its own mirror image outside the exceptions, every exception on the axis or paired, every gate inside a closed ring | 54 of 54 items pass |
 | area, the bounding box (`asdfda.area_um2`) | 1.195 mm2, against the 0.6 mm2 stretch row |
 
-Run: `signoff run signoff/asdfda.toml` at 5d35c25 (DRC, LVS, pex, area) and `make check-layout`
+Run: `signoff run signoff/asdfda.toml` at 50a819c (DRC, LVS, pex, area) and `make check-layout`
 at the same commit.
 
 ## Results after extraction
 
 signoff simulates the own extraction (`build/extracted/asdfda.spice`: 6,401 wire R, 4,757 of them
 with a series L from the lines file, and 22,859 C) at the five corners and over the 40 samples, at
-the derived bound. Run: `signoff run signoff/asdfda.toml` at 5d35c25, 3.7 minutes on 8 cores.
+the derived bound. Run: `signoff run signoff/asdfda.toml` at 50a819c, 4.4 minutes on 6 cores.
 
 | row | limit | schematic | extraction | where, on the extraction |
 |---|---|---|---|---|
-| least S21, 3-15 GHz | at least 8 dB | 8.95 dB | 4.98 dB, missed | slow |
-| greatest S11, 3-15 GHz | at most -8 dB | -10.85 dB | -9.40 dB | fast MOS, slow passives |
-| greatest S22, 3-15 GHz | at most -6 dB | -8.50 dB | -8.86 dB | slow |
+| least S21, 3-15 GHz | at least 8 dB | 8.95 dB | 5.21 dB, missed | slow |
+| greatest S11, 3-15 GHz | at most -8 dB | -10.85 dB | -9.81 dB | fast MOS, slow passives |
+| greatest S22, 3-15 GHz | at most -6 dB | -8.50 dB | -9.22 dB | slow |
 | DC power | at most 45 mW | 37.41 mW | 33.53 mW | fast |
-| least K, 0.1-40 GHz | at least 1 | 4.02 | -0.89, missed | fast |
-| amplitude imbalance, mean + 3 sigma | at most 0.5 dB | 0.068 dB | 0.80 dB, missed | typical, 40 samples |
-| phase imbalance, mean + 3 sigma | at most 5 deg | 0.79 deg | 16.4 deg, missed | typical, 40 samples |
-| least S21 over 40 samples | at least 8 dB | 9.80 dB | 5.51 dB, missed | typical |
-| greatest S11 over 40 samples | at most -8 dB | -11.93 dB | -9.80 dB | typical |
-| greatest S22 over 40 samples | at most -6 dB | -9.05 dB | -9.49 dB | typical |
+| least K, 0.1-40 GHz | at least 1 | 4.02 | -0.52, missed | fast |
+| amplitude imbalance, mean + 3 sigma | at most 0.5 dB | 0.068 dB | 1.09 dB, missed | typical, 40 samples |
+| phase imbalance, mean + 3 sigma | at most 5 deg | 0.79 deg | 16.1 deg, missed | typical, 40 samples |
+| least S21 over 40 samples | at least 8 dB | 9.80 dB | 5.74 dB, missed | typical |
+| greatest S11 over 40 samples | at most -8 dB | -11.93 dB | -10.23 dB | typical |
+| greatest S22 over 40 samples | at most -6 dB | -9.05 dB | -9.86 dB | typical |
 | DC power over 40 samples | at most 45 mW | 38.03 mW | 34.47 mW | typical |
-| least K over 40 samples | at least 1 | 4.33 | -0.63, missed | typical |
+| least K over 40 samples | at least 1 | 4.33 | -0.24, missed | typical |
 
 The misses stand in `signoff/pending` with their figures. What the layout added:
 
 - Ground. The first drawing tied every device to VSS through 4 um Metal3 straps up to 700 um
-  long, with the port at the bottom: the sources stood 0.10 to 0.15 V over the port, and the
-  least S21 at the typical corner was -20.3 dB with 20.3 mW of DC power (`signoff sim
-  signoff/asdfda.toml sp --corner typical` on that drawing). The port now sits on a 14 um bar
-  between the two taps, with straps from it to the references and the dual-feed devices: 33.1 mW
-  and 5.7 dB at the same corner. The straps still hold a few hundred pH under the devices'
-  sources, and K falls under 1 near 21 GHz: the ground is the first thing to mend.
-- Routes. The TopMetal1 links and TopMetal2 feeds between the spirals add L and C to every
-  line section; the lines file holds them, and the spirals are not yet re-sized for them.
+  long, with the port at the bottom, and the sources stood 0.10 to 0.15 V over the port with
+  20.3 mW of DC power (an operating point of the typical corner's sp deck). The port now sits on
+  a 14 um bar between the two taps, with straps from it to the references and the dual-feed
+  devices, and the block takes 32.8 to 33.5 mW.
+- Inductance of the routes. With the series L of every section dropped from the fast corner's
+  deck, K stays over 8; with it, K falls to -0.52 near 21.6 GHz, where the supply chokes
+  resonate. Dropping it from the ground alone lifts K to 0.53, from the bias nets alone to
+  0.51, from the devices' own wiring alone to 0.72: the feedback runs through the lines and the
+  shared ground together.
 - Balance. Both pairs drive both split outputs, but the taps' gate links, the DC block with the
   termination, and the output choke's outer leads are not mirror images, and the split outputs
-  stand 0.8 dB and 16 deg apart.
+  stand 1.1 dB and 16 deg apart.
 
-Stretch rows on the extraction, printed by the same run: least S21 over 3-22 GHz 2.82 dB (asked
-10), greatest noise figure 6.05 dB (asked 7, met), group delay ripple 81.2 ps (asked 20), least
-mu -0.85 (asked 1) and least S21 at -40 and 125 C 3.35 dB (asked 8). The output P1dB is not
+The first run on the extraction, at 5d35c25, divided a section's flux by its own current even
+where a side branch of the ground mesh carried almost none, and some sections took up to 2 uH;
+a section under a tenth of its run's largest current now keeps its own partial L, and none takes
+more than its own partial L with all its mutual partial L (README, "Own extraction").
+
+Stretch rows on the extraction, printed by the same run: least S21 over 3-22 GHz 2.91 dB (asked
+10), greatest noise figure 5.99 dB (asked 7, met), group delay ripple 82.2 ps (asked 20), least
+mu -0.43 (asked 1) and least S21 at -40 and 125 C 3.52 dB (asked 8). The output P1dB is not
 measured: one p1db run is 18 transients of about 2.5 minutes each on the extracted block, so the
 bench is held to one minute a run (three with signoff's patience) in `signoff/asdfda.toml` to
 keep CI within its hour, and signoff prints the row as not measured.
