@@ -81,6 +81,8 @@ extract: layouts netlists
 	  $(PYTHON) -m odeline.extract build/gds/$$cell.gds build/netlist/$$cell.spice build/extracted/$$cell.spice || exit 1; \
 	done
 	$(PYTHON) -m odeline.extract build/gds/asdfda.gds build/netlist/asdfda.spice build/extracted/asdfda.spice
+	$(PYTHON) -m odeline.extract --sub-short build/gds/asdfda.gds build/netlist/asdfda.spice \
+	  build/extracted/shorted/asdfda.spice
 
 # write the inductor model again from the kit's stack file (committed, held by a test)
 models: setup
@@ -102,8 +104,8 @@ test: setup check-ring check-layout
 acceptance: setup netlists
 	$(PYTHON) -m odeline.rf.acceptance
 
-# print the block's sp and split figures at both substrate bounds (build/bounds/table.md); fail on a
-# shorted-bound miss that signoff/pending does not list
+# print the block's sp and split figures at both substrate bounds on its two own extractions, which
+# make extract writes (build/bounds/table.md); fail on a shorted-bound miss that signoff/pending does not list
 bounds: setup netlists benches
 	$(PYTHON) -m odeline.blocks.bounds
 

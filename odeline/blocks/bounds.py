@@ -9,6 +9,7 @@ from pathlib import Path
 
 from odeline import spice
 from odeline.blocks import asdfda
+from odeline.extract import lines
 from odeline.models import inductor
 from odeline.rf import noise, p1db, sparams, split
 from odeline.tech import KIT_NAME, KitError
@@ -32,6 +33,11 @@ STRETCH = {
 }
 STRETCH_BENCHES = {"sp": sparams.figures, "noise": noise.figures, "p1db": p1db.figures}
 SHORTED_MODEL = "inductor2_shorted.lib"
+# the block's own extractions, one at each bound, each with its lines file beside it
+EXTRACTED = {"derived": ROOT / "build" / "extracted" / "asdfda.spice",
+             "shorted": ROOT / "build" / "extracted" / "shorted" / "asdfda.spice"}
+# the spiral subckts of an extraction made with --sub-short say so
+SHORTED_MARK = "(--sub-short)"
 MISS_PREFIX = "miss:bound_"
 
 
@@ -146,14 +152,34 @@ def model_for(bound, folder):
     return path
 
 
-def run_all(netlist, corners, models, jobs, progress=print):
-    """{(bound, corner, bench): {figure: value}}, one ngspice run per bound, corner and bench."""
+def extracted_netlist(bound, paths=EXTRACTED):
+    """The own extraction of bound with each listed section's L put in series with its R, as the line step
+    does for signoff; a missing or stale file, or an extraction of the other bound, fails."""
+    path = Path(paths[bound])
+    if not path.is_file():
+        raise BoundsError(f"{path} is missing: run `make extract`")
+    text = path.read_text()
+    if not lines.digest_cards(text):
+        raise BoundsError(f"{path} holds no extract_digest card: it is no own extraction")
+    if (SHORTED_MARK in text) != BOUNDS[bound]:
+        raise BoundsError(f"{path} is an extraction of the other bound: the {bound} bound needs "
+                          f"{'' if BOUNDS[bound] else 'no '}{SHORTED_MARK}")
+    try:
+        split_text, _ = lines.split(text, path.parent)
+    except lines.LinesError as error:
+        raise BoundsError(f"{bound} bound: {error}") from None
+    return split_text
+
+
+def run_all(netlists, corners, models, jobs, progress=print):
+    """{(bound, corner, bench): {figure: value}}, one ngspice run per bound, corner and bench, each bound on
+    its own netlist."""
     tasks = [(bound, corner, bench) for bound in BOUNDS for corner in corners for bench in BENCHES]
 
     def one(task):
         bound, corner, bench = task
         started = time.monotonic()
-        deck = asdfda.deck(bench, netlist, corner, models[bound])
+        deck = asdfda.deck(bench, netlists[bound], corner, models[bound])
         _, (printed, _) = spice.run(deck, kit=KIT_NAME, read=BENCHES[bench])
         progress(f"bounds: {bench} at {corner}, {bound} bound, {time.monotonic() - started:.1f} s")
         return task, dict(printed)
@@ -162,7 +188,7 @@ def run_all(netlist, corners, models, jobs, progress=print):
         return dict(pool.map(one, tasks))
 
 
-def run_stretch(netlist, corners, models, jobs, progress=print):
+def run_stretch(netlists, corners, models, jobs, progress=print):
     """{(bound, corner, bench, temperature): {figure: value}} of the stretch rows' runs."""
     tasks = sorted({(bound, corner, bench, temp) for bound in BOUNDS for corner in corners
                     for bench, _, temp, _ in STRETCH.values()}, key=str)
@@ -170,7 +196,7 @@ def run_stretch(netlist, corners, models, jobs, progress=print):
     def one(task):
         bound, corner, bench, temp = task
         started = time.monotonic()
-        deck = asdfda.deck(bench, netlist, corner, models[bound])
+        deck = asdfda.deck(bench, netlists[bound], corner, models[bound])
         if temp is not None:
             title, body = deck.split("\n", 1)
             deck = f"{title}\n.temp {temp}\n{body}"
@@ -207,6 +233,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=cores(), help="ngspice runs at a time (default: the cores)")
     parser.add_argument("--stretch", action="store_true",
                         help="also run the stretch rows (noise, P1dB, -40 and 125 C) into stretch.md")
+    parser.add_argument("--schematic", action="store_true",
+                        help="run the schematic with the model at each bound, not the two own extractions")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")
@@ -214,8 +242,14 @@ def main(argv=None):
         rows = binding_rows(LIMITS.read_text())
         listed = listed_bound_misses(PENDING.read_text())
         arguments.out.mkdir(parents=True, exist_ok=True)
-        models = {bound: model_for(bound, arguments.out) for bound in BOUNDS}
-        figures = run_all(asdfda.netlist(), list(asdfda.CORNERS), models, arguments.jobs)
+        if arguments.schematic:
+            models = {bound: model_for(bound, arguments.out) for bound in BOUNDS}
+            netlists = {bound: asdfda.netlist() for bound in BOUNDS}
+        else:
+            # the extractions carry each spiral's shunt network as elements: one model at both bounds
+            models = {bound: asdfda.MODEL for bound in BOUNDS}
+            netlists = {bound: extracted_netlist(bound) for bound in BOUNDS}
+        figures = run_all(netlists, list(asdfda.CORNERS), models, arguments.jobs)
         judged, errors = judge(rows, figures, listed)
     except (BoundsError, asdfda.DeckError, spice.SpiceError, KitError, OSError, ValueError) as error:
         print(f"bounds FAIL: {error}", flush=True)
@@ -230,7 +264,7 @@ def main(argv=None):
     print(f"bounds: wrote {arguments.out / 'table.md'}; every shorted-bound miss is listed in signoff/pending")
     if arguments.stretch:
         try:
-            stretch = run_stretch(asdfda.netlist(), list(asdfda.CORNERS), models, arguments.jobs)
+            stretch = run_stretch(netlists, list(asdfda.CORNERS), models, arguments.jobs)
         except (asdfda.DeckError, spice.SpiceError, KitError, OSError, ValueError) as error:
             print(f"bounds FAIL: stretch rows: {error}", flush=True)
             return 1

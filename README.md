@@ -37,7 +37,7 @@ holds, and prints one line when it replaces another value.
 | `make models` | writes `models/inductor2.lib` again from the kit's stack file |
 | `make substrate` | solves the inductor model's substrate network again into `models/substrate_network.csv` (about 90 s) |
 | `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner; fails past 0.05 dB or 0.5 deg |
-| `make bounds` | the block's sp and split figures at five corners with the spirals' substrate network as derived and with its top at ground, into `build/bounds/table.md`; fails on a miss at the grounded bound that `signoff/pending` does not list |
+| `make bounds` | the block's sp and split figures at five corners on its two own extractions through the line step: the one signoff judges, with the spirals' substrate network as derived, and one made with `--sub-short`, its top at ground; into `build/bounds/table.md`; fails on a miss at the grounded bound that `signoff/pending` does not list. `python3 -m odeline.blocks.bounds --schematic` runs the schematic at both bounds instead |
 | `make signoff` | builds what signoff judges (netlists, bench decks, layouts, own extractions), then runs both configurations: `signoff run signoff/primitives.toml` and `signoff run signoff/asdfda.toml` |
 | `make pictures` | xschem draws the block and every testbench as SVG into `build/pictures/` |
 | `make docs-pictures` | copies the block's and the sp testbench's pictures into `docs/pictures/`, each naming its commit in its first line, and the floorplan and layout pictures |
@@ -178,7 +178,8 @@ block's own extraction (`build/extracted/asdfda.spice` with its lines file), wit
 substrate network as derived; its DRC and LVS on the layout `build/gds/asdfda.gds`, which
 `odeline/blocks/asdfda_layout.py` draws mirror-symmetric about the vertical axis through IN and
 OUT from the floorplan of `odeline/blocks/asdfda_floorplan.py`.
-`make bounds` runs the same sp and split benches with the substrate's top at ground as well.
+`make bounds` runs the same sp and split benches on a second extraction made with the spirals'
+substrate top at ground as well.
 `docs/asdfda-design.md` has the design, its figures at both bounds and the attempts that led to
 it.
 
