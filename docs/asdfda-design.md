@@ -156,6 +156,11 @@ the derived bound. Run: `signoff run signoff/asdfda.toml` at 50a819c, 4.4 minute
 | DC power over 40 samples | at most 45 mW | 38.03 mW | 34.47 mW | typical |
 | least K over 40 samples | at least 1 | 4.33 | -0.24, missed | typical |
 
+With the spirals' substrate top at ground, on the second extraction (`make bounds` at a081c1f, which runs
+both extractions through the line step and at the derived bound prints signoff's figures to the
+digit): least S21 3.32 dB at the slow corner, greatest S11 -9.31 dB, greatest S22 -7.46 dB,
+DC power 33.53 mW, least K -1.06 at the fast corner.
+
 The misses stand in `signoff/pending` with their figures. What the layout added:
 
 - Ground. The first drawing tied every device to VSS through 4 um Metal3 straps up to 700 um
@@ -197,7 +202,7 @@ The spiral model now counts the C between neighbouring rings of the symmetric wi
 "Inductor model"). With it the single 3.0 nH choke resonated at 14.1 GHz (12.3 GHz with the
 substrate's top at ground), inside the band, so each choke became two 1.5 nH spirals in series.
 Binding rows on the schematic. Both bounds, worst over the five corners: `make bounds` at
-190f718. Mismatch rows, 40 fixed-seed samples at the typical corner on the derived bound: `signoff
+190f718, when it ran the schematic (now `python3 -m odeline.blocks.bounds --schematic`). Mismatch rows, 40 fixed-seed samples at the typical corner on the derived bound: `signoff
 run signoff/asdfda.toml` at 190f718, whose corner rows equal the derived column.
 (`python3 docs/asdfda/study.py` prints the same corner figures for attempt 6.)
 
@@ -332,9 +337,8 @@ chokes split the margin is 0.95 dB, and the fault now crosses the row. The two m
   frequency the choke loads its line as a capacitor.
 - S21 at 125 C falls under 8 dB at the slow MOS, fast passives corner (6.36 dB, a stretch row):
   the bias currents are fixed while the carriers' mobility falls.
-- On the extraction the block misses S21, K and the split outputs' balance (section "Results
-  after extraction"); its ground straps and routes are what to mend first, and the shorted bound
-  is not yet run on an extraction.
+- On the extraction the block misses S21, K and the split outputs' balance at both bounds
+  (section "Results after extraction"); its ground straps and routes are what to mend first.
 
 ## History
 
