@@ -100,9 +100,11 @@ analysis: setup
 test: setup check-ring check-layout
 	$(PYTHON) -m pytest -q
 
-# compare the block's S-parameters from two .ac runs' port waves with its .sp bench, typical corner
+# compare the block's S-parameters from two .ac runs' port waves with its .sp bench, typical corner, on the
+# schematic and on the own extraction with its lines' L
 acceptance: setup netlists
 	$(PYTHON) -m odeline.rf.acceptance
+	$(PYTHON) -m odeline.rf.acceptance --netlist build/extracted/asdfda.spice
 
 # print the block's sp and split figures at both substrate bounds on its two own extractions, which
 # make extract writes (build/bounds/table.md); fail on a shorted-bound miss that signoff/pending does not list

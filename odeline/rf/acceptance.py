@@ -10,6 +10,7 @@ import numpy as np
 
 from odeline import bench_decks, spice
 from odeline.blocks import asdfda
+from odeline.extract import lines
 from odeline.rf import sparams
 from odeline.tech import KIT_NAME, KitError
 from odeline.worst import FigureError, greatest
@@ -255,12 +256,31 @@ def s_by_ac(bench, header, kit=KIT_NAME, progress=None):
     return freq_1, s_from_runs(freq_1, [run_1, run_2])
 
 
-def header_lines(netlist, model=MODEL):
-    """Kit sections of the typical corner, the inductor model and the block netlist."""
+def with_line_inductance(netlist, folder):
+    """The netlist itself, or for an own extraction a copy in folder with each listed section's L put in series
+    with its R, as the line step does for signoff."""
+    netlist = Path(netlist)
+    text = netlist.read_text()
+    if not lines.digest_cards(text):
+        return netlist
+    try:
+        split_text, _ = lines.split(text, netlist.parent)
+    except lines.LinesError as error:
+        raise AcceptanceError(f"{netlist}: {error}") from None
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    path = Path(folder) / f"{netlist.stem}_lines.spice"
+    path.write_text(split_text)
+    return path
+
+
+def header_lines(netlist, model=MODEL, folder=ROOT / "build" / "acceptance"):
+    """Kit sections of the typical corner, the inductor model and the block netlist, an own extraction with its
+    lines' L."""
     for path, what in ((netlist, "block netlist (run `make netlists`)"), (model, "inductor model")):
         if not Path(path).is_file():
             raise AcceptanceError(f"{path}: no such {what}")
-    return "\n".join([*TYPICAL, f".include {Path(model).resolve()}", f".include {Path(netlist).resolve()}"])
+    included = with_line_inductance(netlist, folder)
+    return "\n".join([*TYPICAL, f".include {Path(model).resolve()}", f".include {Path(included).resolve()}"])
 
 
 def main(argv=None):

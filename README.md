@@ -36,7 +36,7 @@ holds, and prints one line when it replaces another value.
 | `make check-layout` | reads the block's GDS alone: every layer its own mirror image about the axis outside the declared exceptions, every exception on the axis or paired, every gate inside a closed guard ring; runs in `make test` |
 | `make models` | writes `models/inductor2.lib` again from the kit's stack file |
 | `make substrate` | solves the inductor model's substrate network again into `models/substrate_network.csv` (about 90 s) |
-| `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner; fails past 0.05 dB or 0.5 deg |
+| `make acceptance` | the block's S-parameters from two `.ac` runs' port waves against its `.sp` bench at the typical corner, on the schematic and on the own extraction with its lines' L; fails past 0.05 dB or 0.5 deg |
 | `make bounds` | the block's sp and split figures at five corners on its two own extractions through the line step: the one signoff judges, with the spirals' substrate network as derived, and one made with `--sub-short`, its top at ground; into `build/bounds/table.md`; fails on a miss at the grounded bound that `signoff/pending` does not list. `python3 -m odeline.blocks.bounds --schematic` runs the schematic at both bounds instead |
 | `make signoff` | builds what signoff judges (netlists, bench decks, layouts, own extractions), then runs both configurations: `signoff run signoff/primitives.toml` and `signoff run signoff/asdfda.toml` |
 | `make pictures` | xschem draws the block and every testbench as SVG into `build/pictures/` |
