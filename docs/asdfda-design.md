@@ -288,11 +288,13 @@ signoff's run).
 | least S21 at 125 C | at least 8 dB | 7.35 dB | 6.60 dB |
 
 
-## Checks on the schematic
+## Checks of the benches and the analysis
 
 - Acceptance (`make acceptance`, in CI): S-parameters from two `.ac` runs' port waves against the
   `.sp` bench at the typical corner, 0.1-40 GHz: worst 3.6e-8 dB and 1.7e-7 deg apart (limits
-  0.05 dB and 0.5 deg), at 957ce1d.
+  0.05 dB and 0.5 deg), at 957ce1d. On the own extraction with its lines' L (`python3 -m
+  odeline.rf.acceptance --netlist build/extracted/asdfda.spice`, in `make acceptance`): worst
+  3.99e-8 dB and 2.26e-7 deg apart, at 17e386b.
 - Noise: the bench's figure against ngspice's `.sp` noise figure referred to 290 K, 6.0622 dB
   from both at 9 GHz (`python3 -m pytest -s tests/test_noise.py` at 5d35c25).
 - Operating point: each IBIAS pin's diode-connected reference is off at ngspice's 0 V start, so
