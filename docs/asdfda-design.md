@@ -172,7 +172,11 @@ The misses stand in `signoff/pending` with their figures. What the layout added:
   deck, K stays over 8; with it, K falls to -0.52 near 21.6 GHz, where the supply chokes
   resonate. Dropping it from the ground alone lifts K to 0.53, from the bias nets alone to
   0.51, from the devices' own wiring alone to 0.72: the feedback runs through the lines and the
-  shared ground together.
+  shared ground together. Dropped from one net alone, the drain of one pair's right-hand device
+  with its feed to the split drain line, it lifts K to 1.07 at 22.7 GHz: the drain feeds, about
+  215 um of TopMetal2 from each pair to its drain line's hub, are the first to shorten.
+  (Diagnostic decks: the fast corner's sp deck of `signoff sim signoff/asdfda.toml sp --corner
+  fast` at 50a819c, the series L of one net's sections set to 1 fH, one ngspice run each.)
 - Balance. Both pairs drive both split outputs, but the taps' gate links, the DC block with the
   termination, and the output choke's outer leads are not mirror images, and the split outputs
   stand 1.1 dB and 16 deg apart.
