@@ -53,22 +53,23 @@ is placed once and mirrored about the vertical axis through IN and OUT.
   either side, so that both taps, with the two mirrored pairs, sit in one hub on the axis.
 - Each split drain line has its own hub beside the gate hub: its centre section to the outside,
   its half sections above and below. The drain feeds run straight across to the pairs.
-- The dual-feed gate line crosses the axis above the gate line, and the dual-feed drain loop sits
-  above it with both its spirals of each side facing the axis, where the devices and the centre
-  resistor are. The output choke's two halves face each other across the axis, the output DC
-  block between them.
+- The dual-feed gate line crosses the axis above the gate line. The dual-feed devices, with their
+  coupling capacitors and bias resistors, sit in a row above it, and the dual-feed drain loop
+  above them with both its spirals of each side facing the axis, where the centre resistor is.
+  The output choke's two halves face each other across the axis, the output DC block between
+  them.
 - The split drain lines' chokes stand in the outer columns; the supply decoupling stands alone at
   the top left, a declared exception to the symmetry.
 
 | figure | value |
 |---|---|
-| box | 969.9 x 1135.4 um |
-| area | 1.101 mm2 |
+| box | 969.9 x 1179.2 um |
+| area | 1.144 mm2 |
 | area row (stretch) | at most 0.6 mm2 |
 
-Run: `make floorplan` at e2f2191. The boxes of the 22 spirals' markers alone add up to
-0.45 mm2, so with these inductances the stretch row is out of reach. The floorplan misses it by
-0.50 mm2, a stretch row that gates nothing.
+Run: `make floorplan` at 45cd43e, which drew the picture. The boxes of the 22 spirals' markers
+alone add up to 0.45 mm2, so with these inductances the stretch row is out of reach. The
+floorplan misses it by 0.54 mm2, a stretch row that gates nothing.
 
 The spirals' clearance, not their trace, sets most of their area. For the centre section of the
 split drain lines (0.572 nH, 2 turns, s 2.1 um), the model gives at 10 GHz:
@@ -86,7 +87,7 @@ cannot be drawn wider at their inductance, and at w 3 their Q falls from 6.08 to
 
 ## Layout
 
-![The block's layout, drawn by make layouts](pictures/asdfda_layout.png)
+![The block's layout, drawn by make layouts at 45cd43e](pictures/asdfda_layout.png)
 
 `make layouts` draws the block into `build/gds/asdfda.gds` (`odeline/blocks/asdfda_layout.py`).
 It places the library's cells where the floorplan puts them, draws the left half with its
