@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from odeline import library
+from odeline import library, netlist
 from odeline.primitives import spiral
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -232,18 +232,13 @@ def schematic_instances(path=ROOT / "build" / "netlist" / "asdfda.spice"):
     path = Path(path)
     if not path.is_file():
         raise FloorplanError(f"{path} does not exist: run make netlists")
-    names, inside = [], False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "asdfda":
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            return names
-        elif inside and words[0][0] in "xX":
-            names.append(words[0].lower())
-    raise FloorplanError(f"{path} holds no whole .subckt asdfda")
+    try:
+        found, _ = netlist.subckts(path.read_text())
+    except netlist.NetlistError as error:
+        raise FloorplanError(f"{path} holds no whole .subckt asdfda: {error}") from None
+    if "asdfda" not in found:
+        raise FloorplanError(f"{path} holds no whole .subckt asdfda")
+    return [device.name.lower() for device in found["asdfda"][1]]
 
 
 def draw_png(prints, channels, path):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from odeline import tech
-from odeline.extract.segments import PORT_TEXT_LAYERS
+from odeline.extract.segments import PORT_TEXT_LAYERS, label_places
 
 MARKER = "IND"
 PINS = ("LA", "LB")
@@ -61,16 +61,7 @@ def holds_marker(cell):
 
 def spiral_pins(cell):
     """{pin: (layer, Point)} of the LA and LB labels of a spiral cell, in its own frame."""
-    layout = cell.layout()
-    found = {}
-    for text_layer in PORT_TEXT_LAYERS:
-        index = layout.find_layer(*tech.layer(text_layer))
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            name = shape.text.string
-            if name in PINS and name not in found:
-                found[name] = (text_layer.split(".")[0], db.Point(shape.text.x, shape.text.y))
+    found = label_places(cell, PINS)
     missing = [name for name in PINS if name not in found]
     if missing:
         raise BlockError(f"spiral cell {cell.name} has no label {', '.join(missing)} on "

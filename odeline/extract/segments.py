@@ -170,8 +170,9 @@ def _has_via(vias, point, reach_um):
     return not (vias & db.Region(db.Box(x - r, y - r, x + r, y + r))).is_empty()
 
 
-def port_points(cell, names):
-    """{port: (x, y) um} from the port labels on the top metal text layers of the top cell."""
+def label_places(cell, names):
+    """{name: (metal, Point)} of the first label of each name on the top metal text layers of the cell's own
+    shapes; a name with no label is left out."""
     layout = cell.layout()
     found = {}
     for layer in PORT_TEXT_LAYERS:
@@ -179,12 +180,19 @@ def port_points(cell, names):
         if index is None:
             continue
         for shape in cell.shapes(index).each(db.Shapes.STexts):
-            if shape.text.string in names:
-                found[shape.text.string] = (shape.text.x * tech.DBU_UM, shape.text.y * tech.DBU_UM)
+            name = shape.text.string
+            if name in names and name not in found:
+                found[name] = (layer.split(".")[0], db.Point(shape.text.x, shape.text.y))
+    return found
+
+
+def port_points(cell, names):
+    """{port: (x, y) um} from the port labels on the top metal text layers of the top cell."""
+    found = label_places(cell, names)
     missing = [name for name in names if name not in found]
     if missing:
         raise SegmentError(f"cell {cell.name} has no label {', '.join(missing)} on {' or '.join(PORT_TEXT_LAYERS)}")
-    return found
+    return {name: (point.x * tech.DBU_UM, point.y * tech.DBU_UM) for name, (_, point) in found.items()}
 
 
 def _nearest_on_bar(point, bar):
