@@ -164,11 +164,10 @@ DC power 33.53 mW, least K -1.06 at the fast corner.
 
 The misses stand in `signoff/pending` with their figures. What the layout added:
 
-- Ground. The first drawing tied every device to VSS through 4 um Metal3 straps up to 700 um
-  long, with the port at the bottom, and the sources stood 0.10 to 0.15 V over the port with
-  20.3 mW of DC power (an operating point of the typical corner's sp deck). The port now sits on
-  a 14 um bar between the two taps, with straps from it to the references and the dual-feed
-  devices, and the block takes 32.8 to 33.5 mW.
+- Ground. An earlier drawing, never committed, tied every device to VSS through 4 um Metal3
+  straps up to 700 um long with the port at the bottom, and lifted the sources well over the
+  port. The port now sits on a 14 um bar between the two taps, with straps from it to the
+  references and the dual-feed devices, and the block takes 32.8 to 33.5 mW.
 - Inductance of the routes. With the series L of every section dropped from the fast corner's
   deck, K stays over 8; with it, K falls to -0.52 near 21.6 GHz, where the supply chokes
   resonate. Dropping it from the ground alone lifts K to 0.53, from the bias nets alone to
@@ -195,8 +194,10 @@ bench is held to one minute a run (three with signoff's patience) in `signoff/as
 keep CI within its hour, and signoff prints the row as not measured.
 
 The benches of the block solve with ngspice's KLU solver (`.option klu`), which halves an sp run
-on the extraction (18.5 to 10.0 s for the typical corner, the S-parameters within 1e-8); the
-noise bench keeps the default solver, as KLU computes no noise.
+on the extraction (18.5 to 10.0 s for the typical corner's deck of `signoff sim
+signoff/asdfda.toml sp --corner typical` on the layout of 06aff6e, run with and without the
+card, the S-parameters within 1e-8); the noise bench keeps the default solver, as KLU computes
+no noise.
 
 
 ## Results on the schematic
