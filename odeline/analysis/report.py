@@ -264,9 +264,10 @@ def section_power(choice):
             f"{device.REFERENCE_FINGERS} fingers of 1.25 um, L 0.13 um, for the four active-split devices "
             f"(1:{choice.mirror_ratio_as:.0f}) and one for the two dual-feed devices "
             f"(1:{choice.mirror_ratio_df:.0f}), fed with a constant current on each IBIAS pin. The gain "
-            f"devices sit at VDS 1.2 V and the references at VDS = VGS, so the devices draw more than the ratio "
-            f"says (mirror error). The chosen reference current is the largest on a 1 uA grid that keeps the gain "
-            f"devices at {limits.gain_power_tt_max_w * 1e3:.0f} mW or less at the typical corner, the references at "
+            f"devices sit at VDS 1.2 V and the references at VDS = VGS, so on the schematic the devices draw more "
+            f"than the ratio says (mirror error). The chosen reference current is the largest on a 1 uA grid "
+            f"that keeps the gain devices at {limits.gain_power_tt_max_w * 1e3:.0f} mW or less at the typical "
+            f"corner, the references at "
             f"{limits.reference_power_max_w * 1e3:.0f} mW or less, and the whole at "
             f"{limits.total_power_max_w * 1e3:.2f} mW or less (5 % under 45 mW) at every corner.", "",
             f"Chosen: {choice.i_ref_as_a * 1e6:.0f} uA on each reference. Worst corner for power: "

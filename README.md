@@ -171,6 +171,8 @@ where a crossing cuts the inner turn too near its corner, so the drawing refuses
 `schematics/asdfda.sch` is the AS-DFDA made only of the cells above (symbols beside their
 schematics; `schematics/xschemrc` adds them to the kit's xschem set-up). Its ports, in order:
 IN, OUT, VDD, VSS, IBIAS_AS, IBIAS_DF; each IBIAS pin takes 286 uA into a two-finger reference.
+Decouple VDD outside the block, next to the pin: every figure is measured with the pin at AC ground
+over the band, as the benches' ideal source holds it, and the 10 pF inside does not.
 `signoff run signoff/asdfda.toml` judges it with the benches `sp` (S-parameters, stability,
 DC power) and `split` (balance of the two active-split outputs) at five corners and over 40
 mismatch samples, and with `noise` and `p1db` for its stretch rows. It judges every row on the

@@ -16,10 +16,10 @@ re-centring on the extraction is still to do.
 |---|---|
 | IN | 50 ohm input, behind a 5 pF DC block |
 | OUT | 50 ohm output, behind a 5 pF DC block |
-| VDD | 1.2 V supply, with 10 pF decoupling inside |
+| VDD | 1.2 V supply. Decouple it outside the block, next to the pin: every figure is measured with the pin at AC ground over the band, as the benches' ideal source holds it, and the 10 pF inside does not |
 | VSS | ground |
-| IBIAS_AS | 286 uA into the active-split gate line's two-finger reference (ratio 1:60) |
-| IBIAS_DF | 286 uA into the dual-feed gates' two-finger reference (ratio 1:42) |
+| IBIAS_AS | 286 uA into the active-split gate line's two-finger reference (finger ratio 120 to 2) |
+| IBIAS_DF | 286 uA into the dual-feed gates' two-finger reference (finger ratio 84 to 2). On the layout the dual-feed devices draw less than that ratio, because the ground straps lift their sources above the reference's |
 
 Labelled inner nets: ASL, ASR (the two active-split outputs), DFG_L, DFG_R (dual-feed gates),
 DFD_L, DFD_R (dual-feed drains).
