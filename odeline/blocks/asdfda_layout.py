@@ -128,16 +128,19 @@ def sorted_box(x1, y1, x2, y2):
 
 def draw_drain_hubs(half):
     """Split drain line's hub: its three spirals' leads, and the feeds across to the pairs' drains."""
+    # keep the two feeds TM2.bR apart: both are wider than TM2.bR_w and run side by side for over 200 um
+    upper_feed_y = 95.0
+    lower_feed_y = upper_feed_y - LINE_W_UM - tech.rule_um("TM2.bR")
     # tap 1: the lower half section and the centre section meet, then feed the first pair's drain
     extend(half, "xlil0", "LB", 34.0)
     extend(half, "xlil1", "LA", 69.05)
     route.via_stack(half, (-242.0, 81.0, -237.0, 88.9), "TopMetal1", "TopMetal2")
-    route.path(half, "TopMetal2", [(-239.5, 85.0), (-25.0, 85.0), (-25.0, 76.775)], LINE_W_UM)
+    route.path(half, "TopMetal2", [(-239.5, lower_feed_y), (-25.0, lower_feed_y), (-25.0, 76.775)], LINE_W_UM)
     # tap 2: the centre section and the upper half section, to the second pair's drain
     extend(half, "xlil1", "LB", 63.0)
     extend(half, "xlil2", "LA", 34.0)
     route.via_stack(half, (-258.0, 91.5, -250.0, 98.5), "TopMetal1", "TopMetal2")
-    route.path(half, "TopMetal2", [(-254.0, 95.0), (-25.0, 95.0), (-25.0, 101.775)], LINE_W_UM)
+    route.path(half, "TopMetal2", [(-254.0, upper_feed_y), (-25.0, upper_feed_y), (-25.0, 101.775)], LINE_W_UM)
     # split output: up past the gate line to the dual-feed gate line's first half section
     extend(half, "xlil2", "LB", 21.0)
     route.via_stack(half, (-240.95, 104.0, -236.95, 110.0), "TopMetal1", "TopMetal2")

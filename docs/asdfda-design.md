@@ -99,7 +99,7 @@ joined on the stub below the marker's edge.
 | wiring | layers and widths |
 |---|---|
 | links between spiral leads | TopMetal1, the lead's own width out of the marker, then 4 um |
-| feeds to the pairs' drains, the split outputs, the idle ends | TopMetal2, 6 um, with TopVia2 arrays at the leads |
+| feeds to the pairs' drains, the split outputs, the idle ends | TopMetal2, 6 um, with TopVia2 arrays at the leads; the two drain feeds of each half run 5 um apart, the kit's least space beside a TopMetal2 line wider than 5 um (TM2.bR) |
 | each drain connection of a pair or a dual-feed device | arrays at every level from Metal2 up: Via2, Via3 and Via4 along the drain strap, TopVia1, then TopMetal1 and TopMetal2 over the device |
 | supply | TopMetal1 rails, 4 um; TopMetal2 on the axis from the centre resistor |
 | ground | Metal3: a 14 um bar between the two taps, where VSS is labelled, 4 um straps from it to the references, the dual-feed devices and the outer risers, 8 um along the bottom |
