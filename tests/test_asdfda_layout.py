@@ -13,7 +13,7 @@ def test_drain_feeds_keep_the_wide_line_space():
     asdfda_layout.draw_drain_hubs(cell)
     metal = db.Region(cell.shapes(geom.layer_index(layout, "TopMetal2"))).merged()
     space_um, wide_um, run_um = (tech.rule_um(name) for name in ("TM2.bR", "TM2.bR_w", "TM2.bR_cr"))
-    # keep only the parts wider than TM2.bR_w, as the rule judges space beside them
+    # count the parts wider than TM2.bR_w: the rule holds beside them
     half_dbu = geom.to_dbu(wide_um / 2)
     wide = metal.sized(-half_dbu).sized(half_dbu)
     assert wide.count() >= 2, f"{wide.count()} TopMetal2 piece(s) wider than {wide_um} um, two feeds expected"
